@@ -1,0 +1,71 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+XSCHEM = xschem -n -s -q -x --rcfile bench/xschemrc --tcl 'set undo_type memory'
+SIGNOFF = signoff
+
+CELLS = aqu_tgate aqu_mimarray lpscdac_s2 lpscdac_s2_vdd
+BENCHES = tgate tgate_vdd
+AQU = $(wildcard aqu/*.tcl)
+
+LAYOUTS = $(CELLS:%=build/gds/%.gds)
+NETLISTS = $(CELLS:%=build/netlist/%.spice)
+DECKS = $(BENCHES:%=build/bench/%.spice)
+
+.PHONY: all layouts netlists decks test check doc review clean
+.DELETE_ON_ERROR:
+
+all: layouts netlists decks
+
+layouts: $(LAYOUTS)
+netlists: $(NETLISTS)
+decks: $(DECKS)
+
+# one Magic run draws a cell and writes its .mag, GDS and xschem views
+build/gds/%.gds: cells/%.tcl $(AQU) cells/make.tcl
+	@mkdir -p build/gds build/mag build/xschem
+	rm -f build/xschem/$*.sym build/xschem/$*.sch
+	AQU_CELL=$< $(MAGIC) cells/make.tcl > build/$*.magic.log 2>&1 || (tail -5 build/$*.magic.log; exit 1)
+	test -s build/xschem/$*.sch -a -s build/xschem/$*.sym
+
+build/xschem/%.sch build/xschem/%.sym: build/gds/%.gds ;
+
+# xschem may exit non-zero after a good netlist, so the file itself is judged
+build/netlist/%.spice: build/xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	rm -f $@
+	-$(XSCHEM) --tcl 'set lvs_netlist 1; set top_subckt 1' -o $(@D) -N $*.spice $< > build/$*.xschem.log 2>&1
+	grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || (rm -f $@; echo "no netlist for $*"; exit 1)
+
+build/bench/tgate.spice: build/xschem/lpscdac_s2.sym
+build/bench/tgate_vdd.spice: build/xschem/lpscdac_s2_vdd.sym
+
+build/bench/%.spice: bench/%.sch bench/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	rm -f $@
+	-$(XSCHEM) -o $(@D) -N $*.spice $< > build/$*.xschem.log 2>&1
+	grep -q '^\.control' $@ && grep -q '^\.end$$' $@ || (rm -f $@; echo "no deck for $*"; exit 1)
+
+test:
+	AQU_TESTS=tests $(MAGIC) tests/all.tcl
+
+# times each stage; signoff's exit status is kept
+check: all
+	@start=$$(date +%s); $(MAKE) --no-print-directory test; status=$$?; \
+	echo "stage test: $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); $(SIGNOFF) run signoff/lpscdac.toml; status=$$?; \
+	echo "stage signoff: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# tables of the row 6 study from the last signoff run
+doc:
+	python3 doc/tgate_ratio_tables.py build/signoff/lpscdac/spec/values.csv \
+		"signoff run signoff/lpscdac.toml at commit $$(git rev-parse --short HEAD)" > doc/tgate_ratio_tables.rst.tmp
+	mv doc/tgate_ratio_tables.rst.tmp doc/tgate_ratio_tables.rst
+
+review:
+	$(MAKE) -C bench/review
+
+clean:
+	rm -rf build

@@ -1,0 +1,36 @@
+# aqulay
+
+aqulay is a Magic Tcl library of matched layout primitives for the SKY130 process (package `aqu`) and, built from it, the trimmed low-pass filtering switched-capacitor feedback DAC of a motor-current delta-sigma modulator. Every layout, xschem view and netlist is made from source by make. Nothing in build/ is committed.
+
+On a fresh machine two commands do everything:
+
+    make            # every layout (.mag and GDS), xschem view, LVS netlist and bench deck
+    make check      # the project's own tests, then signoff run on what make built
+
+`make test` runs the tests alone. Its last line is `N passed, N failed`, and it exits non-zero on any failure. `.ci/run` installs what is missing, builds from a clean tree, prints `signoff/pending` and runs `make check`, printing the time of each stage.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| Magic 8.3 with the kit's startup file | draws the cells through the kit's device generators |
+| xschem with the kit's xschemrc | netlists the cell schematics (the schematics for LVS) and the benches |
+| ngspice, netgen, KLayout | simulation, LVS and DRC, run by signoff |
+| `signoff` | the project's sign-off command |
+
+`signoff` judges what make has built: DRC, LVS, extraction, the lock of the specification and every row of it at every corner. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything failing is listed in `signoff/pending`, which CI prints.
+
+The kit is sky130A under `$PDK_ROOT` (default /opt/pdk). xschem in batch mode needs `$HOME/.xschem`, which make creates.
+
+## Layout of the repository
+
+| Path | Holds |
+|---|---|
+| aqu/ | the package, one file a primitive, and the xschem writer |
+| cells/ | one script for each signed cell, calling aqu with that cell's parameters |
+| bench/ | xschem testbenches and the project's xschemrc |
+| signoff/ | lpscdac.toml, the locked limits copy, pending |
+| tests/ | tcltest suite; tests/cases for inputs written here, tests/fixtures for files from elsewhere |
+| doc/ | reference manual, studies and the design review table |
+
+See doc/aqu.rst for the commands and doc/tgate_ratio.rst for the first study of the charge-sharing gate.
