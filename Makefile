@@ -7,7 +7,7 @@ XSCHEM = xschem -n -s -q -x --rcfile bench/xschemrc --tcl 'set undo_type memory'
 SIGNOFF = signoff
 
 CELLS = aqu_tgate aqu_mimarray lpscdac_s2 lpscdac_s2_vdd
-BENCHES = tgate tgate_vdd
+BENCHES = tgate tgate_vdd tgate_off
 AQU = $(wildcard aqu/*.tcl)
 
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
@@ -39,7 +39,7 @@ build/netlist/%.spice: build/xschem/%.sch
 	-$(XSCHEM) --tcl 'set lvs_netlist 1; set top_subckt 1' -o $(@D) -N $*.spice $< > build/$*.xschem.log 2>&1
 	grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || (rm -f $@; echo "no netlist for $*"; exit 1)
 
-build/bench/tgate.spice: build/xschem/lpscdac_s2.sym
+build/bench/tgate.spice build/bench/tgate_off.spice: build/xschem/lpscdac_s2.sym
 build/bench/tgate_vdd.spice: build/xschem/lpscdac_s2_vdd.sym
 
 build/bench/%.spice: bench/%.sch bench/xschemrc
@@ -48,7 +48,7 @@ build/bench/%.spice: bench/%.sch bench/xschemrc
 	-$(XSCHEM) -o $(@D) -N $*.spice $< > build/$*.xschem.log 2>&1
 	grep -q '^\.control' $@ && grep -q '^\.end$$' $@ || (rm -f $@; echo "no deck for $*"; exit 1)
 
-test:
+test: decks
 	AQU_TESTS=tests $(MAGIC) tests/all.tcl
 
 # times each stage; signoff's exit status is kept

@@ -19,7 +19,8 @@ proc aqu::number {text} {
     if {![regexp -nocase $pattern [string trim $text] -> mantissa suffix]} {
         return -code error "not a number"
     }
-    set value [expr {double($mantissa)}]
+    # scan, not expr, so that a leading zero is decimal and not octal
+    scan $mantissa %g value
     if {$suffix ne ""} {
         set value [expr {$value * [dict get $scale [string tolower $suffix]]}]
     }
@@ -29,6 +30,18 @@ proc aqu::number {text} {
 proc aqu::snap {value} {
     variable grid
     return [expr {round($value / $grid) * $grid}]
+}
+
+proc aqu::show {value} {
+    return [format %.6g $value]
+}
+
+proc aqu::integer {text} {
+    if {![regexp {^[+-]?[0-9]+$} $text]} {
+        return -code error "not an integer"
+    }
+    scan $text %d value
+    return $value
 }
 
 proc aqu::fmt {value} {
@@ -83,10 +96,10 @@ proc aqu::options {command spec arguments} {
                 dict set result $name $parsed
             }
             integer {
-                if {![string is entier -strict $value]} {
+                if {[catch {integer $value} parsed]} {
                     fail $command $name "'$value' is not an integer"
                 }
-                dict set result $name [expr {$value}]
+                dict set result $name $parsed
             }
             choice {
                 if {$value ni $detail} {
@@ -123,11 +136,12 @@ proc aqu::options {command spec arguments} {
 
 proc aqu::within {command option value low high {reason ""}} {
     if {$reason ne ""} {set reason " ($reason)"}
-    if {$value < $low - 1e-9} {
-        fail $command $option "[fmt $value] is below [fmt $low]$reason"
+    set slack [expr {1e-9 * max(abs($low), abs($high))}]
+    if {$value < $low - $slack} {
+        fail $command $option "[show $value] is below [show $low]$reason"
     }
-    if {$value > $high + 1e-9} {
-        fail $command $option "[fmt $value] is above [fmt $high]$reason"
+    if {$value > $high + $slack} {
+        fail $command $option "[show $value] is above [show $high]$reason"
     }
     return $value
 }
@@ -155,8 +169,9 @@ proc aqu::defaults {device} {
 
 # cells
 
+# magic answers with the cell's name, or 0
 proc aqu::fresh {command name} {
-    if {[cellname list exists $name]} {
+    if {[cellname list exists $name] ni {0 ""}} {
         fail $command -name "cell $name exists already"
     }
 }
@@ -168,6 +183,8 @@ proc aqu::build {name script} {
     load $name
     box values 0 0 0 0
     if {[catch {uplevel 1 $script} message options]} {
+        # the new cell goes first, as magic keeps a cell that is still placed
+        catch {cellname delete $name}
         foreach cell [cellname list allcells] {
             if {$cell ni $before} {
                 catch {cellname delete $cell}

@@ -153,16 +153,19 @@ proc aqu::mimarray {args} {
     }
     set seen {}
     set sum 0
+    set parsed {}
     foreach {group count} $groups {
         if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $group] || $group in {BOT VSS} || $group in $seen} {
             fail $command -groups "'$group' is not a free net name"
         }
-        if {![string is entier -strict $count] || $count < 1} {
-            fail $command -groups "count '$count' of $group is not a positive integer"
+        if {[catch {integer $count} count] || $count < 1} {
+            fail $command -groups "a count of $group is not a positive integer"
         }
         lappend seen $group
+        lappend parsed $group $count
         incr sum $count
     }
+    set groups $parsed
     if {$sum != $total} {
         fail $command -groups "the counts add up to $sum, not the $total units of the array"
     }

@@ -36,7 +36,7 @@ In these runs the kit's corner sf gives the lowest nfet resistance and the highe
 Resistance in the middle of the range
 -------------------------------------
 
-The settling of row 5 depends on S2 where the charge sharing ends, at the top of the range of FB, not at its ends (design review, finding 2). The second table gives the resistance of lpscdac_s2 at 0.6, 0.8 and 0.9 V at the three cold corners that the settling study uses. The plan's budget is about 2.9 kohm where the sharing ends. At 0.9 V the gate has 5.9 kohm at ss_cold, so a VCM that puts the top of FB near 0.9 V would miss row 5 with this gate. The choice of VCM and the final size of S2 belong to the settling study of the whole DAC.
+The settling of row 5 depends on S2 where the charge sharing ends, at the top of the range of FB, not at its ends (design review, finding 2). The second table gives the resistance of lpscdac_s2 at 0.6, 0.8 and 0.9 V at the three cold corners that the settling study uses. The plan's budget is about 2.9 kohm where the sharing ends. At 0.9 V the gate has 5.9 kohm at ss_cold, so a VCM that puts the top of FB near 0.9 V would miss row 5 with this gate. A schematic probe of one half with ideal capacitors and resistor and this gate (bench/review/case2_fit_kit.spice, run by ``make review``) misses row 5 by 1.47 % for a 1 after 40 ones at ss, −40 °C and a VCM of 0.45 V. The choice of VCM and the final size of S2 belong to the settling study of the whole DAC.
 
 Extraction
 ----------

@@ -1,0 +1,107 @@
+Design review
+=============
+
+The first table holds the twelve findings of the design review of the plan, the second the cases of a second review. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the later work that will.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Row 5 carried the final value of FB back to the edge, although FB keeps decaying through R in phase 2. With an ideal switch the rising step after 40 zeros reads 2.1 % of the step.
+     - blocks row 5 on a perfect circuit
+     - The settled part of phase 2 is fitted with its own exponential. The second review (case 2) shows that such a fit also absorbs a slow charge-sharing tail, so row 5 also prints the unfinished share of V_X − V_FB.
+     - Later: the share bench, once with S2 replaced by a near-ideal switch in a test copy.
+   * - 2
+     - S2 was sized in the middle of the range. Its weak point is the top of the range of FB at −40 °C, where the unit gate has 36 kohm at 0.9 V in ss.
+     - blocks row 5
+     - The worst steps include a 1 after ones and a 0 after zeros. S2 is sized by transients at ss, sf and fs at −40 °C together with VCM.
+     - The resistance of S2 at 0.6, 0.8 and 0.9 V at ss_cold, sf_cold and fs_cold is printed by the tgate bench (doc/tgate_ratio.rst). At 0.9 V it is 5.9 kohm at ss_cold, above the budget of 2.9 kohm. Later: the share bench at all nine corners.
+   * - 3
+     - The S2 that row 5 needs puts 15 to 45 fF on X, which moves β by 1.2 % to 4.2 %, about 30 % of it with the voltage.
+     - blocks row 3
+     - β from two runs that differ in one bit, X on the inner strips of S2, a MIM of about ten times the fixed part of Cx on FB, β at both ends of the range.
+     - ``aqu::tgate`` puts X on the inner strips. In the extracted lpscdac_s2 each nfet finger has 0.33 um² of drain on X against 0.62 um² on Y. Later: the share bench and a hand calculation of Cx.
+   * - 4
+     - β and γ were carried back with τ instead of the phase 2 decay R(C_lp,fb + Cs), so β read −0.48 % to +2.3 % and τ 0.59 % low.
+     - wrong figures in rows 1 and 3
+     - The phase 2 decay is fitted on phase 2 samples of the same run. The calibration aims at 1.2716 us.
+     - Later: tests of the fit on a synthetic response and one point against a hand calculation.
+   * - 5
+     - The sense of the trim was not stated, so a search from code 5 ended 18 % high at tt.
+     - blocks row 1
+     - R(code) = R_fix + (15 − code)·R_u. The calibration simulates codes 0 and 15, interpolates and simulates the prediction and at most one neighbour.
+     - Later: calibration tests, including a code at each end and a garbled file.
+   * - 6
+     - The trim search needed up to seven runs against five.
+     - blocks rows 1 and 2 at hot corners
+     - Four runs, each with the impulse and its reference as two copies in one deck.
+     - Later: the trim bench prints its run count at every corner.
+   * - 7
+     - The CI budget did not close, about 131 CPU-minutes against 90.
+     - breaks CI time
+     - A cost table measured on the first extracted DAC, short mismatch decks, trim runs of at most 30 periods.
+     - .ci/run prints the time of each stage. Later: the cost table.
+   * - 8
+     - At 9.6 MHz the low-pass pole of the DAC misses τc by 8 %.
+     - wrong figure for the loop
+     - fclk = 8.2404 MHz in the locked corners.
+     - The corners of signoff/lpscdac.limits.toml carry fclk = 8.2404e6, checked by ``signoff lock``. Later: the Tcl model evaluation.
+   * - 9
+     - The lock had no pending list, so the first landing could never list an unbuilt row.
+     - blocks CI
+     - signoff/pending is locked.
+     - ``signoff lock`` in every CI run.
+   * - 10
+     - tg_pfet_third cannot be caught while row 6 fails at some corner on the clean design.
+     - a fault not caught
+     - The fault stays pending with that reason.
+     - signoff/pending. Row 6 fails at 7 of 9 corners after the first attempt.
+   * - 11
+     - trim_segment_short is caught only at the four hot corners.
+     - a fault caught at fewer corners
+     - Stated in the plan. The hot corners are never dropped from the trim bench.
+     - Later: signoff faults check.
+   * - 12
+     - Row 6 spreads by 4.4 to 7.6 over the corners against the 1.56 that the window allows.
+     - row 6 at risk of being out of reach
+     - Three recorded attempts, and out_of_reach records in the locked row if none reaches the window.
+     - First attempt recorded in doc/tgate_ratio.rst: spread 4.2 with the n-well on VREFP, 7.1 on VDD, on the extracted cells. Later: attempts 2 and 3.
+
+Cases of the second review
+--------------------------
+
+Each case was run as the shortest simulation that shows it. The decks are in bench/review and ``make review`` runs them, in about 17 s. The figures below are from that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With the selector gates on D in the positive half, D high turns the nfet on, Cs samples VREFN and FB falls, although a 1 must raise FBP. In case1_selector FB falls by 39 mV in the first period with D high.
+     - the modulator latches
+     - D high samples VREFP in the positive half, so that half's selector gates are driven by DB and the negative half's by D (doc/lpscdac.rst). With the gates on DB, FB rises by 65 mV.
+     - Not built yet. Later: the share bench checks the sign of the OUTP impulse response. Listed in signoff/pending under aqulay:cell:lpscdac.
+   * - 2
+     - An exponential fitted to FB from 30 to 59 ns after the PHI2 edge takes a slow charge-sharing tail for the settled value. With S2 at 36 kohm the fit reads 16.6 % where FB misses by 69.5 % at 12.1 ns (case2_fit), and with the kit's unit gate at ss and −40 °C it reads 8.4 % against 34.3 % (case2_fit_kit).
+     - row 5 passes a gate that fails it
+     - Row 5 also prints |V_X − V_FB| at 10 % of Ts as a share of its value just before the PHI2 edge, which needs no fitted value. It reads 69.7 % and 34.2 % in the two decks.
+     - Not built yet. Listed in signoff/pending under lpscdac:spec:settling*.
+   * - 3
+     - With the bodies of S2 on FB, X at 1.2 V and FB at 0.22 V forward-bias the pfet's drain junction, and 0.83 mA flows into FB while S2 is off, 42 times Cs·1.2 V in half a period. The mirror case, X at 0 V and FB at 0.8 V, passes 32 uA through the nfet's junction (case3_bodies).
+     - the second attempt of row 6 fails the DAC
+     - An attempt for row 6 counts only if it also isolates X from FB in phase 1. The second attempt must switch the bodies to safe rails while S2 is off, or be dropped.
+     - The project's row s2_isolation: the tgate_off bench holds lpscdac_s2 off at both ends of the swing at every corner, with at most 0.1 % of Cs·1.2 V in half a period. The gate with its n-well on VREFP passes 0.002 % at ff_hot. Listed in signoff/pending under lpscdac:spec:ron_ratio*.

@@ -1,0 +1,86 @@
+# values just past each limit; a 1 pF unit is 22.21 um wide, which holds
+# seven metal5 tracks
+foreach {name call pattern} {
+    rows-zero        {aqu::mimarray -rows 0}                     {*option -rows:*}
+    rows-over        {aqu::mimarray -rows 17}                    {*option -rows:*}
+    cols-zero        {aqu::mimarray -cols 0}                     {*option -cols:*}
+    dummies-negative {aqu::mimarray -dummies -1}                 {*option -dummies:*}
+    dummies-over     {aqu::mimarray -dummies 4}                  {*option -dummies:*}
+    type-nokit       {aqu::mimarray -type nokit}                 {*option -type:*}
+    pattern-spiral   {aqu::mimarray -pattern spiral}             {*option -pattern:*}
+    groups-sum       {aqu::mimarray -groups {A 8 B 7}}           {*option -groups:*}
+    groups-name      {aqu::mimarray -groups {1a 8 B 8}}          {*option -groups:*}
+    groups-reserved  {aqu::mimarray -groups {BOT 8 B 8}}         {*option -groups:*}
+    groups-duplicate {aqu::mimarray -groups {A 8 A 8}}           {*option -groups:*}
+    groups-zero      {aqu::mimarray -groups {A 0 B 16}}          {*option -groups:*}
+    groups-odd-list  {aqu::mimarray -groups {A 8 B}}             {*option -groups:*}
+    groups-tracks    {aqu::mimarray -groups {A 2 B 2 C 2 D 2 E 2 F 2 G 2 H 2}} {*option -groups:*}
+} {
+    test mimarray-refuses-$name "refused: $call" \
+        -body [list refusal $call] -match glob -result $pattern
+}
+
+# the slack of the range check must scale with a limit in farads
+test mimarray-refuses-unit-small "refused: -unit 9.2f, below 9.245 fF" -body {
+    refusal {aqu::mimarray -unit 9.2f}
+} -match glob -result {*option -unit:*}
+
+test mimarray-refuses-unit-large "refused: -unit 1.82p, above 1.818 pF" -body {
+    refusal {aqu::mimarray -unit 1.82p}
+} -match glob -result {*option -unit:*}
+
+# centroid with dummies; 1 pF at 2 fF/um2 is 22.36 um square, less the
+# model's 0.15 um offset
+set sym [file join $aqu::xschemdir aqu_mim_square.sym]
+set sch [file join $aqu::xschemdir aqu_mim_square.sch]
+
+test mimarray-make "a 2x2 array gives the cell, its name and both views" -body {
+    set name [aqu::mimarray -name aqu_mim_square -rows 2 -cols 2 -dummies 1]
+    list $name [expr {$name in [cellname list allcells]}] [file exists $sym] [file exists $sch]
+} -result {aqu_mim_square 1 1 1}
+
+test mimarray-symbol-ports "the symbol lists BOT, then the groups" -body {
+    symbolports $sym
+} -result {BOT A B}
+
+test mimarray-schematic "units by group, dummies on BOT" -body {
+    lmap device [dict get [schematic $sch] devices] {
+        describe $device {W L MF}
+    }
+} -result [list \
+    {sky130_fd_pr/cap_mim_m3_1.sym W=22.21 L=22.21 MF=2 c0=A c1=BOT} \
+    {sky130_fd_pr/cap_mim_m3_1.sym W=22.21 L=22.21 MF=2 c0=B c1=BOT} \
+    {sky130_fd_pr/cap_mim_m3_1.sym W=22.21 L=22.21 MF=12 c0=BOT c1=BOT}]
+
+test mimarray-bbox "bbox of the loaded array is four numbers with area" -body {
+    load aqu_mim_square
+    lassign [aqu::bbox] x1 y1 x2 y2
+    list [expr {$x2 > $x1}] [expr {$y2 > $y1}]
+} -result {1 1}
+
+test mimarray-refuses-existing-name "refused: a cell of that name exists" -body {
+    refusal {aqu::mimarray -name aqu_mim_square -rows 2 -cols 2}
+} -match glob -result {*option -name:*}
+
+# interleave with named groups
+set sym [file join $aqu::xschemdir aqu_mim_interleave.sym]
+set sch [file join $aqu::xschemdir aqu_mim_interleave.sch]
+
+test mimarray-interleave-make "a 2x3 interleave gives the cell and both views" -body {
+    set name [aqu::mimarray -name aqu_mim_interleave -rows 2 -cols 3 \
+        -pattern interleave -groups {a 3 b 3}]
+    list $name [expr {$name in [cellname list allcells]}] [file exists $sym] [file exists $sch]
+} -result {aqu_mim_interleave 1 1 1}
+
+test mimarray-interleave-ports "the symbol lists BOT, then the groups in order" -body {
+    symbolports $sym
+} -result {BOT a b}
+
+test mimarray-interleave-schematic "three units a side and fourteen dummies" -body {
+    lmap device [dict get [schematic $sch] devices] {
+        describe $device {MF}
+    }
+} -result [list \
+    {sky130_fd_pr/cap_mim_m3_1.sym MF=3 c0=a c1=BOT} \
+    {sky130_fd_pr/cap_mim_m3_1.sym MF=3 c0=b c1=BOT} \
+    {sky130_fd_pr/cap_mim_m3_1.sym MF=14 c0=BOT c1=BOT}]

@@ -7,7 +7,7 @@ On a fresh machine two commands do everything:
     make            # every layout (.mag and GDS), xschem view, LVS netlist and bench deck
     make check      # the project's own tests, then signoff run on what make built
 
-`make test` runs the tests alone. Its last line is `N passed, N failed`, and it exits non-zero on any failure. `.ci/run` installs what is missing, builds from a clean tree, prints `signoff/pending` and runs `make check`, printing the time of each stage.
+`make test` runs the tests alone (it builds the bench decks first, as the benches are tested on stand-in cells). Its last line is `N passed, N failed`, and it exits non-zero on any failure. `.ci/run` installs what is missing, builds from a clean tree, prints `signoff/pending` and runs `make check`, printing the time of each stage.
 
 ## Tools
 
@@ -28,9 +28,14 @@ The kit is sky130A under `$PDK_ROOT` (default /opt/pdk). xschem in batch mode ne
 |---|---|
 | aqu/ | the package, one file a primitive, and the xschem writer |
 | cells/ | one script for each signed cell, calling aqu with that cell's parameters |
-| bench/ | xschem testbenches and the project's xschemrc |
+| bench/ | xschem testbenches, the project's xschemrc, and bench/review with the decks of the second review (`make review`) |
 | signoff/ | lpscdac.toml, the locked limits copy, pending |
 | tests/ | tcltest suite; tests/cases for inputs written here, tests/fixtures for files from elsewhere |
 | doc/ | reference manual, studies and the design review table |
 
-See doc/aqu.rst for the commands and doc/tgate_ratio.rst for the first study of the charge-sharing gate.
+| Document | Contents |
+|---|---|
+| doc/aqu.rst | reference manual of the package |
+| doc/lpscdac.rst | the DAC and the rules it must follow when it is built |
+| doc/tgate_ratio.rst | the charge-sharing gate S2 and the first attempt at row 6 |
+| doc/design_review.rst | the findings of both reviews of the plan and what covers each |
