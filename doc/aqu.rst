@@ -85,6 +85,16 @@ Option     Range                                             Note
 -groups    names that are not BOT or VSS, counts of 1 up      at most the unit's track count
 =========  ================================================  =================================
 
+Parasitics of the array
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The extracted aqu_mimarray (4 by 4 units of 1 pF, one ring of dummies, groups A and B) has 123 fF between A and B and about 405 fF from each group to BOT in its wiring, from the netlist of ``signoff run`` at commit 3222672. Two causes were found:
+
+* A metal5 strap passes over the plates of the other groups in its column. One crossing of a 1 pF plate is about 4 fF, and Magic gives 0.107 fF/um² for metal5 over metal4 with its fringe.
+* Magic's extraction of the kit's MIM unit adds the metal4 to metal3 overlap under the plate to the device, about 44 fF for a 1 pF unit (0.093 fF/um²), although the plate shields it. This is found in every unit the kit's generator draws, so it moves all units by the same 4.4 %. β of the DAC does not change, but an extracted time constant R·C does.
+
+The first cause is the array's own routing. A DAC that puts Cs and C_lp,fb in one array must route them so that X and FB are not coupled through straps.
+
 aqu::bbox
 ---------
 
