@@ -4,11 +4,11 @@ namespace eval aqu {
     variable here [file dirname [file normalize [info script]]]
     variable xschemdir build/xschem
     variable pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
-    variable kit ""
-    if {[info exists ::env(PDK_ROOT)]} {
-        set kit [file join $::env(PDK_ROOT) $pdk]
-    }
     variable grid 0.005
+    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) $pdk]]} {
+        error "aqu: no kit at \$PDK_ROOT/$pdk"
+    }
+    variable kit [file join $::env(PDK_ROOT) $pdk]
 }
 
 # numbers

@@ -132,8 +132,8 @@ proc aqu::mimarray {args} {
     set area [dict get $model area]
     set offset [expr {[dict get $model offset] * 1e6}]
     set kit [defaults ${-type}]
-    set smallest [expr {$area * 1e12 * ([dict get $kit wmin] + $offset) ** 2 * 1e-12}]
-    set largest [expr {$area * 1e12 * ([dict get $kit wmax] + $offset) ** 2 * 1e-12}]
+    set smallest [expr {$area * ([dict get $kit wmin] + $offset) ** 2}]
+    set largest [expr {$area * ([dict get $kit wmax] + $offset) ** 2}]
     within $command -unit ${-unit} $smallest $largest \
         "the kit's MIM sides are [fmt [dict get $kit wmin]] to [fmt [dict get $kit wmax]] um"
     set side [snap [expr {sqrt(${-unit} / $area) - $offset}]]
