@@ -7,7 +7,7 @@ On a fresh machine two commands do everything:
     make            # every layout (.mag and GDS), xschem view, LVS netlist and bench deck
     make check      # the project's own tests, then signoff run on what make built
 
-`make test` runs the tests alone (it builds the bench decks first, as the benches are tested on stand-in cells). Its last line is `N passed, N failed`, and it exits non-zero on any failure. `.ci/run` installs what is missing, builds from a clean tree, prints `signoff/pending` and runs `make check`, printing the time of each stage.
+`make test` runs the tests alone (it builds the bench decks first, as the benches are tested on stand-in cells). Its last line is `N passed, N failed`, and it exits non-zero on any failure. `make doc` rewrites the generated tables of doc/tgate_ratio.rst from the last signoff run, and `make review` runs the decks of the second review of the plan. `.ci/run` installs what is missing, builds from a clean tree, prints `signoff/pending` and runs `make check`, printing the time of each stage.
 
 ## Tools
 
