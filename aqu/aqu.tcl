@@ -44,6 +44,10 @@ proc aqu::integer {text} {
     return $value
 }
 
+proc aqu::isname {text} {
+    return [regexp {^[A-Za-z][A-Za-z0-9_]*$} $text]
+}
+
 proc aqu::fmt {value} {
     set text [format %.4f $value]
     set text [string trimright [string trimright $text 0] .]
@@ -108,7 +112,7 @@ proc aqu::options {command spec arguments} {
                 dict set result $name $value
             }
             name {
-                if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
+                if {![isname $value]} {
                     fail $command $name "'$value' is not a cell or net name"
                 }
                 dict set result $name $value

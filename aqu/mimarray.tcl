@@ -155,7 +155,7 @@ proc aqu::mimarray {args} {
     set sum 0
     set parsed {}
     foreach {group count} $groups {
-        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $group] || $group in {BOT VSS} || $group in $seen} {
+        if {![isname $group] || $group in {BOT VSS} || $group in $seen} {
             fail $command -groups "'$group' is not a free net name"
         }
         if {[catch {integer $count} count] || $count < 1} {
