@@ -64,7 +64,7 @@ proc aqu::fail {command option message} {
 
 # spec: one entry per option, {name kind default ?detail?}
 # kinds: number, integer, choice (detail lists the choices), name, device
-# (detail is the device class), list
+# (detail is the device class), list; an empty default means not given
 proc aqu::options {command spec arguments} {
     set result [dict create]
     set kinds [dict create]
@@ -131,7 +131,7 @@ proc aqu::options {command spec arguments} {
 
     # a number that was not given is still checked against its kind
     foreach name [dict keys $kinds] {
-        if {[dict get $kinds $name] eq "number"} {
+        if {[dict get $kinds $name] eq "number" && [dict get $result $name] ne ""} {
             dict set result $name [number [dict get $result $name]]
         }
     }
@@ -221,6 +221,45 @@ proc aqu::pin {net layer x1 y1 x2 y2 index} {
     label $net c $layer
     select area label
     port make $index
+    select clear
+}
+
+proc aqu::tag {net layer x1 y1 x2 y2} {
+    box values [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
+    label $net c $layer
+}
+
+proc aqu::via {layer x y} {
+    lassign [dict get {via1 {0.13 0.16} via2 {0.2 0.2} via3 {0.2 0.2}} $layer] dx dy
+    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+# a path of the given width through x y pairs, one rectangle a leg
+proc aqu::route {layer width points} {
+    set half [expr {$width / 2.0}]
+    for {set i 0} {$i + 3 < [llength $points]} {incr i 2} {
+        lassign [lrange $points $i [expr {$i + 3}]] x1 y1 x2 y2
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
+
+# bbox of some layers under an area, through the subcells
+proc aqu::extent {layers x1 y1 x2 y2} {
+    box values [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
+    select area $layers
+    set saved [units]
+    units microns
+    set result [lmap value [select bbox] {fmt $value}]
+    units {*}[lindex $saved 0]
+    select clear
+    return $result
+}
+
+proc aqu::shift {instance dx dy} {
+    select cell $instance
+    move e [fmt $dx]um
+    move n [fmt $dy]um
     select clear
 }
 

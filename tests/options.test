@@ -67,3 +67,12 @@ test options-errorcode "an option error carries the option in its code" -body {
     catch {aqu::tgate -wn 4x} message options
     dict get $options -errorcode
 } -result {AQU OPTION -wn}
+
+test options-empty-default "a number with an empty default is left unset" -body {
+    aqu::options aqu::tgate {{-lp number {}} {-l number 0.15}} {-l 0.2}
+} -result {-lp {} -l 0.2}
+
+test options-empty-default-given "a number with an empty default is still checked when given" -body {
+    catch {aqu::options aqu::tgate {{-lp number {}}} {-lp 0.3x}} message
+    set message
+} -result {aqu::tgate: option -lp: '0.3x' is not a number}

@@ -3,6 +3,14 @@ test xschem-pins-kit "pin centres of the kit nfet" -body {
     aqu::xschem::pins sky130_fd_pr/nfet_01v8.sym
 } -result {D {20.0 -30.0} G {-20.0 0.0} S {20.0 30.0} B {20.0 0.0}}
 
+test xschem-pins-kit-lvt "pin centres of the kit lvt pfet, drain at the bottom" -body {
+    aqu::xschem::pins sky130_fd_pr/pfet_01v8_lvt.sym
+} -result {D {20.0 30.0} G {-20.0 0.0} S {20.0 -30.0} B {20.0 0.0}}
+
+test xschem-pins-kit-mim "pin centres of the kit MIM, top plate first" -body {
+    aqu::xschem::pins sky130_fd_pr/cap_mim_m3_1.sym
+} -result {c0 {0.0 -30.0} c1 {0.0 30.0}}
+
 test xschem-pins-missing-kit "a kit symbol that does not exist is an error" -body {
     aqu::xschem::pins sky130_fd_pr/nokit.sym
 } -returnCodes error -match glob -result {*no such file*}

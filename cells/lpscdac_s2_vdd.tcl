@@ -1,1 +1,0 @@
-aqu::tgate -name lpscdac_s2_vdd -wn 4 -wp 46.44 -l 0.15 -finger 4 -well vdd
