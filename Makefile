@@ -6,15 +6,15 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK
 XSCHEM = xschem -n -s -q -x --rcfile bench/xschemrc --tcl 'set undo_type memory'
 SIGNOFF = signoff
 
-CELLS = aqu_tgate aqu_mimarray lpscdac_s2 lpscdac_s2_vdd
-BENCHES = tgate tgate_vdd tgate_off
+CELLS = aqu_tgate aqu_mimarray lpscdac_s2 lpscdac_s2_attempt1 lpscdac_s2_attempt1_vdd
+BENCHES = tgate tgate_off tgate_stress tgate_attempt1 tgate_attempt1_vdd tgate_attempt1_off
 AQU = $(wildcard aqu/*.tcl)
 
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 DECKS = $(BENCHES:%=build/bench/%.spice)
 
-.PHONY: all layouts netlists decks test check doc review clean
+.PHONY: all layouts netlists decks test check doc review study clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists decks
@@ -39,8 +39,9 @@ build/netlist/%.spice: build/xschem/%.sch
 	-$(XSCHEM) --tcl 'set lvs_netlist 1; set top_subckt 1' -o $(@D) -N $*.spice $< > build/$*.xschem.log 2>&1
 	grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || (rm -f $@; echo "no netlist for $*"; exit 1)
 
-build/bench/tgate.spice build/bench/tgate_off.spice: build/xschem/lpscdac_s2.sym
-build/bench/tgate_vdd.spice: build/xschem/lpscdac_s2_vdd.sym
+build/bench/tgate.spice build/bench/tgate_off.spice build/bench/tgate_stress.spice: build/xschem/lpscdac_s2.sym
+build/bench/tgate_attempt1.spice build/bench/tgate_attempt1_off.spice: build/xschem/lpscdac_s2_attempt1.sym
+build/bench/tgate_attempt1_vdd.spice: build/xschem/lpscdac_s2_attempt1_vdd.sym
 
 build/bench/%.spice: bench/%.sch bench/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -66,6 +67,10 @@ doc:
 
 review:
 	$(MAKE) -C bench/review
+
+# the schematic study of the structures for S2, nine corners each
+study:
+	$(MAKE) -C bench/study
 
 clean:
 	rm -rf build

@@ -14,7 +14,7 @@ C {gnd.sym} -240 -130 0 0 {name=l4 lab=0}
 C {vsource.sym} -120 -160 0 0 {name=Vd value=0}
 C {lab_pin.sym} -120 -190 0 0 {name=l5 lab=d}
 C {gnd.sym} -120 -130 0 0 {name=l6 lab=0}
-C {lpscdac_s2.sym} 100 0 0 0 {name=x0}
+C {lpscdac_s2_attempt1.sym} 100 0 0 0 {name=x0}
 C {lab_pin.sym} 20 -30 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 20 -10 0 0 {name=l11 lab=0}
 C {lab_pin.sym} 180 -30 0 1 {name=l12 lab=x0}
@@ -32,7 +32,7 @@ C {gnd.sym} 100 320 0 0 {name=l21 lab=0}
 C {vsource.sym} 220 290 0 0 {name=Vb0 value=0}
 C {lab_pin.sym} 220 260 0 1 {name=l22 lab=b0}
 C {gnd.sym} 220 320 0 0 {name=l23 lab=0}
-C {lpscdac_s2.sym} 400 0 0 0 {name=x1}
+C {lpscdac_s2_attempt1.sym} 400 0 0 0 {name=x1}
 C {lab_pin.sym} 320 -30 0 0 {name=l30 lab=vdd}
 C {lab_pin.sym} 320 -10 0 0 {name=l31 lab=0}
 C {lab_pin.sym} 480 -30 0 1 {name=l32 lab=x1}
@@ -50,7 +50,7 @@ C {gnd.sym} 400 320 0 0 {name=l41 lab=0}
 C {vsource.sym} 520 290 0 0 {name=Vb1 value=1.199}
 C {lab_pin.sym} 520 260 0 1 {name=l42 lab=b1}
 C {gnd.sym} 520 320 0 0 {name=l43 lab=0}
-C {lpscdac_s2.sym} 700 0 0 0 {name=x2}
+C {lpscdac_s2_attempt1.sym} 700 0 0 0 {name=x2}
 C {lab_pin.sym} 620 -30 0 0 {name=l50 lab=vdd}
 C {lab_pin.sym} 620 -10 0 0 {name=l51 lab=0}
 C {lab_pin.sym} 780 -30 0 1 {name=l52 lab=x2}
@@ -68,7 +68,7 @@ C {gnd.sym} 700 320 0 0 {name=l61 lab=0}
 C {vsource.sym} 820 290 0 0 {name=Vb2 value=0.6}
 C {lab_pin.sym} 820 260 0 1 {name=l62 lab=b2}
 C {gnd.sym} 820 320 0 0 {name=l63 lab=0}
-C {lpscdac_s2.sym} 1000 0 0 0 {name=x3}
+C {lpscdac_s2_attempt1.sym} 1000 0 0 0 {name=x3}
 C {lab_pin.sym} 920 -30 0 0 {name=l70 lab=vdd}
 C {lab_pin.sym} 920 -10 0 0 {name=l71 lab=0}
 C {lab_pin.sym} 1080 -30 0 1 {name=l72 lab=x3}
@@ -86,7 +86,7 @@ C {gnd.sym} 1000 320 0 0 {name=l81 lab=0}
 C {vsource.sym} 1120 290 0 0 {name=Vb3 value=0.8}
 C {lab_pin.sym} 1120 260 0 1 {name=l82 lab=b3}
 C {gnd.sym} 1120 320 0 0 {name=l83 lab=0}
-C {lpscdac_s2.sym} 1300 0 0 0 {name=x4}
+C {lpscdac_s2_attempt1.sym} 1300 0 0 0 {name=x4}
 C {lab_pin.sym} 1220 -30 0 0 {name=l90 lab=vdd}
 C {lab_pin.sym} 1220 -10 0 0 {name=l91 lab=0}
 C {lab_pin.sym} 1380 -30 0 1 {name=l92 lab=x4}

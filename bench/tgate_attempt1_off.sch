@@ -14,7 +14,7 @@ C {gnd.sym} -240 -130 0 0 {name=l4 lab=0}
 C {vsource.sym} -120 -160 0 0 {name=Vhalf value=\{0.5/fclk\}}
 C {lab_pin.sym} -120 -190 0 0 {name=l5 lab=half}
 C {gnd.sym} -120 -130 0 0 {name=l6 lab=0}
-C {lpscdac_s2.sym} 100 0 0 0 {name=xhigh}
+C {lpscdac_s2_attempt1.sym} 100 0 0 0 {name=xhigh}
 C {lab_pin.sym} 20 -30 0 0 {name=l10 lab=0}
 C {lab_pin.sym} 20 -10 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 180 -30 0 1 {name=l12 lab=xh}
@@ -27,7 +27,7 @@ C {gnd.sym} 100 190 0 0 {name=l17 lab=0}
 C {vsource.sym} 220 160 0 0 {name=Vfbh value=0.15}
 C {lab_pin.sym} 220 130 0 1 {name=l18 lab=fbh}
 C {gnd.sym} 220 190 0 0 {name=l19 lab=0}
-C {lpscdac_s2.sym} 500 0 0 0 {name=xlow}
+C {lpscdac_s2_attempt1.sym} 500 0 0 0 {name=xlow}
 C {lab_pin.sym} 420 -30 0 0 {name=l30 lab=0}
 C {lab_pin.sym} 420 -10 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 580 -30 0 1 {name=l32 lab=xl}
