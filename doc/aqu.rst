@@ -25,10 +25,11 @@ aqu::tgate
 
 ::
 
-    aqu::tgate ?-name aqu_tgate? ?-wn 4? ?-wp 12? ?-l 0.15? ?-finger 2?
-               ?-well vdd|pin? ?-ntype nfet_01v8? ?-ptype pfet_01v8?
+    aqu::tgate ?-name aqu_tgate? ?-structure single|tee? ?-driver none|boost?
+               ?-wn 4? ?-wp 12? ?-wpy (-wp)? ?-l 0.15? ?-lp (-l)? ?-lpy (-lp)? ?-finger 2?
+               ?-well vdd|pin? ?-cb 2.5p? ?-clamp 16? ?-ntype nfet_01v8? ?-ptype pfet_01v8?
 
-A transmission gate of one nfet and one pfet, side by side, each in the generator's own tap ring. Each device has an even number of fingers, the fewest that keep a finger at or below ``-finger`` and on the 5 nm grid. X is on the inner diffusion strips, which are shared by two fingers, so the junction on X is the smaller one. Y is on the outer strips.
+A transmission gate of one nfet and one pfet, side by side, each in the generator's own tap ring. A device is one finger when its width is below ``-finger``, or else an even number of fingers, the fewest that keep a finger at or below ``-finger`` and on the 5 nm grid. With two fingers or more, X is on the inner diffusion strips, which are shared by two fingers, so the junction on X is the smaller one. Y is on the outer strips.
 
 =========  =========  ===================================================
 Port       Layer      Connects
@@ -42,15 +43,33 @@ VDD        metal1     n+ ring of the pfet, with ``-well vdd``
 NWELL      metal1     n+ ring of the pfet, with ``-well pin``
 =========  =========  ===================================================
 
+With ``-structure tee`` the gate is two transmission gates in series, X to a midpoint M and M to Y, in one row, and an nfet of 1 um pulls M to VREFN while RST is high. The Y half has its own pfet, ``-wpy`` wide and ``-lpy`` long. With ``-driver boost`` the pfet gates go to an inner node G instead of ENB, and the cell adds the driver that boosts G. ENB feeds two inverters from VDD, whose output P drives the bottom plates of Cb, MIM units of ``-cb`` in total with their top plates on G, and an inverter supplied from VREFP, whose output K drives the clamp, a pfet of ``-clamp`` um from VREFP to G. While ENB is low, G sits about VREFP − VDD · Cb / (Cb + C_G). While ENB is high the clamp holds G at VREFP. The n-well of every pfet on G, and of the clamp and the K inverter, is on VREFP. The driver is a row above the gate and Cb a column of units above the driver. G, M, K, P and PN are labelled. The ports are, in order:
+
+=============  ================================================================
+Call           Ports
+=============  ================================================================
+single, none   X Y EN ENB VSS VDD (or NWELL)
+tee, none      X Y EN ENB RST VSS VDD (or NWELL) VREFN
+single, boost  X Y EN ENB VSS VDD VREFP
+tee, boost     X Y EN ENB RST VSS VDD VREFP VREFN
+=============  ================================================================
+
 =========  ====================================  ===========================================
 Option     Range                                 Note
 =========  ====================================  ===========================================
--wn, -wp   2 to 400                              total width; two fingers of 1 um at least
--l         the kit's shortest gate (0.15) to 10  on the 5 nm grid
+-wn, -wp   1 to 400                              total width; fingers of 1 um at least
+-wpy       1 to 400                              only with ``-structure tee``
+-l         the nfet's shortest gate to 10        on the 5 nm grid; also the pfets' unless -lp
+-lp, -lpy  the pfet's shortest gate to 10        0.15 for pfet_01v8, 0.35 for pfet_01v8_lvt
 -finger    1 to 10                               widest finger
+-well      vdd or pin                            refused with ``-driver boost``
+-cb        0.5 pF to 10 pF                       only with ``-driver boost``
+-clamp     1 to 40                               only with ``-driver boost``
 -ntype     an nfet of the kit                    nfet_01v8, nfet_01v8_lvt
 -ptype     a pfet of the kit                     pfet_01v8, pfet_01v8_lvt, pfet_01v8_hvt
 =========  ====================================  ===========================================
+
+Each length is checked against the kit's shortest gate of its own device, and an error names the option that carried the value: ``-ptype pfet_01v8_lvt -l 0.15`` is refused naming ``-l``, and accepted with ``-lp 0.35``, which leaves the nfet at 0.15 um.
 
 The narrowest finger is 1 um because each strip carries a via to the X bus and another strip of the same device a via to the Y bus, both inside the strip. Below an L of 0.26 um the generator puts the gate contacts alternately above and below the fingers. Both rows are joined on metal2 bars and the bars on a metal3 strap at the outer side of each device.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the twelve findings of the design review of the plan, the second the cases of a second review. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the later work that will.
+The first table holds the twelve findings of the design review of the plan, the second the cases of a second review, and the third the findings of the review of the change to S2. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the later work that will.
 
 Findings of the design review
 -----------------------------
@@ -24,12 +24,12 @@ Findings of the design review
      - S2 was sized in the middle of the range. Its weak point is the top of the range of FB at −40 °C, where the unit gate has 36 kohm at 0.9 V in ss.
      - blocks row 5
      - The worst steps include a 1 after ones and a 0 after zeros. S2 is sized by transients at ss, sf and fs at −40 °C together with VCM.
-     - The resistance of S2 at 0.6, 0.8 and 0.9 V at ss_cold, sf_cold and fs_cold is printed by the tgate bench (doc/tgate_ratio.rst). At 0.9 V it is 5.9 kohm at ss_cold, above the budget of 2.9 kohm. Later: the share bench at all nine corners.
+     - The resistance of S2 at 0.6, 0.8 and 0.9 V is printed by the tgate bench at all nine corners (doc/tgate_ratio.rst). The first attempt had 5.9 kohm at 0.9 V at ss_cold, above the budget of 2.9 kohm. The second attempt, whose pfets are boosted, stays below 1.6 kohm at every level and corner. Later: the share bench at all nine corners.
    * - 3
      - The S2 that row 5 needs puts 15 to 45 fF on X, which moves β by 1.2 % to 4.2 %, about 30 % of it with the voltage.
      - blocks row 3
      - β from two runs that differ in one bit, X on the inner strips of S2, a MIM of about ten times the fixed part of Cx on FB, β at both ends of the range.
-     - ``aqu::tgate`` puts X on the inner strips. In the extracted lpscdac_s2 each nfet finger has 0.33 um² of drain on X against 0.62 um² on Y. Later: the share bench and a hand calculation of Cx.
+     - ``aqu::tgate`` puts X on the inner strips. In the extracted lpscdac_s2_attempt1 each nfet finger has 0.33 um² of drain on X against 0.62 um² on Y. The second attempt is sized for about 1.15 kohm rather than the lowest resistance, and its extracted wiring on X is 3.2 fF. Its β spreads by 1.0 % over corners and operating points in the schematic study (``make study``). Later: the share bench and a hand calculation of Cx.
    * - 4
      - β and γ were carried back with τ instead of the phase 2 decay R(C_lp,fb + Cs), so β read −0.48 % to +2.3 % and τ 0.59 % low.
      - wrong figures in rows 1 and 3
@@ -64,7 +64,7 @@ Findings of the design review
      - tg_pfet_third cannot be caught while row 6 fails at some corner on the clean design.
      - a fault not caught
      - The fault stays pending with that reason.
-     - signoff/pending. Row 6 fails at 7 of 9 corners after the first attempt.
+     - Row 6 holds at all nine corners with the second attempt, and the fault tg_pfet_third (tests/faults/tg_pfet_third.patch) is caught by row 6 at all nine corners in ``signoff run``.
    * - 11
      - trim_segment_short is caught only at the four hot corners.
      - a fault caught at fewer corners
@@ -74,7 +74,7 @@ Findings of the design review
      - Row 6 spreads by 4.4 to 7.6 over the corners against the 1.56 that the window allows.
      - row 6 at risk of being out of reach
      - Three recorded attempts, and out_of_reach records in the locked row if none reaches the window.
-     - First attempt recorded in doc/tgate_ratio.rst: spread 4.2 with the n-well on VREFP, 7.1 on VDD, on the extracted cells. Later: attempts 2 and 3.
+     - First attempt recorded in doc/tgate_ratio.rst: spread 4.2 with the n-well on VREFP, 7.1 on VDD, on the extracted cells. The second attempt, a T-switch with boosted lvt pfets, meets the window at all nine corners with a spread of 1.31 on the cell extracted with resistance. No third attempt is needed.
 
 Cases of the second review
 --------------------------
@@ -104,4 +104,39 @@ Each case was run as the shortest simulation that shows it. The decks are in ben
      - With the bodies of S2 on FB, X at 1.2 V and FB at 0.22 V forward-bias the pfet's drain junction, and 0.83 mA flows into FB while S2 is off, 42 times Cs·1.2 V in half a period. The mirror case, X at 0 V and FB at 0.8 V, passes 32 uA through the nfet's junction (case3_bodies).
      - the second attempt of row 6 fails the DAC
      - An attempt for row 6 counts only if it also isolates X from FB in phase 1. The second attempt must switch the bodies to safe rails while S2 is off, or be dropped.
-     - The project's row s2_isolation: the tgate_off bench holds lpscdac_s2 off at both ends of the swing at every corner, with at most 0.1 % of Cs·1.2 V in half a period. The gate with its n-well on VREFP passes 0.002 % at ff_hot. Listed in signoff/pending under lpscdac:spec:ron_ratio*.
+     - The project's rows s2_isolation and s2_isolation_attempt1: bench/tgate_off.sch and bench/tgate_attempt1_off.sch hold each S2 off at both ends of the swing at every corner, with at most 0.1 % of Cs·1.2 V in half a period. The second attempt ties no body to FB and keeps its wells on VREFP.
+
+Findings of the review of the S2 change
+---------------------------------------
+
+These findings come with the second attempt at row 6, the lvt pfet whose gate G is boosted to about VREFP − VDD (doc/tgate_ratio.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - With G clamped at VREFP in phase 1 and X at 1.2 V, the lvt pfet has no gate drive and leaks into FB, 14 uA at fs and 125 °C, which raises β to 0.149.
+     - blocks row 3 and s2_isolation at the hot corners
+     - S2 is a T-switch whose midpoint is pulled to VREFN in phase 1, so the X-side pfet leaks into VREFN. The Y-side pfet sees FB against a gate at VREFP and is 0.5 um long to cut its leak. The three-level gate of the plan was studied and dropped, because its phase 1 capacitor loads G in phase 2 and G reaches only −0.02 to +0.13 V.
+     - The row s2_isolation on bench/tgate_off.sch with the driver clocked, at all nine corners: 0.019 % at worst (fs_hot) in the ``signoff run`` of the commit named in doc/tgate_ratio_tables.rst. β after runs of 0s and of 1s in bench/study/beta.spice at all nine corners (``make study``): 0.0902 to 0.0912 with the T-switch.
+   * - 14
+     - A restart with G at VREFP and PHI2B low pushes G to about 2.85 V.
+     - oxide overstress and injection on every restart
+     - The clock stops, resets and powers up only with PHI2 low (doc/lpscdac.rst, port rules). The clamp of the driver turns on before Cb pushes G up, so a restart that breaks the rule still holds G to about 0.2 V above VREFP.
+     - The row s2_oxide on bench/tgate_stress.sch, which includes a restart with G at VREFP and PHI2B low, at all nine corners: 1.840 V at worst against 1.98 V. The stretch row s2_junction prints the forward bias of the clamp's drain at the restart, 0.21 V at worst.
+   * - 15
+     - A DC deck cannot see the boost: Cb is open and G sits at VREFP.
+     - row 6 and tg_pfet_third unjudgeable
+     - bench/tgate.sch is a transient with the drawn driver clocked, sampling late in phase 2 of the second period. No source stands in for G.
+     - Row 6 at all nine corners, 0.880 to 1.151. G's level is compared with VREFP − VDD · Cb / (Cb + C_G) from the extracted netlist by bench/gate_level.py, row s2_gate_hand at tt (tests/gate_level.test holds the script to a stand-in netlist). The fault tg_pfet_third is caught at all nine corners.
+   * - 16
+     - If VCM is driven before VREFP is up, FB forward-biases the drains of S2's pfets into their n-well on VREFP.
+     - injection at power-up
+     - VREFP is up before the integrator drives VCM (doc/lpscdac.rst, port rules).
+     - Not simulated yet. The power-up case belongs to the smoke bench of the whole DAC.

@@ -7,7 +7,7 @@ On a fresh machine two commands do everything:
     make            # every layout (.mag and GDS), xschem view, LVS netlist and bench deck
     make check      # the project's own tests, then signoff run on what make built
 
-`make test` runs the tests alone (it builds the bench decks first, as the benches are tested on stand-in cells). Its last line is `N passed, N failed`, and it exits non-zero on any failure. `make doc` rewrites the generated tables of doc/tgate_ratio.rst from the last signoff run, and `make review` runs the decks of the second review of the plan. `.ci/run` installs what is missing, builds from a clean tree, prints `signoff/pending` and runs `make check`, printing the time of each stage.
+`make test` runs the tests alone (it builds the bench decks first, as the benches are tested on stand-in cells). Its last line is `N passed, N failed`, and it exits non-zero on any failure. `make doc` rewrites the generated tables of doc/tgate_ratio.rst from the last signoff run, `make review` runs the decks of the second review of the plan, and `make study` runs the schematic study of the structures for S2 at the nine corners (about 24 CPU-minutes; `make -j4 study` shares them out). `.ci/run` installs what is missing, builds from a clean tree, prints `signoff/pending` and runs `make check`, printing the time of each stage.
 
 ## Tools
 
@@ -16,6 +16,7 @@ On a fresh machine two commands do everything:
 | Magic 8.3 with the kit's startup file | draws the cells through the kit's device generators |
 | xschem with the kit's xschemrc | netlists the cell schematics (the schematics for LVS) and the benches |
 | ngspice, netgen, KLayout | simulation, LVS and DRC, run by signoff |
+| python3 | the post scripts of the benches (bench/oxide.py, bench/gate_level.py) and the table generator |
 | `signoff` | the project's sign-off command |
 
 `signoff` judges what make has built: DRC, LVS, extraction, the lock of the specification and every row of it at every corner. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything failing is listed in `signoff/pending`, which CI prints.
@@ -28,14 +29,14 @@ The kit is sky130A under `$PDK_ROOT` (default /opt/pdk). xschem in batch mode ne
 |---|---|
 | aqu/ | the package, one file a primitive, and the xschem writer |
 | cells/ | one script for each signed cell, calling aqu with that cell's parameters |
-| bench/ | xschem testbenches, the project's xschemrc, and bench/review with the decks of the second review (`make review`) |
+| bench/ | xschem testbenches, their post scripts, the project's xschemrc, bench/review with the decks of the second review (`make review`) and bench/study with the schematic study of S2 (`make study`) |
 | signoff/ | lpscdac.toml, the locked limits copy, pending |
-| tests/ | tcltest suite; tests/cases for inputs written here, tests/fixtures for files from elsewhere |
+| tests/ | tcltest suite; tests/cases for inputs written here, tests/fixtures for files from elsewhere, tests/faults for the patches of signoff's faults |
 | doc/ | reference manual, studies and the design review table |
 
 | Document | Contents |
 |---|---|
 | doc/aqu.rst | reference manual of the package |
-| doc/lpscdac.rst | the DAC and the rules it must follow when it is built |
-| doc/tgate_ratio.rst | the charge-sharing gate S2 and the first attempt at row 6 |
+| doc/lpscdac.rst | the DAC, the rules it must follow when it is built, and the port rules for the blocks around it |
+| doc/tgate_ratio.rst | the charge-sharing gate S2, its study and both attempts at row 6 |
 | doc/design_review.rst | the findings of both reviews of the plan and what covers each |
