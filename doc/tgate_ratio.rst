@@ -86,7 +86,7 @@ Extraction with resistance
 
 Every cell that carries a row, S2 of both attempts, is extracted with ``parasitics = "rc"``. An earlier trial of rc extraction on the first attempt gave 286 ohm at 0 V instead of 195 ohm and a ratio of 0.797 at tt, with about 138 ohm between each pfet strip and its bus.
 
-The 138 ohm sits in Magic's resistance network of each source and drain strip. For a pfet strip of 3.66 um on the X bus, Magic's netlist has 64.44 ohm from the via1 node to a node on the strip and 8.88 ohm from there to each of the two gate edges, and signoff's netlist removes that inner node by a star-to-delta step, which gives 2 · 64.44 + 8.88 = 137.8 ohm from the via node to each terminal. Re-extracting with one layer's resistance set to zero at a time, in a probe with modified copies of the kit's technology file that is not kept in the project, splits the 64.44 ohm into 58.5 ohm of licon, 4.5 ohm of via1, 1.1 ohm of mcon and 0.5 ohm of li1 and metal1, and the 8.88 ohm is p+ diffusion. By hand, with the values of the resist and contact sections of the kit's Magic technology file:
+The 138 ohm sits in Magic's resistance network of each source and drain strip. For a pfet strip of 3.66 um on the X bus, Magic's netlist has 64.44 ohm from the via1 node to a node on the strip and 8.88 ohm from there to each of the two gate edges, and signoff's netlist removes that inner node by a star-to-delta step, which gives 2 · 64.44 + 8.88 = 137.8 ohm from the via node to each terminal. Re-extracting with one layer's resistance set to zero at a time, in a probe with modified copies of the kit's technology file that is not kept in the project, splits the 64.44 ohm into 58.5 ohm of licon, 4.5 ohm of via1, 1.1 ohm of mcon and 0.5 ohm of li1 and metal1, and the 8.88 ohm is p+ diffusion. The hand calculation below takes the values of the resist and contact sections of the kit's Magic technology file:
 
 ======================================================  ============
 Part of one pfet strip of 3.66 um                       ohm
