@@ -719,30 +719,20 @@ proc aqu::tgate {args} {
     set parameters [dict create structure ${-structure} ntype $ntype ptype $ptype \
         wn [snap [expr {${-wn} / $nn}]] nn $nn wp [snap [expr {${-wp} / $np}]] np $np \
         l $l lp [snap $lp] well $well gate $gate]
-    set s2 {}
     set driver {}
     if {$tee} {
         dict set parameters wpy [snap [expr {$wpy / $npy}]]
         dict set parameters npy $npy
         dict set parameters lpy [snap $lpy]
     }
-    if {$tee || $boost} {
-        set s2 [s2_devices $parameters]
-    }
+    set s2 [s2_devices $parameters]
     if {$boost} {
         set driver [driver_devices [dict create wc [snap [expr {$clamp / $nc}]] nc $nc]]
     }
 
     # schematic: the transistors with drain on the inner strips, then Cb
     set devices {}
-    set table [concat $s2 $driver]
-    if {$table eq {}} {
-        set table [list \
-            [list device $ntype w [dict get $parameters wn] nf $nn l $l inner X outer Y gate EN body VSS] \
-            [list device $ptype w [dict get $parameters wp] nf $np l [snap $lp] inner X outer Y \
-                gate ENB body $well]]
-    }
-    foreach transistor $table {
+    foreach transistor [concat $s2 $driver] {
         set model [dict get $transistor device]
         set nf [dict get $transistor nf]
         lappend devices [dict create symbol sky130_fd_pr/$model.sym name M[expr {[llength $devices] + 1}] \
