@@ -109,6 +109,52 @@ proc aqu::arrange {pattern rows cols groups} {
     return $plan
 }
 
+# a group for each channel between columns, so that every unit has its
+# own group's channel on one side and no channel carries two groups
+proc aqu::channels {plan rows cols} {
+    set needs {}
+    for {set c 0} {$c < $cols} {incr c} {
+        set present {}
+        for {set r 0} {$r < $rows} {incr r} {
+            set group [dict get $plan $r,$c]
+            if {$group ni $present} {lappend present $group}
+        }
+        if {[llength $present] > 2} {
+            error "[join $present {, }] in column $c, and a column reaches only two channels"
+        }
+        lappend needs $present
+    }
+
+    set found [channelsearch $needs {}]
+    if {$found eq ""} {
+        error "groups in columns that no choice of one group a channel serves"
+    }
+    return $found
+}
+
+# depth first over the channels, left to right
+proc aqu::channelsearch {needs chosen} {
+    set j [llength $chosen]
+    if {$j > [llength $needs]} {
+        return $chosen
+    }
+    set candidates [lsort -unique [concat [lindex $needs [expr {$j - 1}]] [lindex $needs $j]]]
+    if {$candidates eq {}} {set candidates [list ""]}
+    foreach group $candidates {
+        if {$j > 0} {
+            set left [lindex $chosen end]
+            set ok 1
+            foreach need [lindex $needs [expr {$j - 1}]] {
+                if {$need ne $left && $need ne $group} {set ok 0}
+            }
+            if {!$ok} continue
+        }
+        set found [channelsearch $needs [concat $chosen [list $group]]]
+        if {$found ne ""} {return $found}
+    }
+    return ""
+}
+
 proc aqu::mimarray {args} {
     set command aqu::mimarray
     set o [options $command {
@@ -170,17 +216,13 @@ proc aqu::mimarray {args} {
         fail $command -groups "the counts add up to $sum, not the $total units of the array"
     }
 
-    # metal5 tracks over each column, one for each group
-    set plate [expr {$side - 0.39}]
-    set tracks [expr {int(($plate + 1.6) / 3.2 + 1e-9)}]
-    if {[llength $seen] > $tracks} {
-        fail $command -groups "[llength $seen] groups need more than the $tracks tracks\
-            that a [fmt $side] um unit holds"
-    }
     fresh $command $name
 
     set plan [arrange ${-pattern} $rows $cols $groups]
-    set pitchx [snap [expr {$side + 0.4 + 1.46 + 1.2}]]
+    if {[catch {channels $plan $rows $cols} channels]} {
+        fail $command -groups "the ${-pattern} pattern puts $channels"
+    }
+    set pitchx [snap [expr {$side + 4.8}]]
     set pitchy [snap [expr {$side + 0.4 + 1.2}]]
     set allrows [expr {$rows + 2 * $ring}]
     set allcols [expr {$cols + 2 * $ring}]
@@ -219,34 +261,76 @@ proc aqu::mimarray {args} {
             }
         }
 
-        # top plates: a metal5 strap per group over each active column,
-        # dropped to a metal4 bus above the array
-        set names [dict keys [dict create {*}$groups]]
-        set count [llength $names]
-        set bottom [expr {$ring * $pitchy - 0.8}]
-        set k -1
-        foreach group $names {
-            incr k
-            set busy [expr {$y2 + 1.6 + 3.2 * $k}]
-            set busx1 [expr {$ring * $pitchx - 0.8 - 3.2 * ($count - 1) / 2.0 - 0.8}]
-            set busx2 [expr {($ring + $cols - 1) * $pitchx + 3.2 * ($count - 1) / 2.0 + 1.6}]
-            rect metal4 $busx1 [expr {$busy - 0.8}] $busx2 [expr {$busy + 0.8}]
-            pin $group metal4 $busx1 [expr {$busy - 0.8}] [expr {$busx1 + 0.4}] [expr {$busy + 0.8}] [expr {$k + 2}]
-            for {set c 0} {$c < $cols} {incr c} {
-                set column [expr {($c + $ring) * $pitchx}]
-                set sx [expr {$column + 3.2 * ($k - ($count - 1) / 2.0)}]
-                set used 0
-                foreach unit $units {
-                    lassign $unit cx cy owner
-                    if {$owner eq $group && abs($cx - $column) < 1e-6} {
-                        rect via4 [expr {$sx - 0.8}] [expr {$cy - 0.8}] [expr {$sx + 0.8}] [expr {$cy + 0.8}]
-                        set used 1
-                    }
-                }
-                if {!$used} continue
-                rect metal5 [expr {$sx - 0.8}] $bottom [expr {$sx + 0.8}] [expr {$busy + 0.8}]
-                rect via4 [expr {$sx - 0.8}] [expr {$busy - 0.8}] [expr {$sx + 0.8}] [expr {$busy + 0.8}]
+        # every channel between columns holds a metal4 trunk between two
+        # shields on the bottom net, and every gap between rows a shield, so
+        # that a plate or a trunk sees no plate or trunk of another group
+        set inner [expr {$side / 2.0 + 0.25}]
+        set strip [expr {$side / 2.0 + 1.64}]
+        set trunk [expr {$side / 2.0 + 2.84}]
+        set outer [expr {$side / 2.0 + 4.04}]
+        for {set c 0} {$c < $allcols} {incr c} {
+            set cx [expr {$c * $pitchx}]
+            rect metal4 [expr {$cx + $inner}] $y1 [expr {$cx + $strip}] $y2
+            if {$c < $allcols - 1} {
+                rect metal4 [expr {$cx + $outer}] $y1 [expr {$cx + $outer + 0.5}] $y2
             }
+        }
+        for {set r 1} {$r < $allrows} {incr r} {
+            set low [expr {($r - 1) * $pitchy + $inner}]
+            set high [expr {$r * $pitchy - $inner}]
+            for {set c 0} {$c < $allcols} {incr c} {
+                set cx [expr {$c * $pitchx}]
+                set left [expr {$c == 0 ? $x1 : $cx - $pitchx + $outer}]
+                rect metal4 $left $low [expr {$cx + $strip}] $high
+            }
+        }
+
+        # top plates: a metal5 stub from each plate to the trunk of its group
+        # on one side, and a bus above or below the array for each group
+        set names [dict keys [dict create {*}$groups]]
+        set edges [dict create]
+        set count {top 0 bottom 0}
+        foreach group $names {
+            set edge [expr {[dict get $count top] > [dict get $count bottom] ? "bottom" : "top"}]
+            dict set edges $group [list $edge [dict get $count $edge]]
+            dict incr count $edge
+        }
+        set reach [expr {$side / 2.0 - 1.6}]
+        set trunks [dict create]
+        foreach unit $units {
+            lassign $unit cx cy group
+            if {$group eq ""} continue
+            set c [expr {round($cx / $pitchx) - $ring}]
+            set j [expr {[lindex $channels $c] eq $group ? $c : $c + 1}]
+            set tx [expr {($j + $ring - 1) * $pitchx + $trunk}]
+            set vx [expr {$tx < $cx ? $cx - $reach : $cx + $reach}]
+            foreach x [list $vx $tx] {
+                rect via4 [expr {$x - 0.8}] [expr {$cy - 0.8}] [expr {$x + 0.8}] [expr {$cy + 0.8}]
+            }
+            rect metal5 [expr {min($vx, $tx) - 0.8}] [expr {$cy - 0.8}] [expr {max($vx, $tx) + 0.8}] [expr {$cy + 0.8}]
+            dict lappend trunks $group,$j $cy
+        }
+        set k 1
+        foreach group $names {
+            lassign [dict get $edges $group] edge order
+            if {$edge eq "top"} {
+                set busy [expr {$y2 + 1.6 + 3.2 * $order}]
+            } else {
+                set busy [expr {$y1 - 1.6 - 3.2 * $order}]
+            }
+            set xs {}
+            dict for {key ys} $trunks {
+                lassign [split $key ,] owner j
+                if {$owner ne $group} continue
+                set tx [expr {($j + $ring - 1) * $pitchx + $trunk}]
+                lappend xs $tx
+                set far [expr {$edge eq "top" ? [tcl::mathfunc::min {*}$ys] : [tcl::mathfunc::max {*}$ys]}]
+                rect metal4 [expr {$tx - 0.8}] [expr {min($far, $busy) - 0.8}] [expr {$tx + 0.8}] [expr {max($far, $busy) + 0.8}]
+            }
+            set busx1 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}]
+            set busx2 [expr {[tcl::mathfunc::max {*}$xs] + 0.8}]
+            rect metal4 $busx1 [expr {$busy - 0.8}] $busx2 [expr {$busy + 0.8}]
+            pin $group metal4 $busx1 [expr {$busy - 0.8}] [expr {$busx1 + 0.4}] [expr {$busy + 0.8}] [incr k]
         }
 
         # schematic: units by group, dummies with both plates on the bottom net

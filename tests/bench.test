@@ -111,3 +111,13 @@ test bench-stress-oxide "the stress bench's waveforms reach the oxide script" -b
     set figures [benchrun tgate_stress lpscdac_s2 s2_boost_oxide.spice {python3 bench/oxide.py}]
     expr {abs([dict get $figures oxide_max_v] - 1.7) < 2e-3}
 } -result 1
+
+# 0.8 fF at 1 MHz is 5.03 nA into B for 1 V on A
+test bench-coupling-standin "the coupling bench reads the stand-in's 0.8 fF" -body {
+    set figures [benchrun mimarray_coupling aqu_mimarray mim_coupling.spice]
+    near [dict get $figures group_coupling_ff] 0.8
+} -result 1
+
+test bench-coupling-no-cell "no cell, no figure" -body {
+    dict exists [benchrun mimarray_coupling aqu_mimarray ""] group_coupling_ff
+} -result 0

@@ -1,5 +1,4 @@
-# values just past each limit; a 1 pF unit is 22.21 um wide, which holds
-# seven metal5 tracks
+# values just past each limit
 foreach {name call pattern} {
     rows-zero        {aqu::mimarray -rows 0}                     {*option -rows:*}
     rows-over        {aqu::mimarray -rows 17}                    {*option -rows:*}
@@ -14,7 +13,7 @@ foreach {name call pattern} {
     groups-duplicate {aqu::mimarray -groups {A 8 A 8}}           {*option -groups:*}
     groups-zero      {aqu::mimarray -groups {A 0 B 16}}          {*option -groups:*}
     groups-odd-list  {aqu::mimarray -groups {A 8 B}}             {*option -groups:*}
-    groups-tracks    {aqu::mimarray -groups {A 2 B 2 C 2 D 2 E 2 F 2 G 2 H 2}} {*option -groups:*}
+    groups-channels  {aqu::mimarray -groups {A 2 B 2 C 2 D 2 E 2 F 2 G 2 H 2}} {*option -groups:*}
 } {
     test mimarray-refuses-$name "refused: $call" \
         -body [list refusal $call] -match glob -result $pattern
@@ -84,3 +83,24 @@ test mimarray-interleave-schematic "three units a side and fourteen dummies" -bo
     {sky130_fd_pr/cap_mim_m3_1.sym MF=3 c0=a c1=BOT} \
     {sky130_fd_pr/cap_mim_m3_1.sym MF=3 c0=b c1=BOT} \
     {sky130_fd_pr/cap_mim_m3_1.sym MF=14 c0=BOT c1=BOT}]
+
+# channels: a group each, every unit beside its own
+test mimarray-channels-two "two groups alternate along the channels" -body {
+    aqu::channels [aqu::arrange centroid 4 4 {A 8 B 8}] 4 4
+} -result {A B A B A}
+
+test mimarray-channels-single "a column of one group leaves the other channel free" -body {
+    aqu::channels {0,0 A 1,0 A 0,1 A 1,1 B} 2 2
+} -result {A A B}
+
+test mimarray-channels-three-in-column "three groups in a column cannot be reached" -body {
+    aqu::channels {0,0 A 1,0 B 2,0 C} 3 1
+} -returnCodes error -match glob -result {A, B, C in column 0*}
+
+test mimarray-channels-conflict "the middle column takes the channels that its neighbours need" -body {
+    aqu::channels {0,0 A 1,0 B 0,1 A 1,1 C 0,2 A 1,2 B} 2 3
+} -returnCodes error -match glob -result {groups in columns*}
+
+test mimarray-refuses-unroutable "refused: a pattern that puts three groups in a column" -body {
+    refusal {aqu::mimarray -name aqu_mim_three -rows 3 -cols 1 -dummies 0 -pattern interleave -groups {A 1 B 1 C 1}}
+} -match glob -result {*option -groups:*A, B, C in column 0*}
