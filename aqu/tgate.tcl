@@ -1,19 +1,25 @@
-# one finger under widest, or an even count of fingers of at most widest on
-# the grid, so that X sits on the inner strips
+# the generator draws a gate about its centre, so a size on an odd 5 nm
+# step comes out 5 nm larger than the schematic's
+proc aqu::centred {size} {
+    return [expr {abs(round($size * 100) - $size * 100) < 1e-4}]
+}
+
+# one finger under widest, or an even count of fingers of at most widest
+# in 0.01 um steps, so that X sits on the inner strips
 proc aqu::fingers {command option width widest narrowest} {
-    if {$width < $widest - 1e-9 && abs([snap $width] - $width) < 1e-6} {
+    if {$width < $widest - 1e-9 && [centred $width]} {
         return 1
     }
     for {set count 2} {$count <= 400} {incr count 2} {
         set finger [expr {$width / $count}]
         if {$finger > $widest + 1e-9} continue
         if {$finger < $narrowest - 1e-9} break
-        if {abs([snap $finger] - $finger) < 1e-6} {
+        if {[centred $finger]} {
             return $count
         }
     }
     fail $command $option "[fmt $width] is neither one finger under [fmt $widest] nor an even\
-        number of fingers of [fmt $narrowest] to [fmt $widest] on the [fmt $aqu::grid] grid"
+        number of fingers of [fmt $narrowest] to [fmt $widest] in 0.01 um steps"
 }
 
 # places a kit transistor with its tap ring, its left edge on x and its
@@ -661,8 +667,8 @@ proc aqu::tgate {args} {
     }
     foreach {option length lmin} $lengths {
         within $command $option $length $lmin 10 "the kit's shortest gate is [fmt $lmin]"
-        if {abs([snap $length] - $length) > 1e-6} {
-            fail $command $option "[fmt $length] is off the [fmt $aqu::grid] grid"
+        if {![centred $length]} {
+            fail $command $option "[fmt $length] is not in 0.01 um steps"
         }
     }
 

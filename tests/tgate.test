@@ -5,6 +5,8 @@ foreach {name call pattern} {
     wn-kit         {aqu::tgate -wn 0.41}         {*option -wn:*}
     l-kit          {aqu::tgate -l 0.145}         {*option -l:*}
     l-grid         {aqu::tgate -l 0.152}         {*option -l:*}
+    l-odd-step     {aqu::tgate -l 0.155}         {*option -l:*}
+    wn-odd-step    {aqu::tgate -wn 1.505}        {*option -wn:*}
     wp-fingers     {aqu::tgate -wp 12.01}        {*option -wp:*}
     finger-narrow  {aqu::tgate -finger 0.995}    {*option -finger:*}
     well-choice    {aqu::tgate -well substrate}  {*option -well:*}
@@ -146,7 +148,7 @@ test tgate-lvt-lp "-lp 0.35 gives the lvt pfet its length and the nfet keeps 0.1
 
 # fingers: one under -finger, else an even count with X on the inner strips
 test fingers-one "a width under -finger is one finger" -body {
-    list [aqu::fingers t -wn 2 4 1] [aqu::fingers t -wn 1.995 2 1] [aqu::fingers t -wn 1 4 1]
+    list [aqu::fingers t -wn 2 4 1] [aqu::fingers t -wn 1.99 2 1] [aqu::fingers t -wn 1 4 1]
 } -result {1 1 1}
 
 test fingers-even "a width of -finger or more splits evenly" -body {
