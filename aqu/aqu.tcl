@@ -297,5 +297,8 @@ proc aqu::write {cell folder} {
 source [file join $aqu::here xschem.tcl]
 source [file join $aqu::here tgate.tcl]
 source [file join $aqu::here mimarray.tcl]
+source [file join $aqu::here resarray.tcl]
+source [file join $aqu::here pair.tcl]
+source [file join $aqu::here guardring.tcl]
 
 package provide aqu 0.1

@@ -3,9 +3,13 @@ namespace eval aqu::xschem {
     variable pitch 200
 }
 
-# pin centres of a kit symbol, as a dict name -> {x y}
+# pin centres of a kit symbol, or of one that aqu wrote, as a dict
+# name -> {x y}
 proc aqu::xschem::pins {symbol} {
     set path [file join $aqu::kit libs.tech xschem $symbol]
+    if {![file exists $path] && [file exists [file join $aqu::xschemdir $symbol]]} {
+        set path [file join $aqu::xschemdir $symbol]
+    }
     set handle [open $path]
     set text [read $handle]
     close $handle

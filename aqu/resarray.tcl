@@ -1,0 +1,217 @@
+# the kit's fixed-width devices of a resistor family, narrowest first,
+# each as {width device lmin}
+proc aqu::reswidths {type} {
+    variable kit
+    set variants {}
+    foreach defaults [info commands ::sky130::sky130_fd_pr__res_${type}_*_defaults] {
+        if {![regexp {sky130_fd_pr__(res_\w+)_defaults$} $defaults -> device]} continue
+        set symbol [file join $kit libs.tech xschem sky130_fd_pr $device.sym]
+        if {[info commands ::sky130::sky130_fd_pr__${device}_draw] eq "" || ![file exists $symbol]} {
+            continue
+        }
+        set parameters [$defaults]
+        if {![dict exists $parameters wmin] || [dict get $parameters wmin] != [dict get $parameters wmax]} {
+            continue
+        }
+        lappend variants [list [fmt [dict get $parameters wmin]] $device [dict get $parameters lmin]]
+    }
+    return [lsort -real -index 0 $variants]
+}
+
+# a closed p+ tap ring around the hole x1 y1 x2 y2, with li1 and met1 over all of it
+proc aqu::resring {x1 y1 x2 y2 width} {
+    set outer [list [expr {$x1 - $width}] [expr {$y1 - $width}] [expr {$x2 + $width}] [expr {$y2 + $width}]]
+    lassign $outer ox1 oy1 ox2 oy2
+    foreach side [list \
+        [list $ox1 $oy1 $ox2 $y1] [list $ox1 $y2 $ox2 $oy2] \
+        [list $ox1 $y1 $x1 $y2] [list $x2 $y1 $ox2 $y2]] {
+        foreach layer {psc mcon metal1} {
+            rect $layer {*}$side
+        }
+    }
+    return $outer
+}
+
+proc aqu::resarray {args} {
+    set command aqu::resarray
+    set o [options $command {
+        {-name name aqu_resarray}
+        {-type choice xhigh_po {xhigh_po}}
+        {-w number 0.69}
+        {-l number 1.26}
+        {-segments integer 8}
+        {-dummies integer 2}
+        {-join choice series {series apart}}
+        {-taps list {}}
+    } $args]
+    dict with o {}
+    set name ${-name}
+    set segments ${-segments}
+    set dummies ${-dummies}
+
+    # the width picks the kit's device of that width
+    set variants [reswidths ${-type}]
+    if {$variants eq {}} {
+        fail $command -type "the kit has no res_${-type} device of fixed width"
+    }
+    set device ""
+    foreach variant $variants {
+        lassign $variant width candidate shortest
+        if {abs($width - ${-w}) < 1e-6} {
+            set device $candidate
+            set lmin $shortest
+        }
+    }
+    if {$device eq ""} {
+        set widths [join [lmap variant $variants {lindex $variant 0}] ", "]
+        fail $command -w "[show ${-w}] is not a width of res_${-type} (the kit has $widths)"
+    }
+    set w [fmt ${-w}]
+
+    # the generator draws l less 0.16 um from the centre, so l keeps to 0.01 um;
+    # magic's drc wants 0.35 um of drawn body, 0.01 um more than the kit's lmin
+    set l ${-l}
+    set shortest [expr {max($lmin, 0.35 + 0.16)}]
+    within $command -l $l $shortest 100 "0.35 um of drawn body at least"
+    if {abs(round($l * 100) - $l * 100) > 1e-6} {
+        fail $command -l "[show $l] is not a multiple of 0.01 um"
+    }
+    set l [fmt $l]
+    within $command -segments $segments 1 64
+    within $command -dummies $dummies 0 4
+
+    # taps: increasing counts of segments, series only
+    set taps {}
+    foreach entry ${-taps} {
+        if {${-join} ne "series"} {
+            fail $command -taps "taps need -join series"
+        }
+        if {[catch {integer $entry} count]} {
+            fail $command -taps "'$entry' is not an integer"
+        }
+        if {$segments == 1} {
+            fail $command -taps "a single segment has no place for a tap"
+        }
+        if {$count < 1 || $count > $segments - 1} {
+            fail $command -taps "$count is outside 1 to [expr {$segments - 1}]"
+        }
+        if {$taps ne {} && $count <= [lindex $taps end]} {
+            fail $command -taps "$count does not follow [lindex $taps end]"
+        }
+        lappend taps $count
+    }
+    fresh $command $name
+
+    set columns [expr {$segments + 2 * $dummies}]
+    set symbol sky130_fd_pr/$device.sym
+
+    build $name {
+        # segments at the kit's pitch, which is the generator's spacing of 0.48 um
+        # between contact heads; dummies take the same pitch. Each segment is its
+        # own instance rather than one gencell with nx, because the layout check
+        # judges an array in the cell that holds the units, and the dummy ties
+        # must be drawn in that cell.
+        set parameters [list w $w l $l m 1 nx 1 guard 0]
+        set pitch [snap [expr {$w + 0.48}]]
+        for {set c 0} {$c < $columns} {incr c} {
+            set k [expr {$c - $dummies + 1}]
+            if {$k < 1} {
+                set instance D[expr {$c + 1}]
+            } elseif {$k > $segments} {
+                set instance D[expr {$c - $segments + 1}]
+            } else {
+                set instance R$k
+            }
+            # gencell drops the new instance at the box, and magic refuses one
+            # that lands exactly on another of the same cell
+            box values [fmt [expr {$c * $pitch}]]um 0 [fmt [expr {$c * $pitch}]]um 0
+            lassign [place $instance $device [expr {$c * $pitch}] 0 $parameters] x1 y1 x2 y2
+            if {$c == 0} {
+                lassign [extent metal1 $x1 0 $x2 $y2] px1 top1 px2 top2
+                lassign [extent metal1 $x1 $y1 $x2 0] - bottom1 - bottom2
+                set half [expr {($px2 - $px1) / 2.0}]
+                set head [list $y1 $y2]
+            }
+        }
+        lassign $head y1 y2
+
+        # pads: metal1 over each contact head
+        set pads [dict create]
+        for {set c 0} {$c < $columns} {incr c} {
+            set cx [expr {$c * $pitch}]
+            dict set pads $c top [list [expr {$cx - $half}] $top1 [expr {$cx + $half}] $top2]
+            dict set pads $c bottom [list [expr {$cx - $half}] $bottom1 [expr {$cx + $half}] $bottom2]
+        }
+
+        # tap ring at the generator's 0.48 um from the heads
+        set hole [list [expr {-$w / 2.0 - 0.48}] [expr {$y1 - 0.48}] \
+            [expr {($columns - 1) * $pitch + $w / 2.0 + 0.48}] [expr {$y2 + 0.48}]]
+        lassign $hole hx1 hy1 hx2 hy2
+        lassign [resring {*}$hole 0.41] ox1 oy1 ox2 oy2
+
+        # dummies: both heads on one metal1 plate that reaches the ring
+        if {$dummies > 0} {
+            rect metal1 $hx1 $bottom1 [expr {($dummies - 1) * $pitch + $half}] $top2
+            rect metal1 [expr {($columns - $dummies) * $pitch - $half}] $bottom1 $hx2 $top2
+        }
+
+        # actives: joined head to head, or each brought out
+        set pins {}
+        set devices {}
+        set values [list L $l model $device spiceprefix X mult 1]
+        if {${-join} eq "series"} {
+            set net P
+            lappend pins [concat P [dict get $pads $dummies top]]
+            for {set k 1} {$k <= $segments} {incr k} {
+                set c [expr {$dummies + $k - 1}]
+                set end [expr {$k % 2 ? "bottom" : "top"}]
+                if {$k == $segments} {
+                    set next M
+                    set last [concat M [dict get $pads $c $end]]
+                } else {
+                    lassign [dict get $pads $c $end] bx1 by1
+                    lassign [dict get $pads [expr {$c + 1}] $end] - - bx2 by2
+                    rect metal1 $bx1 $by1 $bx2 $by2
+                    set tap [lsearch -exact $taps $k]
+                    if {$tap >= 0} {
+                        set next T[expr {$tap + 1}]
+                        lappend pins [list $next $bx1 $by1 $bx2 $by2]
+                    } else {
+                        set next J$k
+                    }
+                }
+                set top [expr {$k % 2 ? $net : $next}]
+                set bottom [expr {$k % 2 ? $next : $net}]
+                lappend devices [dict create symbol $symbol name R$k values $values \
+                    nets [list P $top M $bottom B B]]
+                set net $next
+            }
+            lappend pins $last
+        } else {
+            for {set k 1} {$k <= $segments} {incr k} {
+                set c [expr {$dummies + $k - 1}]
+                lappend pins [concat P$k [dict get $pads $c top]] [concat M$k [dict get $pads $c bottom]]
+                lappend devices [dict create symbol $symbol name R$k values $values \
+                    nets [list P P$k M M$k B B]]
+            }
+        }
+        lappend pins [list B $ox1 $oy1 $hx1 $hy2]
+
+        set ports {}
+        set index 0
+        foreach entry $pins {
+            pin {*}[linsert $entry 1 metal1] [incr index]
+            lappend ports [list [lindex $entry 0] inout]
+        }
+
+        # schematic: dummies as one device with both ends on B
+        if {$dummies > 0} {
+            lappend devices [dict create symbol $symbol name RD \
+                values [list L $l model $device spiceprefix X mult [expr {2 * $dummies}]] \
+                nets [list P B M B B B]]
+        }
+        xschem::write $name $ports $devices
+    }
+
+    return $name
+}

@@ -1,0 +1,138 @@
+# values just past each limit, and garbled or missing values
+foreach {name call pattern} {
+    unknown           {aqu::resarray -rows 4}                    {*unknown option -rows*}
+    missing-last      {aqu::resarray -segments 4 -w}             {*option -w: needs a value}
+    missing-before    {aqu::resarray -l -segments 4}             {*option -l: needs a value}
+    w-garbled         {aqu::resarray -w 0.69x}                   {*option -w:*}
+    w-empty           {aqu::resarray -w {}}                      {*option -w:*}
+    w-off-list        {aqu::resarray -w 0.7}                     {*option -w:*}
+    w-between         {aqu::resarray -w 1}                       {*option -w:*}
+    w-suffix          {aqu::resarray -w 0.69u}                   {*option -w:*}
+    l-garbled         {aqu::resarray -l 1..2}                    {*option -l:*}
+    l-short           {aqu::resarray -l 0.49}                    {*option -l:*}
+    l-long            {aqu::resarray -l 100.01}                  {*option -l:*}
+    l-grid            {aqu::resarray -l 1.265}                   {*option -l:*}
+    segments-zero     {aqu::resarray -segments 0}                {*option -segments:*}
+    segments-over     {aqu::resarray -segments 65}               {*option -segments:*}
+    segments-garbled  {aqu::resarray -segments 8x}               {*option -segments:*}
+    segments-real     {aqu::resarray -segments 2.5}              {*option -segments:*}
+    dummies-negative  {aqu::resarray -dummies -1}                {*option -dummies:*}
+    dummies-over      {aqu::resarray -dummies 5}                 {*option -dummies:*}
+    type-nokit        {aqu::resarray -type nokit}                {*option -type:*}
+    type-high         {aqu::resarray -type high_po}              {*option -type:*}
+    join-parallel     {aqu::resarray -join parallel}             {*option -join:*}
+    taps-zero         {aqu::resarray -segments 8 -taps {0 4}}    {*option -taps:*}
+    taps-last         {aqu::resarray -segments 8 -taps {4 8}}    {*option -taps:*}
+    taps-order        {aqu::resarray -segments 8 -taps {4 2}}    {*option -taps:*}
+    taps-repeat       {aqu::resarray -segments 8 -taps {2 2}}    {*option -taps:*}
+    taps-garbled      {aqu::resarray -segments 8 -taps {2 x}}    {*option -taps:*}
+    taps-list         {aqu::resarray -segments 8 -taps "\{2"}    {*option -taps:*}
+    taps-apart        {aqu::resarray -join apart -taps {2}}      {*option -taps:*}
+    taps-single       {aqu::resarray -segments 1 -taps {1}}      {*option -taps:*}
+    name-garbled      {aqu::resarray -name 1res}                 {*option -name:*}
+} {
+    test resarray-refuses-$name "refused: $call" \
+        -body [list refusal $call] -match glob -result $pattern
+}
+
+test resarray-errorcode "an error carries the option in its code" -body {
+    catch {aqu::resarray -w 0.7} message options
+    dict get $options -errorcode
+} -result {AQU OPTION -w}
+
+test resarray-widths "the widths come from the kit's generators" -body {
+    lmap variant [aqu::reswidths xhigh_po] {lindex $variant 0}
+} -result {0.35 0.69 1.41 2.85 5.73}
+
+test resarray-widths-message "a width off the list names the kit's widths" -body {
+    catch {aqu::resarray -w 0.7} message
+    set message
+} -result {aqu::resarray: option -w: 0.7 is not a width of res_xhigh_po (the kit has 0.35, 0.69, 1.41, 2.85, 5.73)}
+
+# series with two taps; segments alternate their ends, so the joins after 1
+# and 3 are at the bottom and the one after 2 at the top
+set sym [file join $aqu::xschemdir aqu_res_series.sym]
+set sch [file join $aqu::xschemdir aqu_res_series.sch]
+
+test resarray-series-make "a series string gives the cell, its name and both views" -body {
+    set name [aqu::resarray -name aqu_res_series -type xhigh_po -w 0.69 -segments 4 \
+        -dummies 1 -taps {1 2}]
+    list $name [expr {$name in [cellname list allcells]}] [file exists $sym] [file exists $sch]
+} -result {aqu_res_series 1 1 1}
+
+test resarray-series-symbol "the symbol lists P, the taps, M and B" -body {
+    symbolports $sym
+} -result {P T1 T2 M B}
+
+test resarray-series-ports "the layout has the same ports in the same order" -body {
+    load aqu_res_series
+    set names {}
+    for {set i [port first]} {$i >= 0 && $i <= [port last]} {set i [port $i next]} {
+        lappend names [port $i name]
+    }
+    set names
+} -result {P T1 T2 M B}
+
+test resarray-series-schematic "four segments in a string and two dummies on B" -body {
+    lmap device [dict get [schematic $sch] devices] {
+        describe $device {L mult model}
+    }
+} -result [list \
+    {sky130_fd_pr/res_xhigh_po_0p69.sym L=1.26 mult=1 model=res_xhigh_po_0p69 B=B M=T1 P=P} \
+    {sky130_fd_pr/res_xhigh_po_0p69.sym L=1.26 mult=1 model=res_xhigh_po_0p69 B=B M=T1 P=T2} \
+    {sky130_fd_pr/res_xhigh_po_0p69.sym L=1.26 mult=1 model=res_xhigh_po_0p69 B=B M=J3 P=T2} \
+    {sky130_fd_pr/res_xhigh_po_0p69.sym L=1.26 mult=1 model=res_xhigh_po_0p69 B=B M=J3 P=M} \
+    {sky130_fd_pr/res_xhigh_po_0p69.sym L=1.26 mult=2 model=res_xhigh_po_0p69 B=B M=B P=B}]
+
+# the pitch is 0.69 + 0.48 um; the outer columns are the dummies
+test resarray-series-dummies "metal1 crosses the dummies' bodies and no active one" -body {
+    load aqu_res_series
+    lmap column {0 1 2 3 4 5} {
+        set x [expr {$column * 1.17}]
+        expr {[aqu::extent metal1 [expr {$x - 0.1}] -0.1 [expr {$x + 0.1}] 0.1] ne {0 0 0.005 0.005}}
+    }
+} -result {1 0 0 0 0 1}
+
+test resarray-series-ring "the tap ring frames the cell on both sides" -body {
+    load aqu_res_series
+    lassign [aqu::bbox] x1 y1 x2 y2
+    list [aqu::extent psc $x1 -0.1 [expr {$x1 + 1}] 0.1] \
+        [aqu::extent psc [expr {$x2 - 1}] -0.1 $x2 0.1] \
+        [lindex [aqu::extent psc 2 $y1 3 [expr {$y1 + 1}]] 1] \
+        [lindex [aqu::extent psc 2 [expr {$y2 - 1}] 3 $y2] 3]
+} -result {{-1.235 -0.1 -0.825 0.1} {6.675 -0.1 7.085 0.1} -3.6 3.6}
+
+test resarray-refuses-existing-name "refused: a cell of that name exists" -body {
+    refusal {aqu::resarray -name aqu_res_series}
+} -match glob -result {*option -name:*}
+
+# each segment brought out, without dummies, at the widest width
+set sym [file join $aqu::xschemdir aqu_res_apart.sym]
+set sch [file join $aqu::xschemdir aqu_res_apart.sch]
+
+test resarray-apart-make "segments apart give the cell and both views" -body {
+    set name [aqu::resarray -name aqu_res_apart -w 5.73 -l 2 -segments 2 -dummies 0 -join apart]
+    list $name [expr {$name in [cellname list allcells]}] [file exists $sym] [file exists $sch]
+} -result {aqu_res_apart 1 1 1}
+
+test resarray-apart-symbol "the symbol lists both ends of each segment, then B" -body {
+    symbolports $sym
+} -result {P1 M1 P2 M2 B}
+
+test resarray-apart-schematic "one device a segment and none for dummies" -body {
+    lmap device [dict get [schematic $sch] devices] {
+        describe $device {L mult model}
+    }
+} -result [list \
+    {sky130_fd_pr/res_xhigh_po_5p73.sym L=2 mult=1 model=res_xhigh_po_5p73 B=B M=M1 P=P1} \
+    {sky130_fd_pr/res_xhigh_po_5p73.sym L=2 mult=1 model=res_xhigh_po_5p73 B=B M=M2 P=P2}]
+
+# one segment: its two ends are the ports
+test resarray-single "a single segment in series runs from P to M" -body {
+    set name [aqu::resarray -name aqu_res_single -w 0.35 -segments 1 -dummies 1]
+    lmap device [dict get [schematic [file join $aqu::xschemdir $name.sch]] devices] {
+        describe $device {L mult}
+    }
+} -result [list \
+    {sky130_fd_pr/res_xhigh_po_0p35.sym L=1.26 mult=1 B=B M=M P=P} \
+    {sky130_fd_pr/res_xhigh_po_0p35.sym L=1.26 mult=2 B=B M=B P=B}]
