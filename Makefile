@@ -1,20 +1,21 @@
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
-export PDK_ROOT PDK
+PYTHON_EXE ?= python3
+export PDK_ROOT PDK PYTHON_EXE
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM = xschem -n -s -q -x --rcfile bench/xschemrc --tcl 'set undo_type memory'
 SIGNOFF = signoff
 
-CELLS = aqu_tgate aqu_mimarray lpscdac_s2 lpscdac_s2_attempt1 lpscdac_s2_attempt1_vdd
-BENCHES = tgate tgate_off tgate_stress tgate_attempt1 tgate_attempt1_vdd tgate_attempt1_off
+CELLS = aqu_tgate aqu_mimarray aqu_resarray aqu_guardring aqu_pair aqu_pair_centroid aqu_mirror lpscdac_s2 lpscdac_s2_attempt1 lpscdac_s2_attempt1_vdd
+BENCHES = tgate tgate_off tgate_stress tgate_attempt1 tgate_attempt1_vdd tgate_attempt1_off mimarray_coupling
 AQU = $(wildcard aqu/*.tcl)
 
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 DECKS = $(BENCHES:%=build/bench/%.spice)
 
-.PHONY: all layouts netlists decks test check doc review study clean
+.PHONY: all layouts netlists decks test check check-layout doc review study clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists decks
@@ -42,6 +43,7 @@ build/netlist/%.spice: build/xschem/%.sch
 build/bench/tgate.spice build/bench/tgate_off.spice build/bench/tgate_stress.spice: build/xschem/lpscdac_s2.sym
 build/bench/tgate_attempt1.spice build/bench/tgate_attempt1_off.spice: build/xschem/lpscdac_s2_attempt1.sym
 build/bench/tgate_attempt1_vdd.spice: build/xschem/lpscdac_s2_attempt1_vdd.sym
+build/bench/mimarray_coupling.spice: build/xschem/aqu_mimarray.sym
 
 build/bench/%.spice: bench/%.sch bench/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -52,10 +54,16 @@ build/bench/%.spice: bench/%.sch bench/xschemrc
 test: decks
 	AQU_TESTS=tests $(MAGIC) tests/all.tcl
 
+# dummies of every array and closure of every guard ring
+check-layout: layouts
+	$(PYTHON_EXE) check/layout.py $(LAYOUTS)
+
 # times each stage; signoff's exit status is kept
 check: all
 	@start=$$(date +%s); $(MAKE) --no-print-directory test; status=$$?; \
 	echo "stage test: $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); $(MAKE) --no-print-directory check-layout; status=$$?; \
+	echo "stage layout check: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(SIGNOFF) run signoff/lpscdac.toml; status=$$?; \
 	echo "stage signoff: $$(( $$(date +%s) - start )) s"; exit $$status
 

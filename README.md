@@ -5,9 +5,9 @@ aqulay is a Magic Tcl library of matched layout primitives for the SKY130 proces
 On a fresh machine two commands do everything:
 
     make            # every layout (.mag and GDS), xschem view, LVS netlist and bench deck
-    make check      # the project's own tests, then signoff run on what make built
+    make check      # the project's own tests and layout check, then signoff run on what make built
 
-`make test` runs the tests alone (it builds the bench decks first, as the benches are tested on stand-in cells). Its last line is `N passed, N failed`, and it exits non-zero on any failure. `make doc` rewrites the generated tables of doc/tgate_ratio.rst from the last signoff run, `make review` runs the decks of the second review of the plan, and `make study` runs the schematic study of the structures for S2 at the nine corners (about 24 CPU-minutes; `make -j4 study` shares them out). `.ci/run` installs what is missing, builds from a clean tree, prints `signoff/pending` and runs `make check`, printing the time of each stage.
+`make test` runs the tests alone (it builds the bench decks first, as the benches are tested on stand-in cells). Its last line is `N passed, N failed`, and it exits non-zero on any failure. `make check-layout` runs the layout check on every built cell, and `make check` runs it between the tests and signoff. `make doc` rewrites the generated tables of doc/tgate_ratio.rst from the last signoff run, `make review` runs the decks of the second review of the plan, and `make study` runs the schematic study of the structures for S2 at the nine corners (about 24 CPU-minutes; `make -j4 study` shares them out). `.ci/run` installs what is missing, builds from a clean tree, prints `signoff/pending` and runs `make check`, printing the time of each stage.
 
 ## Tools
 
@@ -17,6 +17,7 @@ On a fresh machine two commands do everything:
 | xschem with the kit's xschemrc | netlists the cell schematics (the schematics for LVS) and the benches |
 | ngspice, netgen, KLayout | simulation, LVS and DRC, run by signoff |
 | python3 | the post scripts of the benches (bench/oxide.py, bench/gate_level.py) and the table generator |
+| `$PYTHON_EXE` with the klayout module | the layout check, check/layout.py (`make check-layout`) |
 | `signoff` | the project's sign-off command |
 
 `signoff` judges what make has built: DRC, LVS, extraction, the lock of the specification and every row of it at every corner. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything failing is listed in `signoff/pending`, which CI prints.
@@ -29,6 +30,7 @@ The kit is sky130A under `$PDK_ROOT` (default /opt/pdk). xschem in batch mode ne
 |---|---|
 | aqu/ | the package, one file a primitive, and the xschem writer |
 | cells/ | one script for each signed cell, calling aqu with that cell's parameters |
+| check/ | the layout check: dummies of every cap and resistor array, closure of every guard ring |
 | bench/ | xschem testbenches, their post scripts, the project's xschemrc, bench/review with the decks of the second review (`make review`) and bench/study with the schematic study of S2 (`make study`) |
 | signoff/ | lpscdac.toml, the locked limits copy, pending |
 | tests/ | tcltest suite; tests/cases for inputs written here, tests/fixtures for files from elsewhere, tests/faults for the patches of signoff's faults |
