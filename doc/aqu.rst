@@ -107,7 +107,7 @@ Option     Range                                             Note
 Parasitics of the array
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The extracted aqu_mimarray (4 by 4 units of 1 pF, one ring of dummies, groups A and B) has 0.21 fF between A and B, against the project row mim_group_coupling of at most 1 fF, which the testbench bench/mimarray_coupling.sch measures as the current into B with 1 V at 1 MHz on A. Its wiring adds about 0.5 pF from each group to BOT. Most of that is the metal4 to metal3 overlap under each plate, about 44 fF for a 1 pF unit (0.093 fF/um²), which Magic's extraction adds to every unit of the kit's generator although the plate shields it. It moves all units by the same 4.4 %, so β of the DAC does not change, but an extracted time constant R·C does. Group A has about 27 fF more than B to BOT because its trunks are longer, so two groups that must match are placed mirrored about the middle row.
+The extracted aqu_mimarray (4 by 4 units of 1 pF, one ring of dummies, groups A and B) has 0.21 fF between A and B at every corner (``signoff run`` at commit 9a61c42), against the project row mim_group_coupling of at most 1 fF, which the testbench bench/mimarray_coupling.sch measures as the current into B with 1 V at 1 MHz on A. Its wiring adds about 0.5 pF from each group to BOT. Most of that is the metal4 to metal3 overlap under each plate, about 44 fF for a 1 pF unit (0.093 fF/um²), which Magic's extraction adds to every unit of the kit's generator although the plate shields it. It moves all units by the same 4.4 %, so β of the DAC does not change, but an extracted time constant R·C does. Group A has about 27 fF more than B to BOT because its trunks are longer, so groups that must match to better than that need trunks of equal length.
 
 Before the channels, a metal5 strap of each group ran over every column and the array had 123 fF between A and B (signoff run at commit 3222672).
 
@@ -324,6 +324,25 @@ aqu::write cell folder
 ----------------------
 
 Writes the cell and its subcells as .mag files under ``folder/mag`` and the cell as GDS under ``folder/gds``. The cell scripts under cells/ are run by ``cells/make.tcl`` this way, one Magic run a cell.
+
+Signed cells
+------------
+
+Each cell is made by its script in cells/ and signed by ``signoff run signoff/lpscdac.toml`` with DRC, LVS and extraction. The areas are from the run at commit 9a61c42.
+
+=================  =======================================================================  ==========
+Cell               Call                                                                     Area (um²)
+=================  =======================================================================  ==========
+aqu_tgate          ``aqu::tgate -wn 4 -wp 12 -l 0.15``                                      41.0
+aqu_mimarray       ``aqu::mimarray -unit 1p -rows 4 -cols 4 -pattern centroid -dummies 1``  23305
+aqu_resarray       ``aqu::resarray -type xhigh_po -w 0.69 -segments 8 -dummies 2``          116.2
+aqu_guardring      ``aqu::guardring -around [aqu::bbox] -kind pdiff`` around a tgate        60.3
+aqu_pair           ``aqu::pair -type nfet_01v8 -w 4 -l 0.5 -fingers 4 -style interdigit``   118.1
+aqu_pair_centroid  the same with ``-style centroid``                                        118.1
+aqu_mirror         ``aqu::mirror -type pfet_01v8 -ratio 1:4 -l 1``                          73.5
+=================  =======================================================================  ==========
+
+The cells of the DAC's charge-sharing gate are described in doc/tgate_ratio.rst.
 
 Layout check
 ------------

@@ -98,7 +98,7 @@ Each case was run as the shortest simulation that shows it. The decks are in ben
    * - 2
      - An exponential fitted to FB from 30 to 59 ns after the PHI2 edge takes a slow charge-sharing tail for the settled value. With S2 at 36 kohm the fit reads 16.6 % where FB misses by 69.5 % at 12.1 ns (case2_fit), and with the kit's unit gate at ss and −40 °C it reads 8.4 % against 34.3 % (case2_fit_kit).
      - row 5 passes a gate that fails it
-     - Row 5 also prints |V_X − V_FB| at 10 % of Ts as a share of its value just before the PHI2 edge, which needs no fitted value. It reads 69.7 % and 34.2 % in the two decks.
+     - Row 5 also prints ``|V_X − V_FB|`` at 10 % of Ts as a share of its value just before the PHI2 edge, which needs no fitted value. It reads 69.7 % and 34.2 % in the two decks.
      - Not built yet. Listed in signoff/pending under lpscdac:spec:settling*.
    * - 3
      - With the bodies of S2 on FB, X at 1.2 V and FB at 0.22 V forward-bias the pfet's drain junction, and 0.83 mA flows into FB while S2 is off, 42 times Cs·1.2 V in half a period. The mirror case, X at 0 V and FB at 0.8 V, passes 32 uA through the nfet's junction (case3_bodies).

@@ -41,16 +41,16 @@ Schematic study
 
 The plan left two structures open, a T-switch and a three-level gate. Both were simulated in schematic with the kit's models at all nine corners before layout (bench/study, ``make study``, about 24 CPU-minutes). Each structure is a subcircuit of the same ports, and four decks judge it: ratio.spice (row 6 with the driver clocked), isolation.spice (s2_isolation), beta.spice (β after a run of 0s and after a run of 1s in one half with ideal Cs, C_lp,fb, R and S1 at VCM 0.6 V) and stress.spice (largest oxide and junction voltage by bench/oxide.py over six periods from both ends of the range of FB and over a restart with G at VREFP and PHI2B low). β of an ideal switch is 1/11, 0.090909.
 
-==================  ===============  ===================  ==================  ==========  =============  ============
-Structure           Row 6 ratio      G in phase 2 (V)     Leak off, worst (%)  β            Oxide (V)      Junction (V)
-==================  ===============  ===================  ==================  ==========  =============  ============
-three-level gate    1.27 to 2.11     −0.02 to +0.13       0.0021              0.0915 to   2.50 to 2.73   0.69 to 0.93
-                                                                              0.0929
-tee, L 0.35         0.852 to 1.225   −0.49 to −0.54       0.281 (fs_hot)      0.0906 to   1.84           0.24
-                                                                              0.0915
-tee, Y side L 0.5   0.820 to 1.178   −0.47 to −0.53       0.032 (fs_hot)      0.0902 to   1.84           0.24
-                                                                              0.0912
-==================  ===============  ===================  ==================  ==========  =============  ============
+==================  ===============  ===================  ===================  ==========  =============  ============
+Structure           Row 6 ratio      G in phase 2 (V)     Leak off, worst (%)  β           Oxide (V)      Junction (V)
+==================  ===============  ===================  ===================  ==========  =============  ============
+three-level gate    1.27 to 2.11     −0.02 to +0.13       0.0021               0.0915 to   2.50 to 2.73   0.69 to 0.93
+                                                                               0.0929
+tee, L 0.35         0.852 to 1.225   −0.49 to −0.54       0.281 (fs_hot)       0.0906 to   1.84           0.24
+                                                                               0.0915
+tee, Y side L 0.5   0.820 to 1.178   −0.47 to −0.53       0.032 (fs_hot)       0.0902 to   1.84           0.24
+                                                                               0.0912
+==================  ===============  ===================  ===================  ==========  =============  ============
 
 The figures are from ``make study`` on the decks of commit 2364b09, in build/study/summary.txt. The tee structures were studied with the pfets first laid out, 12.4 um on the X side and 18.6 um on the Y side.
 
