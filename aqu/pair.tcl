@@ -202,6 +202,23 @@ proc aqu::units_devices {device w l order nets} {
     return $devices
 }
 
+# draws, wires and pins the fingers in order and writes the schematic;
+# tracks names the nets of the upper, middle and lower track
+proc aqu::units_cell {name device w l order nets ports tracks} {
+    set w [snap $w]
+    set l [snap $l]
+    set reach [snap [expr {max(0.5, $w / 4.0)}]]
+    lassign $tracks upper middle lower
+
+    build $name {
+        set placed [units_draw $device $w $l $order]
+        set ends [units_wire $placed $nets [list $upper $reach $middle 0 $lower -$reach]]
+        units_pins $placed $ends $ports
+        xschem::write $name $ports [units_devices $device $w $l $order $nets]
+    }
+    return $name
+}
+
 proc aqu::pair {args} {
     set command aqu::pair
     set o [options $command {
@@ -223,23 +240,12 @@ proc aqu::pair {args} {
     }
     fresh $command $name
 
-    set w [snap ${-w}]
-    set l [snap ${-l}]
-    set order [pairorder ${-style} ${-fingers}]
     set nets {
         A {drain DA source S gate GA side top}
         B {drain DB source S gate GB side bottom}
     }
-    set reach [snap [expr {max(0.5, $w / 4.0)}]]
-    set ports {{DA out} {DB out} {GA in} {GB in} {S inout} {B inout}}
-
-    build $name {
-        set placed [units_draw $type $w $l $order]
-        set ends [units_wire $placed $nets [list DA $reach S 0 DB -$reach]]
-        units_pins $placed $ends $ports
-        xschem::write $name $ports [units_devices $type $w $l $order $nets]
-    }
-    return $name
+    return [units_cell $name $type ${-w} ${-l} [pairorder ${-style} ${-fingers}] $nets \
+        {{DA out} {DB out} {GA in} {GB in} {S inout} {B inout}} {DA S DB}]
 }
 
 proc aqu::mirror {args} {
@@ -265,21 +271,10 @@ proc aqu::mirror {args} {
     within $command -ratio $output 1 16 "output units"
     fresh $command $name
 
-    set w [snap ${-w}]
-    set l [snap ${-l}]
-    set order [mirrororder $input $output]
     set nets {
         A {drain IN source S gate IN side top}
         B {drain OUT source S gate IN side top}
     }
-    set reach [snap [expr {max(0.5, $w / 4.0)}]]
-    set ports {{IN in} {OUT out} {S inout} {B inout}}
-
-    build $name {
-        set placed [units_draw $type $w $l $order]
-        set ends [units_wire $placed $nets [list IN $reach S 0 OUT -$reach]]
-        units_pins $placed $ends $ports
-        xschem::write $name $ports [units_devices $type $w $l $order $nets]
-    }
-    return $name
+    return [units_cell $name $type ${-w} ${-l} [mirrororder $input $output] $nets \
+        {{IN in} {OUT out} {S inout} {B inout}} {IN S OUT}]
 }
