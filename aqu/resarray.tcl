@@ -43,11 +43,13 @@ proc aqu::resarray {args} {
         {-dummies integer 2}
         {-join choice series {series apart}}
         {-taps list {}}
+        {-strings integer 1}
     } $args]
     dict with o {}
     set name ${-name}
     set segments ${-segments}
     set dummies ${-dummies}
+    set strings ${-strings}
 
     # the width picks the kit's device of that width
     set variants [reswidths ${-type}]
@@ -79,6 +81,10 @@ proc aqu::resarray {args} {
     set l [fmt $l]
     within $command -segments $segments 1 64
     within $command -dummies $dummies 0 4
+    within $command -strings $strings 1 2
+    if {$strings == 2 && ${-join} ne "series"} {
+        fail $command -strings "two strings need -join series"
+    }
 
     # taps: increasing counts of segments, series only
     set taps {}
@@ -102,7 +108,8 @@ proc aqu::resarray {args} {
     }
     fresh $command $name
 
-    set columns [expr {$segments + 2 * $dummies}]
+    set actives [expr {$strings * $segments}]
+    set columns [expr {$actives + 2 * $dummies}]
     set symbol sky130_fd_pr/$device.sym
 
     build $name {
@@ -117,10 +124,12 @@ proc aqu::resarray {args} {
             set k [expr {$c - $dummies + 1}]
             if {$k < 1} {
                 set instance D[expr {$c + 1}]
-            } elseif {$k > $segments} {
-                set instance D[expr {$c - $segments + 1}]
-            } else {
+            } elseif {$k > $actives} {
+                set instance D[expr {$c - $actives + 1}]
+            } elseif {$strings == 1} {
                 set instance R$k
+            } else {
+                set instance R[lindex {A B} [expr {($k - 1) % 2}]][expr {($k + 1) / 2}]
             }
             # gencell drops the new instance at the box, and magic refuses one
             # that lands exactly on another of the same cell
@@ -143,9 +152,15 @@ proc aqu::resarray {args} {
             dict set pads $c bottom [list [expr {$cx - $half}] $bottom1 [expr {$cx + $half}] $bottom2]
         }
 
-        # tap ring at the generator's 0.48 um from the heads
-        set hole [list [expr {-$w / 2.0 - 0.48}] [expr {$y1 - 0.48}] \
-            [expr {($columns - 1) * $pitch + $w / 2.0 + 0.48}] [expr {$y2 + 0.48}]]
+        # tap ring at the generator's 0.48 um from the heads. The joins of a second
+        # string reach 0.46 um past the pads, so the ring moves out to keep its
+        # metal1 0.14 um from them.
+        set reach 0.48
+        if {$strings == 2} {
+            set reach [expr {max(0.48, $top2 + 0.6 - $y2)}]
+        }
+        set hole [list [expr {-$w / 2.0 - 0.48}] [expr {$y1 - $reach}] \
+            [expr {($columns - 1) * $pitch + $w / 2.0 + 0.48}] [expr {$y2 + $reach}]]
         lassign $hole hx1 hy1 hx2 hy2
         lassign [resring {*}$hole 0.41] ox1 oy1 ox2 oy2
 
@@ -160,47 +175,75 @@ proc aqu::resarray {args} {
         set devices {}
         set values [list L $l model $device spiceprefix X mult 1]
         if {${-join} eq "series"} {
-            set net P
-            lappend pins [concat P [dict get $pads $dummies top]]
-            for {set k 1} {$k <= $segments} {incr k} {
-                set c [expr {$dummies + $k - 1}]
-                set end [expr {$k % 2 ? "bottom" : "top"}]
-                if {$k == $segments} {
-                    set next M
-                    set last [concat M [dict get $pads $c $end]]
-                } else {
-                    lassign [dict get $pads $c $end] bx1 by1
-                    lassign [dict get $pads [expr {$c + 1}] $end] - - bx2 by2
-                    rect metal1 $bx1 $by1 $bx2 $by2
-                    set tap [lsearch -exact $taps $k]
-                    if {$tap >= 0} {
-                        set next T[expr {$tap + 1}]
-                        lappend pins [list $next $bx1 $by1 $bx2 $by2]
+            # Two strings interleave, so their joins cross. String A joins on a
+            # metal2 track over its pads and string B on one past the pads, its
+            # pads grown out to the vias. A bar runs 0.03 um past its vias, as
+            # magic wants that much more metal2 than the via on one axis.
+            set tracks [dict create \
+                A [dict create top [expr {$top2 - 0.16}] bottom [expr {$bottom1 + 0.16}]] \
+                B [dict create top [expr {$top2 + 0.3}] bottom [expr {$bottom1 - 0.3}]]]
+            set names [expr {$strings == 1 ? {{}} : {A B}}]
+
+            foreach string $names {
+                set first [expr {$dummies + [lsearch -exact $names $string]}]
+                set net P$string
+                lappend pins [concat P$string metal1 [dict get $pads $first top]]
+                for {set k 1} {$k <= $segments} {incr k} {
+                    set c [expr {$first + $strings * ($k - 1)}]
+                    set end [expr {$k % 2 ? "bottom" : "top"}]
+                    if {$k == $segments} {
+                        set next M$string
+                        set last [concat M$string metal1 [dict get $pads $c $end]]
                     } else {
-                        set next J$k
+                        if {$strings == 1} {
+                            lassign [dict get $pads $c $end] bx1 by1
+                            lassign [dict get $pads [expr {$c + 1}] $end] - - bx2 by2
+                            set bar [list metal1 $bx1 $by1 $bx2 $by2]
+                        } else {
+                            set y [dict get $tracks $string $end]
+                            foreach column [list $c [expr {$c + 2}]] {
+                                if {$string eq "B"} {
+                                    lassign [dict get $pads $column $end] px1 py1 px2 py2
+                                    rect metal1 $px1 [expr {min($py1, $y - 0.16)}] \
+                                        $px2 [expr {max($py2, $y + 0.16)}]
+                                }
+                                via via1 [expr {$column * $pitch}] $y
+                            }
+                            set bar [list metal2 [expr {$c * $pitch - 0.16}] [expr {$y - 0.16}] \
+                                [expr {($c + 2) * $pitch + 0.16}] [expr {$y + 0.16}]]
+                        }
+                        rect {*}$bar
+                        set tap [lsearch -exact $taps $k]
+                        if {$tap >= 0} {
+                            set next T[expr {$tap + 1}]$string
+                            lappend pins [concat $next $bar]
+                        } else {
+                            set next J$string$k
+                        }
                     }
+                    set top [expr {$k % 2 ? $net : $next}]
+                    set bottom [expr {$k % 2 ? $next : $net}]
+                    lappend devices [dict create symbol $symbol name R$string$k values $values \
+                        nets [list P $top M $bottom B B]]
+                    set net $next
                 }
-                set top [expr {$k % 2 ? $net : $next}]
-                set bottom [expr {$k % 2 ? $next : $net}]
-                lappend devices [dict create symbol $symbol name R$k values $values \
-                    nets [list P $top M $bottom B B]]
-                set net $next
+                lappend pins $last
             }
-            lappend pins $last
         } else {
             for {set k 1} {$k <= $segments} {incr k} {
                 set c [expr {$dummies + $k - 1}]
-                lappend pins [concat P$k [dict get $pads $c top]] [concat M$k [dict get $pads $c bottom]]
+                lappend pins [concat P$k metal1 [dict get $pads $c top]] \
+                    [concat M$k metal1 [dict get $pads $c bottom]]
                 lappend devices [dict create symbol $symbol name R$k values $values \
                     nets [list P P$k M M$k B B]]
             }
         }
-        lappend pins [list B $ox1 $oy1 $hx1 $hy2]
+        lappend pins [list B metal1 $ox1 $oy1 $hx1 $hy2]
 
         set ports {}
         set index 0
         foreach entry $pins {
-            pin {*}[linsert $entry 1 metal1] [incr index]
+            pin {*}$entry [incr index]
             lappend ports [list [lindex $entry 0] inout]
         }
 

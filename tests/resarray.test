@@ -30,6 +30,10 @@ foreach {name call pattern} {
     taps-apart        {aqu::resarray -join apart -taps {2}}      {*option -taps:*}
     taps-single       {aqu::resarray -segments 1 -taps {1}}      {*option -taps:*}
     name-garbled      {aqu::resarray -name 1res}                 {*option -name:*}
+    strings-zero      {aqu::resarray -strings 0}                 {*option -strings:*}
+    strings-over      {aqu::resarray -strings 3}                 {*option -strings:*}
+    strings-garbled   {aqu::resarray -strings 2x}                {*option -strings:*}
+    strings-apart     {aqu::resarray -join apart -strings 2}     {*option -strings:*}
 } {
     test resarray-refuses-$name "refused: $call" \
         -body [list refusal $call] -match glob -result $pattern
@@ -136,3 +140,69 @@ test resarray-single "a single segment in series runs from P to M" -body {
 } -result [list \
     {sky130_fd_pr/res_xhigh_po_0p35.sym L=1.26 mult=1 B=B M=M P=P} \
     {sky130_fd_pr/res_xhigh_po_0p35.sym L=1.26 mult=2 B=B M=B P=B}]
+
+# two strings of four interleaved, each with taps after 1 and 2, so the
+# columns run D RA1 RB1 RA2 RB2 RA3 RB3 RA4 RB4 D
+set sym [file join $aqu::xschemdir aqu_res_two.sym]
+set sch [file join $aqu::xschemdir aqu_res_two.sch]
+
+test resarray-two-make "two strings give the cell and both views" -body {
+    set name [aqu::resarray -name aqu_res_two -segments 4 -taps {1 2} -dummies 1 -strings 2]
+    list $name [expr {$name in [cellname list allcells]}] [file exists $sym] [file exists $sch]
+} -result {aqu_res_two 1 1 1}
+
+test resarray-two-ports "string A, string B, then B, in the layout and the symbol" -body {
+    load aqu_res_two
+    set names {}
+    for {set i [port first]} {$i >= 0 && $i <= [port last]} {set i [port $i next]} {
+        lappend names [port $i name]
+    }
+    list $names [symbolports $sym]
+} -result [lrepeat 2 {PA T1A T2A MA PB T1B T2B MB B}]
+
+test resarray-two-schematic "each string runs from its P to its M, the dummies on B" -body {
+    lmap device [dict get [schematic $sch] devices] {
+        describe $device {name mult}
+    }
+} -result [list \
+    {sky130_fd_pr/res_xhigh_po_0p69.sym name=RA1 mult=1 B=B M=T1A P=PA} \
+    {sky130_fd_pr/res_xhigh_po_0p69.sym name=RA2 mult=1 B=B M=T1A P=T2A} \
+    {sky130_fd_pr/res_xhigh_po_0p69.sym name=RA3 mult=1 B=B M=JA3 P=T2A} \
+    {sky130_fd_pr/res_xhigh_po_0p69.sym name=RA4 mult=1 B=B M=JA3 P=MA} \
+    {sky130_fd_pr/res_xhigh_po_0p69.sym name=RB1 mult=1 B=B M=T1B P=PB} \
+    {sky130_fd_pr/res_xhigh_po_0p69.sym name=RB2 mult=1 B=B M=T1B P=T2B} \
+    {sky130_fd_pr/res_xhigh_po_0p69.sym name=RB3 mult=1 B=B M=JB3 P=T2B} \
+    {sky130_fd_pr/res_xhigh_po_0p69.sym name=RB4 mult=1 B=B M=JB3 P=MB} \
+    {sky130_fd_pr/res_xhigh_po_0p69.sym name=RD mult=2 B=B M=B P=B}]
+
+test resarray-two-dummies "metal1 crosses the outer bodies only" -body {
+    load aqu_res_two
+    lmap column {0 1 2 3 4 5 6 7 8 9} {
+        set x [expr {$column * 1.17}]
+        expr {[aqu::extent metal1 [expr {$x - 0.1}] -0.1 [expr {$x + 0.1}] 0.1] ne {0 0 0.005 0.005}}
+    }
+} -result {1 0 0 0 0 0 0 0 0 1}
+
+# B's tracks end 3.14 um from the middle, so the ring moves out from 3.19 um
+test resarray-two-ring "the ring keeps 0.14 um from string B's tracks" -body {
+    load aqu_res_two
+    list [aqu::extent metal2 {*}[aqu::bbox]] [lindex [aqu::extent psc 2 0 3 5] 1] \
+        [lindex [aqu::extent psc 2 -5 3 0] 3]
+} -result {{1.01 -3.14 9.52 3.14} 3.28 -3.28}
+
+# Magic's own database flags the ring, whose contacts are flush with its
+# metal1, but not the GDS it writes; so only the inside of the ring is judged.
+test resarray-two-drc "inside the ring, magic's full rules find nothing" -body {
+    load aqu_res_two
+    drc style drc(full)
+    select top cell
+    drc check
+    drc catchup
+    select clear
+    box values -0.725um -3.18um 10.355um 3.18um
+    set count 0
+    foreach {why boxes} [drc listall why] {
+        incr count [llength $boxes]
+    }
+    set count
+} -result 0
