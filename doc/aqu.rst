@@ -117,7 +117,7 @@ aqu::resarray
 ::
 
     aqu::resarray ?-name aqu_resarray? ?-type xhigh_po? ?-w 0.69? ?-l 1.26? ?-segments 8?
-                  ?-dummies 2? ?-join series|apart? ?-taps {count ...}?
+                  ?-dummies 2? ?-join series|apart? ?-taps {count ...}? ?-strings 1|2?
 
 A row of ``-segments`` equal res_xhigh_po segments with ``-dummies`` dummy segments at each end, all at one pitch, inside a p+ tap ring. Each segment is placed by the kit's generator for its width (``sky130_fd_pr__res_xhigh_po_0p69`` for 0.69 um) as its own instance of one generator cell, so the array, its routing and its dummy ties lie in the one cell. The pitch is w + 0.48 um, the spacing that the generator keeps between the heads of its own arrays, and the ring is 0.41 um wide at 0.48 um from the heads. The generator draws the body 0.16 um shorter than ``-l`` and Magic extracts it as ``-l``, so ``-l`` is the model's L.
 
@@ -133,6 +133,18 @@ In series (the default) the segments are joined head to head on metal1, at the b
 
 A dummy has both heads and its body under one metal1 plate, which runs on to the ring. The dummies and the substrate are therefore the net B, which is the kit symbol's third pin, and the schematic holds them as one device of mult 2 · dummies with all three pins on B.
 
+With ``-strings 2`` the cell holds two strings, A and B, of ``-segments`` each. Their segments alternate column by column, A first, so that segment k of A stands next to segment k of B. Both strings begin at the left with P and end at the right with M, and both have their taps at the same joins. Since the joins of A and B overlap, both are made in metal2. A's bar lies over the head pads, with a via1 on each pad it joins. A pad of B that is joined grows outward on metal1 to a via1 beyond the pads, where B's bar lies. The ring moves out at the top and bottom, just enough to keep 0.14 um of metal1 spacing to these. The picture shows ``-segments 3 -dummies 1 -taps {1} -strings 2``::
+
+    +----------------------------------------------------+
+    |    +---+                    +---------+   +---+    |
+    | B  |   |    PA   PB    +----|----+    |   |   |    |
+    |    |   |     |    |    |    |    |    |   |   |    |
+    |    | D |    RA1  RB1  RA2  RB2  RA3  RB3  | D |    |
+    |    |   |     |    |    |    |    |    |   |   |    |
+    |    |   |     +T1A-|----+    |   MA   MB   |   |    |
+    |    +---+          +---T1B---+             +---+    |
+    +----------------------------------------------------+
+
 =================  ========  ==============================================================
 Port               Layer     Connects
 =================  ========  ==============================================================
@@ -140,10 +152,13 @@ P                  metal1    top head of the first segment (series)
 T1, T2, ...        metal1    the join after each count of ``-taps``, in order (series)
 M                  metal1    free head of the last segment, at the bottom after an odd count
 P1, M1, P2, ...    metal1    top and bottom head of each segment (apart)
+PA, PB             metal1    top head of the first segment of string A or B (two strings)
+T1A, T1B, ...      metal2    the bar of the join after each count of ``-taps`` (two strings)
+MA, MB             metal1    free head of the last segment of string A or B (two strings)
 B                  metal1    the tap ring, the substrate and every dummy
 =================  ========  ==============================================================
 
-The ports are in the order of the table, P, the taps, M and B in series, and P1, M1, P2, M2 and so on, then B, with ``-join apart``. The symbol has the same order.
+The ports are in the order of the table, P, the taps, M and B in series, and P1, M1, P2, M2 and so on, then B, with ``-join apart``. Two strings give PA, the taps of A, MA, PB, the taps of B, MB and B. The symbol has the same order.
 
 =========  ========  =================================  ==========================================
 Option     Default   Range                              Note
@@ -151,10 +166,11 @@ Option     Default   Range                              Note
 -type      xhigh_po  xhigh_po
 -w         0.69      0.35, 0.69, 1.41, 2.85 or 5.73     the widths of the kit's generators
 -l         1.26      0.51 to 100, in steps of 0.01      the model's L
--segments  8         1 to 64                            active segments
+-segments  8         1 to 64                            active segments of each string
 -dummies   2         0 to 4                             at each end
 -join      series    series or apart
 -taps      (none)    1 to segments − 1, increasing      series only
+-strings   1         1 or 2                             two need series
 =========  ========  =================================  ==========================================
 
 The shortest ``-l`` is 0.51 um although the kit's lmin is 0.50 um, because Magic's rules want 0.35 um of drawn body (P+poly.1a). A length off the 0.01 um step would put the heads off the 5 nm grid.
@@ -165,7 +181,7 @@ The default length gives one unit of the DAC's string. The kit's model (``combin
 
 at the typical corner. At W = 0.69 um the two heads are 184.1 Ω and the body 3154.6 Ω per um of L − 0.0592 um, so L = 1.26 um gives 3972 Ω, close to R_u = 3.97 kΩ. An operating point in ngspice at tt and 27 °C, with 1 V across the eight segments of aqu_resarray, gives 3969 Ω a segment.
 
-The string of the DAC, R_fix of 25 units followed by trim sections of 1, 2, 4 and 8 units, is ``aqu::resarray -segments 40 -taps {25 26 28 32}``: P to T1 is R_fix and the sections lie between T1, T2, T3, T4 and M.
+The string of the DAC, R_fix of 25 units followed by trim sections of 1, 2, 4 and 8 units, is ``aqu::resarray -segments 40 -taps {25 26 28 32}``: P to T1 is R_fix and the sections lie between T1, T2, T3, T4 and M. With ``-dummies 2 -strings 2`` the strings of both halves share one cell of 99.83 by 7.63 um.
 
 Netgen merges segments in series, so LVS compares the sections between ports and taps rather than single segments, and drops the dummies, which are shorted to B.
 
