@@ -7,7 +7,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK
 XSCHEM = xschem -n -s -q -x --rcfile bench/xschemrc --tcl 'set undo_type memory'
 SIGNOFF = signoff
 
-CELLS = aqu_tgate aqu_mimarray aqu_resarray aqu_guardring aqu_pair aqu_pair_centroid aqu_mirror lpscdac_s2 lpscdac_s2_attempt1 lpscdac_s2_attempt1_vdd
+CELLS = aqu_tgate aqu_mimarray aqu_resarray aqu_guardring aqu_pair aqu_pair_centroid aqu_mirror lpscdac_s2 lpscdac_s2_attempt1 lpscdac_s2_attempt1_vdd lpscdac
 BENCHES = tgate tgate_off tgate_stress tgate_attempt1 tgate_attempt1_vdd tgate_attempt1_off mimarray_coupling
 AQU = $(wildcard aqu/*.tcl)
 
@@ -30,8 +30,13 @@ build/gds/%.gds: cells/%.tcl $(AQU) cells/make.tcl
 	rm -f build/xschem/$*.sym build/xschem/$*.sch
 	AQU_CELL=$< $(MAGIC) cells/make.tcl > build/$*.magic.log 2>&1 || (tail -5 build/$*.magic.log; exit 1)
 	test -s build/xschem/$*.sch -a -s build/xschem/$*.sym
+	@grep '^aqu::lpscdac:' build/$*.magic.log || true
 
 build/xschem/%.sch build/xschem/%.sym: build/gds/%.gds ;
+
+# the DAC draws S2 again under the same name, so the two runs must not
+# write its views at the same time
+build/gds/lpscdac.gds: build/gds/lpscdac_s2.gds
 
 # xschem may exit non-zero after a good netlist, so the file itself is judged
 build/netlist/%.spice: build/xschem/%.sch

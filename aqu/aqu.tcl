@@ -300,5 +300,6 @@ source [file join $aqu::here mimarray.tcl]
 source [file join $aqu::here resarray.tcl]
 source [file join $aqu::here pair.tcl]
 source [file join $aqu::here guardring.tcl]
+source [file join $aqu::here lpscdac.tcl]
 
 package provide aqu 0.1

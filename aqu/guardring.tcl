@@ -45,6 +45,11 @@ proc aqu::portlabels {command cell ports} {
     set saved [units]
     units microns
     set labels {}
+
+    # magic's findlabel misses the labels of a cell just loaded until
+    # something in it has been selected
+    select top cell
+    select clear
     try {
         foreach port $ports {
             set net [lindex $port 0]

@@ -116,6 +116,7 @@ proc aqu::channels {plan rows cols} {
     for {set c 0} {$c < $cols} {incr c} {
         set present {}
         for {set r 0} {$r < $rows} {incr r} {
+            if {![dict exists $plan $r,$c]} continue
             set group [dict get $plan $r,$c]
             if {$group ni $present} {lappend present $group}
         }
@@ -166,6 +167,8 @@ proc aqu::mimarray {args} {
         {-pattern choice centroid {centroid interleave}}
         {-dummies integer 1}
         {-groups list {}}
+        {-plan list {}}
+        {-edge choice both {both top}}
     } $args]
     dict with o {}
     set name ${-name}
@@ -183,13 +186,49 @@ proc aqu::mimarray {args} {
     within $command -unit ${-unit} $smallest $largest \
         "the kit's MIM sides are [fmt [dict get $kit wmin]] to [fmt [dict get $kit wmax]] um"
     set side [snap [expr {sqrt(${-unit} / $area) - $offset}]]
+    within $command -dummies $ring 0 3
+
+    # a plan gives the array row by row, top first, with - for a spare
+    # place that is drawn as a dummy
+    set layout ${-plan}
+    if {$layout ne {}} {
+        foreach option {-rows -cols -pattern} {
+            if {$option in $args} {
+                fail $command $option "not with -plan, which sets the array"
+            }
+        }
+        set rows [llength $layout]
+        set cols [llength [lindex $layout 0]]
+        foreach line $layout {
+            if {[catch {llength $line} length] || $length != $cols} {
+                fail $command -plan "rows of unequal length"
+            }
+        }
+    }
     within $command -rows $rows 1 16
     within $command -cols $cols 1 16
-    within $command -dummies $ring 0 3
 
     # groups: names and counts that fill the array
     set groups ${-groups}
     set total [expr {$rows * $cols}]
+    set spares 0
+    if {$layout ne {}} {
+        set counted [dict create]
+        foreach line $layout {
+            foreach entry $line {
+                if {$entry eq "-"} {
+                    incr spares
+                } elseif {![isname $entry] || $entry in {BOT VSS}} {
+                    fail $command -plan "'$entry' is not a free net name or -"
+                } else {
+                    dict incr counted $entry
+                }
+            }
+        }
+        if {$groups eq {}} {
+            set groups $counted
+        }
+    }
     if {$groups eq {}} {
         set groups [list A [expr {($total + 1) / 2}] B [expr {$total / 2}]]
         if {$total == 1} {set groups {A 1}}
@@ -212,13 +251,34 @@ proc aqu::mimarray {args} {
         incr sum $count
     }
     set groups $parsed
-    if {$sum != $total} {
-        fail $command -groups "the counts add up to $sum, not the $total units of the array"
+    if {$sum + $spares != $total} {
+        fail $command -groups "the counts add up to $sum, not the [expr {$total - $spares}] units of the array"
     }
 
+    if {$layout eq {}} {
+        set plan [arrange ${-pattern} $rows $cols $groups]
+    } else {
+        set plan [dict create]
+        set r $rows
+        foreach line $layout {
+            incr r -1
+            set c 0
+            foreach entry $line {
+                if {$entry ne "-"} {
+                    dict set plan $r,$c $entry
+                }
+                incr c
+            }
+        }
+        foreach {group count} $groups {
+            set placed [llength [lsearch -all -exact [dict values $plan] $group]]
+            if {$placed != $count} {
+                fail $command -plan "$group has $placed units in the plan and $count in -groups"
+            }
+        }
+    }
     fresh $command $name
 
-    set plan [arrange ${-pattern} $rows $cols $groups]
     if {[catch {channels $plan $rows $cols} channels]} {
         fail $command -groups "the ${-pattern} pattern puts $channels"
     }
@@ -292,6 +352,7 @@ proc aqu::mimarray {args} {
         set count {top 0 bottom 0}
         foreach group $names {
             set edge [expr {[dict get $count top] > [dict get $count bottom] ? "bottom" : "top"}]
+            if {${-edge} eq "top"} {set edge top}
             dict set edges $group [list $edge [dict get $count $edge]]
             dict incr count $edge
         }

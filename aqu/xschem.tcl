@@ -15,7 +15,7 @@ proc aqu::xschem::pins {symbol} {
     close $handle
     set pins [dict create]
     foreach line [split $text \n] {
-        if {[regexp {^B 5 (\S+) (\S+) (\S+) (\S+) \{.*name=(\w+)} $line -> x1 y1 x2 y2 name]} {
+        if {[regexp {^B 5 (\S+) (\S+) (\S+) (\S+) \{.*name=([^ \}]+)} $line -> x1 y1 x2 y2 name]} {
             dict set pins $name [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
         }
     }

@@ -57,7 +57,7 @@ def array_cells(layout):
     found = []
     for cell in layout.each_cell():
         for kind in ("mim", "res"):
-            if counts[cell.cell_index(), kind] < 3:
+            if counts[cell.cell_index(), kind] - nested(layout, cell, kind, counts) < 3:
                 continue
             if any(counts[child, kind] >= 3 for child in cell.each_child_cell()):
                 continue
@@ -65,6 +65,19 @@ def array_cells(layout):
                 if (judged, kind) not in found:
                     found.append((judged, kind))
     return found
+
+
+# units that a child of the project holds in twos belong to that child's
+# own design, such as the two units of a driver's capacitor, and not to an
+# array of the cell that places it
+def nested(layout, cell, kind, counts):
+    total = 0
+    for instance in cell.each_inst():
+        child = instance.cell
+        if child.name.startswith(KIT) or counts[child.cell_index(), kind] < 2:
+            continue
+        total += counts[child.cell_index(), kind] * instance.size()
+    return total
 
 
 # a kit device cell drawn with nx > 1 holds the units but not their ties,

@@ -64,10 +64,15 @@ proc symbolports {path} {
     return $ports
 }
 
-# the kit pin whose centre is at dx dy from the symbol's origin
+# the pin of a kit symbol, or of one that aqu wrote, whose centre is at dx dy
+# from the symbol's origin
 proc pinat {symbol dx dy} {
-    set text [readfile [file join $aqu::kit libs.tech xschem $symbol]]
-    set boxes [regexp -all -inline -line {^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)} $text]
+    set path [file join $aqu::kit libs.tech xschem $symbol]
+    if {![file exists $path]} {
+        set path [file join $aqu::xschemdir $symbol]
+    }
+    set text [readfile $path]
+    set boxes [regexp -all -inline -line {^B 5 (\S+) (\S+) (\S+) (\S+) \{name=([^ \}]+)} $text]
     foreach {line x1 y1 x2 y2 name} $boxes {
         if {abs(($x1 + $x2) / 2.0 - $dx) < 0.01 && abs(($y1 + $y2) / 2.0 - $dy) < 0.01} {
             return $name

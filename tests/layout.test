@@ -65,6 +65,14 @@ test layout-mim-twice "an array placed twice is judged once, its parent not at a
     layoutlines mim_twice.gds
 } -result {0 {pass array mim_array mim 6x6: 16 units, 20 dummies, 0 missing} {layout check: 0 failures}}
 
+test layout-mim-nested-one "two units in a child and one of its own are no array" -body {
+    layoutlines mim_nested_one.gds
+} -result {0 {pass file mim_nested_one.gds: no arrays or rings} {layout check: 0 failures}}
+
+test layout-mim-nested-three "two units in a child and three of its own are an array" -body {
+    lindex [layoutlines mim_nested_three.gds] 1
+} -match glob -result {FAIL array switch mim 2x5: 5 units, 0 dummies, *}
+
 # resistor arrays, segments in a kit-named cell and ties above it
 test layout-res-full "eight segments and two dummies at each end pass" -body {
     layoutlines res_full.gds

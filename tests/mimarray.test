@@ -104,3 +104,47 @@ test mimarray-channels-conflict "the middle column takes the channels that its n
 test mimarray-refuses-unroutable "refused: a pattern that puts three groups in a column" -body {
     refusal {aqu::mimarray -name aqu_mim_three -rows 3 -cols 1 -dummies 0 -pattern interleave -groups {A 1 B 1 C 1}}
 } -match glob -result {*option -groups:*A, B, C in column 0*}
+
+# a plan row by row, top first, with - for a spare place drawn as a dummy
+foreach {name call pattern} {
+    plan-ragged   {aqu::mimarray -plan {{A B} {A}}}                        {*option -plan:*unequal*}
+    plan-reserved {aqu::mimarray -plan {{A BOT} {A B}}}                    {*option -plan:*BOT*}
+    plan-garbled  {aqu::mimarray -plan {{A 2b} {A B}}}                     {*option -plan:*2b*}
+    plan-rows     {aqu::mimarray -rows 2 -plan {{A B} {A B}}}              {*option -rows:*-plan*}
+    plan-pattern  {aqu::mimarray -pattern interleave -plan {{A B} {A B}}}  {*option -pattern:*-plan*}
+    plan-counts   {aqu::mimarray -plan {{A B} {A B}} -groups {A 3 B 1}}    {*option -plan:*A has 2*}
+    plan-sum      {aqu::mimarray -plan {{A B} {A -}} -groups {A 2 B 2}}    {*option -groups:*}
+    edge-garbled  {aqu::mimarray -edge left}                               {*option -edge:*}
+} {
+    test mimarray-refuses-$name "refused: $call" \
+        -body [list refusal $call] -match glob -result $pattern
+}
+
+set sym [file join $aqu::xschemdir aqu_mim_plan.sym]
+set sch [file join $aqu::xschemdir aqu_mim_plan.sch]
+
+test mimarray-plan-make "a 2x3 plan with a spare gives the cell and both views" -body {
+    aqu::mimarray -name aqu_mim_plan -plan {{A - B} {A B B}} -groups {A 2 B 3} -edge top
+} -result aqu_mim_plan
+
+test mimarray-plan-schematic "the spare is one more dummy" -body {
+    lmap device [dict get [schematic $sch] devices] {
+        describe $device {MF}
+    }
+} -result [list \
+    {sky130_fd_pr/cap_mim_m3_1.sym MF=2 c0=A c1=BOT} \
+    {sky130_fd_pr/cap_mim_m3_1.sym MF=3 c0=B c1=BOT} \
+    {sky130_fd_pr/cap_mim_m3_1.sym MF=15 c0=BOT c1=BOT}]
+
+# with -edge top both buses lie above the array, whose lowest units are
+# centred on y = 0; by default the second group's bus lies below it
+test mimarray-edge-top "both buses above the array" -body {
+    set pins [aqu::cellpins test aqu_mim_plan]
+    lmap group {A B} {expr {[lindex [dict get $pins $group] 1 1] > 0}}
+} -result {1 1}
+
+test mimarray-edge-both "one bus above and one below by default" -body {
+    aqu::mimarray -name aqu_mim_plan_both -plan {{A - B} {A B B}} -groups {A 2 B 3}
+    set pins [aqu::cellpins test aqu_mim_plan_both]
+    lmap group {A B} {expr {[lindex [dict get $pins $group] 1 1] > 0}}
+} -result {1 0}

@@ -190,6 +190,22 @@ def main(folder):
         place(parent, array, 60, 0)
     write(folder, "mim_twice", twice)
 
+    # a child of two units beside units of the cell's own: one own unit is
+    # no array, three are one
+    def nested(own):
+        def build(layout):
+            unit = mim_unit(layout)
+            pair = layout.create_cell("pair")
+            place(pair, unit, 0, 0)
+            place(pair, unit, 0, MIM_PITCH[1])
+            parent = layout.create_cell("switch")
+            place(parent, pair, 0, 0)
+            for col in range(own):
+                place(parent, unit, (col + 2) * MIM_PITCH[0], 0)
+        return build
+    write(folder, "mim_nested_one", nested(1))
+    write(folder, "mim_nested_three", nested(3))
+
     # broken files
     write(folder, "nocells", lambda layout: None)
     open(os.path.join(folder, "empty.gds"), "wb").close()
