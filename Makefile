@@ -15,7 +15,7 @@ LAYOUTS = $(CELLS:%=build/gds/%.gds)
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 DECKS = $(BENCHES:%=build/bench/%.spice)
 
-.PHONY: all layouts netlists decks test check check-layout doc review study clean
+.PHONY: all layouts netlists decks test check check-layout doc review study cost clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists decks
@@ -80,6 +80,13 @@ doc:
 
 review:
 	$(MAKE) -C bench/review
+
+# CPU time per clock period of the extracted DAC at three maximum steps,
+# one thread each; about 15 CPU-minutes
+cost: build/bench/lpscdac_smoke.spice
+	$(SIGNOFF) extract signoff/lpscdac.toml lpscdac
+	python3 bench/cost.py --deck build/bench/lpscdac_smoke.spice --netlist build/extracted/lpscdac.spice \
+		--periods 12 --folder build/cost 0.05n 0.1n 0.2n
 
 # the schematic study of the structures for S2, nine corners each
 study:

@@ -80,6 +80,7 @@ aqu::mimarray
 
     aqu::mimarray ?-name aqu_mimarray? ?-type cap_mim_m3_1? ?-unit 1p? ?-rows 4? ?-cols 4?
                   ?-pattern centroid|interleave? ?-dummies 1? ?-groups {name count ...}?
+                  ?-plan {row ...}? ?-edge both|top?
 
 An array of equal MIM units on a common pitch with ``-dummies`` complete rings of dummy units around ``-rows`` by ``-cols`` active units. The unit is square, with its side set from the kit's model, C = 2 fF/um² · (w + 0.15 um)², so that it simulates at ``-unit``. A 1 pF unit is 22.21 um square and the pitch is 27.01 um across and 23.81 um up.
 
@@ -94,6 +95,8 @@ BOT        metal3    every bottom plate, a single metal3 sheet under the whole a
 
 No wire of one group passes over a unit of another group. Each channel between two columns holds one metal4 trunk, which serves a single group, and every unit reaches the trunk of its own group in the channel on its left or its right through a metal5 stub over its own plate. The trunk runs between two metal4 shields on the bottom net, one of which is the units' bottom contact, and the gaps between rows carry metal4 shields as well, so that no plate or trunk faces a plate or trunk of another group. The trunks of a group end on a metal4 bus, above the array for the first group, below it for the second, and alternately so on. The channels are given their groups from left to right so that every column holds only the groups of its two channels. A pattern that puts three groups in one column, or that leaves no such choice, is refused under ``-groups``. A dummy's top plate is tied on metal4 to its own bottom contact, so dummies are shorted and appear in the schematic with both plates on BOT.
 
+``-plan`` gives the array row by row instead, the top row first, each row a list of group names with ``-`` for a spare place. A spare place is drawn as a dummy, tied like those of the ring. The plan sets the rows and columns, so ``-rows``, ``-cols`` and ``-pattern`` are refused beside it, and the count of each group in ``-groups`` must match the plan. Without ``-groups`` the groups are taken from the plan in the order of their first appearance. ``-edge top`` puts the buses of all groups above the array, in the order of ``-groups`` from the array outward. A trunk then passes the buses of the groups before its own, which is safe where those buses do not reach its channel, as with a group of one trunk.
+
 =========  ================================================  =================================
 Option     Range                                             Note
 =========  ================================================  =================================
@@ -102,6 +105,8 @@ Option     Range                                             Note
 -cols      1 to 16
 -dummies   0 to 3                                            rings of dummy units
 -groups    names that are not BOT or VSS, counts of 1 up      at most two groups a column
+-plan      rows of equal length, names or -                  sets rows and columns
+-edge      both or top                                       default both
 =========  ================================================  =================================
 
 Parasitics of the array
@@ -331,6 +336,27 @@ The box is refused, naming ``-around``, when it is missing, is not four numbers,
 
 The signed cell aqu_guardring (cells/aqu_guardring.tcl) is a p+ ring of the default width and spacing around aqu_guardring_tgate, a copy of aqu_tgate (``-wn 4 -wp 12 -l 0.15``) under its own name. Its ring is on VSS, the port of the tgate's nfet tap ring.
 
+aqu::lpscdac
+------------
+
+::
+
+    aqu::lpscdac ?-name lpscdac? ?-fb 100e3? ?-cs 1p? ?-clp 10p? ?-trimbits 4? ?-balance 0.3p?
+
+The whole DAC, both halves with their guard rings, from the signal bandwidth, the unit capacitor, the low-pass capacitor and the number of trim bits. It prints its values (time constant, β, clock, R and the trim string) on lines that begin with ``aqu::lpscdac:`` and makes the cells lpscdac_caps, lpscdac_switch, lpscdac_half, lpscdac_string, lpscdac_trimsw and lpscdac_trim, and lpscdac_s2 unless it exists, under these names. doc/lpscdac.rst describes the result.
+
+==========  ================================================  ============================================
+Option      Range                                             Note
+==========  ================================================  ============================================
+-fb         above 0, up to where a unit segment is 0.51 um    signal bandwidth, sets τ = 2/(5π·fb)
+-cs         one MIM unit, 9.245 fF to 1.818 pF                Cs
+-clp        4 to 44 whole units of Cs                         C_lp,fb; no spare place on the array's edge
+-trimbits   1 to 8, while the string holds 64 segments         the trim string of 2^trimbits − 1 steps
+-balance    0.05 to 1 pF                                      MIM on FB against the fixed part of C_X
+==========  ================================================  ============================================
+
+A count of units of C_lp,fb that leaves a spare place on the top or bottom row of the array (9 units, for example) is refused under ``-clp``. The parts' names are fixed, so a second DAC in one Magic session is refused under ``-name``.
+
 aqu::bbox
 ---------
 
@@ -358,7 +384,7 @@ aqu_pair_centroid  the same with ``-style centroid``                            
 aqu_mirror         ``aqu::mirror -type pfet_01v8 -ratio 1:4 -l 1``                          73.5
 =================  =======================================================================  ==========
 
-The cells of the DAC's charge-sharing gate are described in doc/tgate_ratio.rst.
+The cells of the DAC's charge-sharing gate are described in doc/tgate_ratio.rst, and the DAC, lpscdac (``aqu::lpscdac -fb 100e3 -cs 1p -clp 10p -trimbits 4``), in doc/lpscdac.rst.
 
 Layout check
 ------------
@@ -399,7 +425,7 @@ Magic writes the body of an xhigh_po segment as polyres 66/13 under the urpm mar
 Arrays
 ~~~~~~
 
-A unit is a merged capm shape (kind ``mim``) or a merged xhigh_po body (kind ``res``). An array is a cell whose subtree holds at least three units of one kind while none of its child cells holds three or more of that kind. A cell with two MIM units, such as the two coupling capacitors of S2, is therefore no array, and the cell above an array is not judged again. When the array cell is one of the kit's device cells (a generator call with ``nx`` above 1), the ties are drawn in the cell that places it, so the array is judged in the nearest cells above it whose names do not begin with ``sky130_fd_pr__``.
+A unit is a merged capm shape (kind ``mim``) or a merged xhigh_po body (kind ``res``). An array is a cell whose subtree holds at least three units of one kind while none of its child cells holds three or more of that kind. A cell with two MIM units, such as the two coupling capacitors of S2, is therefore no array, and the cell above an array is not judged again. Units that a child cell of the project holds in twos or more belong to that child and are not counted for the cell that places it, so the switch cell of the DAC, which places S2 with its two coupling units beside one balancing unit of its own, is no array either. When the array cell is one of the kit's device cells (a generator call with ``nx`` above 1), the ties are drawn in the cell that places it, so the array is judged in the nearest cells above it whose names do not begin with ``sky130_fd_pr__``.
 
 An array is judged flat, in the coordinates of its own cell. The unit centres give the columns and rows, where centres within 0.01 um are one column or row. The pitch on each axis is the most common spacing between neighbouring columns (or rows), so one unit out of place or one missing column does not change it. The grid spans from the first to the last column and row. A single row of resistor segments is a grid of one row. Rows are counted from the bottom and columns from the left, both from 0.
 

@@ -1,0 +1,103 @@
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+
+# the typical corner of the specification
+CORNER = {'vdd': 1.8, 'vrefp': 1.2, 'vrefn': 0.0, 'fclk': 8.2404e6}
+TEMP = 27
+STEP = re.compile(r'^([0-9.]+)n$')
+FIGURE = re.compile(r'^fbp_jump_mv = (\S+)\s*$', re.MULTILINE)
+
+
+class Failure(Exception):
+    pass
+
+
+def read(path, what):
+    try:
+        with open(path, errors='replace') as handle:
+            return handle.read()
+    except OSError as error:
+        raise Failure(f'{what} {path}: {error.strerror}')
+
+
+# the bench deck around the extracted cell, at one maximum step
+def deck(bench, netlist, kit, step):
+    text = re.sub(r'^\.subckt .*?^\.ends\s*$', '', bench, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not re.search(r'^\.param .*\btstep=', text, re.MULTILINE):
+        raise Failure('the deck sets no tstep parameter')
+    text = re.sub(r'\btstep=\S+', f'tstep={step}', text)
+    lines = text.split('\n')
+    header = [
+        '.param ' + ' '.join(f'{key}={value}' for key, value in CORNER.items()),
+        f'.lib {os.path.join(kit, "libs.tech", "combined", "sky130.lib.spice")} tt',
+        f'.temp {TEMP}',
+        f'.include {os.path.abspath(netlist)}',
+    ]
+    return '\n'.join(lines[:1] + header + lines[1:])
+
+
+def run(folder, text):
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, 'run.sp'), 'w') as handle:
+        handle.write(text)
+    with open(os.path.join(folder, '.spiceinit'), 'w') as handle:
+        handle.write('set num_threads=1\n')
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(os.path.join(folder, 'run.log'), 'w') as log:
+        status = subprocess.call(['ngspice', '-b', 'run.sp'], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    output = read(os.path.join(folder, 'run.log'), 'log')
+    if status != 0:
+        raise Failure(f'ngspice exited with {status} in {folder}')
+    found = FIGURE.findall(output)
+    if len(found) != 1:
+        raise Failure(f'{folder}: {len(found)} lines "fbp_jump_mv = ..." where one is expected')
+    try:
+        jump = float(found[0])
+    except ValueError:
+        raise Failure(f'{folder}: "{found[0]}" is not a number')
+    return cpu, jump
+
+
+def main():
+    parser = argparse.ArgumentParser(description='CPU time per clock period of a bench on an extracted cell.')
+    parser.add_argument('--deck', required=True)
+    parser.add_argument('--netlist', required=True)
+    parser.add_argument('--periods', type=int, required=True)
+    parser.add_argument('--folder', required=True)
+    parser.add_argument('steps', nargs='+', metavar='STEP', help='maximum steps such as 0.1n')
+    arguments = parser.parse_args()
+
+    try:
+        if arguments.periods < 1:
+            raise Failure(f'{arguments.periods} periods')
+        for step in arguments.steps:
+            if not STEP.match(step) or float(STEP.match(step).group(1)) <= 0:
+                raise Failure(f'"{step}" is not a step in ns such as 0.1n')
+        kit = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), os.environ.get('PDK', 'sky130A'))
+        bench = read(arguments.deck, 'deck')
+        read(arguments.netlist, 'netlist')
+        results = []
+        for step in arguments.steps:
+            folder = os.path.join(arguments.folder, step)
+            cpu, jump = run(folder, deck(bench, arguments.netlist, kit, step))
+            results.append((step, cpu, jump))
+    except Failure as error:
+        print(f'cost: {error}', file=sys.stderr)
+        return 1
+
+    reference = results[0][2]
+    for step, cpu, jump in results:
+        change = 100 * (jump - reference) / reference
+        print(f'step {step}: cpu_s_per_period = {cpu / arguments.periods:.3g}, '
+              f'fbp_jump_mv = {jump:.4f}, change = {change:+.3f} %')
+    return 0
+
+
+if __name__ == '__main__':
+    sys.exit(main())
