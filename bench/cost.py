@@ -1,7 +1,6 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 
@@ -40,20 +39,25 @@ def deck(bench, netlist, kit, step):
     return '\n'.join(lines[:1] + header + lines[1:])
 
 
-def run(folder, text):
+def start(folder, text):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, 'run.sp'), 'w') as handle:
         handle.write(text)
     with open(os.path.join(folder, '.spiceinit'), 'w') as handle:
         handle.write('set num_threads=1\n')
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(os.path.join(folder, 'run.log'), 'w') as log:
-        status = subprocess.call(['ngspice', '-b', 'run.sp'], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        return subprocess.Popen(['ngspice', '-b', 'run.sp'], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+# the CPU time of one run from its own resource usage, so that the runs
+# can share the machine
+def finish(folder, process):
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     output = read(os.path.join(folder, 'run.log'), 'log')
-    if status != 0:
-        raise Failure(f'ngspice exited with {status} in {folder}')
+    if process.returncode != 0:
+        raise Failure(f'ngspice exited with {process.returncode} in {folder}')
     found = FIGURE.findall(output)
     if len(found) != 1:
         raise Failure(f'{folder}: {len(found)} lines "fbp_jump_mv = ..." where one is expected')
@@ -82,11 +86,19 @@ def main():
         kit = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), os.environ.get('PDK', 'sky130A'))
         bench = read(arguments.deck, 'deck')
         read(arguments.netlist, 'netlist')
-        results = []
+        runs = []
         for step in arguments.steps:
             folder = os.path.join(arguments.folder, step)
-            cpu, jump = run(folder, deck(bench, arguments.netlist, kit, step))
-            results.append((step, cpu, jump))
+            runs.append((step, folder, start(folder, deck(bench, arguments.netlist, kit, step))))
+        results = []
+        failures = []
+        for step, folder, process in runs:
+            try:
+                results.append((step,) + finish(folder, process))
+            except Failure as error:
+                failures.append(str(error))
+        if failures:
+            raise Failure('; '.join(failures))
     except Failure as error:
         print(f'cost: {error}', file=sys.stderr)
         return 1
