@@ -32,11 +32,12 @@ class Definition:
 
 
 class Device:
-    def __init__(self, name, polarity, nodes, instance):
+    def __init__(self, name, polarity, nodes, instance, model):
         self.name = name
         self.polarity = polarity
         self.nodes = dict(zip(TERMINALS, nodes))
         self.instance = instance
+        self.model = model
 
 
 # netlist text
@@ -238,7 +239,7 @@ def flatten(elements, definitions, nets, prefix, ports, instance, devices, depth
                 raise Failure(f'{where}: {name} has {len(nodes)} nodes, '
                               'not drain, gate, source and body')
             polarity = match.group(1).lower() + 'fet'
-            devices.append(Device(prefix + name, polarity, nodes[:4], instance or name))
+            devices.append(Device(prefix + name, polarity, nodes[:4], instance or name, model.lower()))
             continue
         if kind == 'm' or model.lower().startswith(PRIMITIVE):
             continue
@@ -252,12 +253,20 @@ def flatten(elements, definitions, nets, prefix, ports, instance, devices, depth
                 instance or name, devices, depth + 1)
 
 
-def devices_of(folder, instances):
+def read_deck(folder):
     deck = os.path.join(folder, 'run.sp')
     if not os.path.isfile(deck):
         raise Failure(f'no deck {deck}')
-    top, definitions, nets = parse(expand(deck, 'run folder', folder, title=True))
+    return deck, parse(expand(deck, 'run folder', folder, title=True))
 
+
+def devices_of(folder, instances):
+    deck, circuit = read_deck(folder)
+    return devices_in(deck, circuit, instances)
+
+
+def devices_in(deck, circuit, instances):
+    top, definitions, nets = circuit
     if instances:
         names = {words[0].lower() for where, words in top}
         wanted = [name.lower() for name in instances]
@@ -390,7 +399,8 @@ def read_raw(path):
         with open(path, 'rb') as handle:
             data = handle.read()
     except FileNotFoundError:
-        raise Failure(f'no raw file {path}; the deck must write it with "write oxide.raw"')
+        raise Failure(f'no raw file {path}; the deck must write it with '
+                      f'"write {os.path.basename(path)}"')
     except OSError as error:
         raise Failure(f'cannot read {path}: {error.strerror}')
     if not data.strip():

@@ -54,6 +54,35 @@ proc readfile {path} {
     }
 }
 
+proc writefile {path text} {
+    set handle [open $path w]
+    try {
+        puts -nonewline $handle $text
+    } finally {
+        close $handle
+    }
+}
+
+# the last bytes of a binary file, replaced
+proc replacetail {path count bytes} {
+    set handle [open $path rb]
+    set data [read $handle]
+    close $handle
+    set handle [open $path wb]
+    puts -nonewline $handle [string range $data 0 end-$count]$bytes
+    close $handle
+}
+
+# ngspice reads ascii waveforms and writes them back as its binary raw file
+proc binaryraw {path} {
+    set folder [file dirname $path]
+    file rename $path [file join $folder ascii.txt]
+    writefile [file join $folder convert.sp] \
+        "* convert\n.control\nload ascii.txt\nwrite [file tail $path]\n.endc\n.end\n"
+    catch {exec sh -c "cd $folder && ngspice -b convert.sp 2>&1"}
+    file delete [file join $folder ascii.txt] [file join $folder convert.sp]
+}
+
 # written views, read back without aqu's own reader
 
 proc symbolports {path} {

@@ -2,10 +2,15 @@
 # figure can be set against a hand calculation
 
 # a bench deck with its own copy of the cell replaced by a stand-in; post
-# runs in the run folder after ngspice, as signoff runs a bench's post script
-proc benchrun {bench cell standin {post {}}} {
+# runs in the run folder after ngspice, as signoff runs a bench's post script,
+# and the lines of later go last, where a .param overrides the deck's
+proc benchrun {bench cell standin {post {}} {later {}}} {
     set deck [readfile [file join build bench $bench.spice]]
     set deck [regsub "\n\\.subckt $cell .*?\n\\.ends\n" $deck "\n"]
+    set deck [string map [list \$ROOT [pwd]] $deck]
+    if {$later ne ""} {
+        set deck [regsub {\n\.end\s*$} $deck "\n[join $later \n]\n.end\n"]
+    }
     set folder [exec mktemp -d /tmp/aqu-bench.XXXXXX]
     try {
         set lines [split $deck \n]
@@ -120,4 +125,105 @@ test bench-coupling-standin "the coupling bench reads the stand-in's 0.8 fF" -bo
 
 test bench-coupling-no-cell "no cell, no figure" -body {
     dict exists [benchrun mimarray_coupling aqu_mimarray ""] group_coupling_ff
+} -result 0
+
+# the smoke bench on ideal switches: FB decays through R to VCM with
+# R C_lp,fb in phase 1 and R (Cs + C_lp,fb) in phase 2, and each PHI2 edge
+# moves it by Cs/(Cs + C_lp,fb) of the step from X, at the reference of the
+# period; the figures follow the same steps from the first period
+proc smokehand {first shared {cs 1e-12}} {
+    set period [expr {1 / 8.2404e6}]
+    set phase2 [expr {0.5 * $period - 1.2e-9}]
+    set tau1 [expr {121.4e3 * 10e-12}]
+    set tau2 [expr {121.4e3 * ($cs + 10e-12)}]
+    set beta [expr {$cs / ($cs + 10e-12)}]
+    set vcm 0.45
+    set fb $vcm
+    for {set n 0} {$n < 10} {incr n} {
+        set fb [expr {$fb + ($first - $fb) * $beta}]
+        set fb [expr {$vcm + ($fb - $vcm) * exp(-$phase2 / $tau2)}]
+        set fb [expr {$vcm + ($fb - $vcm) * exp(-($period - $phase2) / $tau1)}]
+    }
+    set before [expr {$vcm + ($fb - $vcm) * exp(0.5e-9 / $tau1)}]
+    set after [expr {$fb + ($shared - $fb) * $beta}]
+    set after [expr {$vcm + ($after - $vcm) * exp(-0.1 * $period / $tau2)}]
+    set jump [expr {1000 * ($after - $before)}]
+    set hand [expr {1000 * ($shared - $before) / 11}]
+    list $jump $hand [expr {100 * ($jump / $hand - 1)}]
+}
+
+proc within {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+test bench-smoke-standin "the jumps of FBP and FBN against the steps of the ideal DAC" -body {
+    set figures [benchrun lpscdac_smoke lpscdac lpscdac_ideal.spice]
+    lassign [smokehand 0 1.2] jumpp handp
+    lassign [smokehand 1.2 0] jumpn handn
+    list [within [dict get $figures fbp_jump_mv] $jumpp 1e-3] \
+        [within [dict get $figures fbp_jump_hand_mv] $handp 1e-3] \
+        [within [dict get $figures fbn_jump_mv] $jumpn 1e-3] \
+        [within [dict get $figures fbn_jump_hand_mv] $handn 1e-3] \
+        [expr {abs([dict get $figures fbp_jump_error_pct] - 100 * ($jumpp / $handp - 1)) < 0.05}] \
+        [expr {$jumpp > 0 && $jumpn < 0}]
+} -result {1 1 1 1 1 1}
+
+# the window of dac_share_hand is 5 %: a Cs 4.5 % large reads just above it,
+# one 7 % small just below it
+test bench-smoke-cs-large "a larger beta reads just past +5 %" -body {
+    set figures [benchrun lpscdac_smoke lpscdac lpscdac_ideal.spice {} {{.param standin_cs=1.045p}}]
+    set expected [lindex [smokehand 0 1.2 1.045e-12] 2]
+    set value [dict get $figures fbp_jump_error_pct]
+    list [expr {$value > 5}] [expr {abs($value - $expected) < 0.05}]
+} -result {1 1}
+
+test bench-smoke-cs-small "a smaller beta reads just past -5 %" -body {
+    set figures [benchrun lpscdac_smoke lpscdac lpscdac_ideal.spice {} {{.param standin_cs=0.93p}}]
+    set expected [lindex [smokehand 0 1.2 0.93e-12] 2]
+    set value [dict get $figures fbp_jump_error_pct]
+    list [expr {$value < -5}] [expr {abs($value - $expected) < 0.05}]
+} -result {1 1}
+
+# D and DB swapped at the selectors of the ideal stand-in, the fault of the
+# second review's case 1
+test bench-smoke-swapped "a 1 that lowers FBP and raises FBN shows in both signs" -body {
+    set folder [exec mktemp -d /tmp/aqu-swapped.XXXXXX]
+    try {
+        set standin [file join $folder swapped.spice]
+        set text [readfile [file join $::cases lpscdac_ideal.spice]]
+        writefile $standin [string map {" D VSS ideal" " DB VSS ideal" " DB VSS ideal" " D VSS ideal"} $text]
+        set figures [benchrun lpscdac_smoke lpscdac $standin]
+    } finally {
+        file delete -force $folder
+    }
+    lassign [smokehand 1.2 0] jumpp
+    lassign [smokehand 0 1.2] jumpn
+    list [within [dict get $figures fbp_jump_mv] $jumpp 1e-3] \
+        [within [dict get $figures fbn_jump_mv] $jumpn 1e-3] \
+        [expr {[dict get $figures fbp_jump_error_pct] < -200}]
+} -result {1 1 1}
+
+test bench-smoke-no-cell "no cell, no figure" -body {
+    dict exists [benchrun lpscdac_smoke lpscdac ""] fbp_jump_mv
+} -result 0
+
+# the power-up bench on the stand-in with a T-switch's junctions on FB and X
+# at 125 C: in the order of the port rules FB never rises above the n-well,
+# and with VCM 5 us ahead of VREFP it forward-biases the pfet drains on FB
+set junctionpost {python3 bench/junction.py --instance xdac --net fbp fbn xp xn}
+
+test bench-powerup-order "VDD, VREFP, VCM leave every junction below 10 nA" -body {
+    set figures [benchrun lpscdac_powerup lpscdac lpscdac_wells.spice $junctionpost {{.temp 125}}]
+    set value [dict get $figures junction_max_na]
+    list [expr {$value < 10}] [expr {$value > -1e-3}]
+} -result {1 1}
+
+test bench-powerup-reversed "VCM ahead of VREFP forward-biases the drains on FB" -body {
+    set figures [benchrun lpscdac_powerup lpscdac lpscdac_wells.spice $junctionpost \
+        {{.temp 125} {.param tvrefp=8u}}]
+    expr {[dict get $figures junction_max_na] > 100}
+} -result 1
+
+test bench-powerup-no-cell "no cell, no figure" -body {
+    dict exists [benchrun lpscdac_powerup lpscdac "" $junctionpost] junction_max_na
 } -result 0

@@ -1,15 +1,6 @@
 # the cases are written by tests/cases/oxide/make_cases.py
 set oxidecases [file join $cases oxide]
 
-proc writefile {path text} {
-    set handle [open $path w]
-    try {
-        puts -nonewline $handle $text
-    } finally {
-        close $handle
-    }
-}
-
 # a run folder with a case deck as run.sp and case waveforms as oxide.raw
 proc oxidefolder {deck waves} {
     set folder [exec mktemp -d /tmp/aqu-oxide.XXXXXX]
@@ -22,41 +13,22 @@ proc oxidefolder {deck waves} {
     return $folder
 }
 
-# ngspice reads the ascii waveforms and writes them back as its binary raw file
-proc oxidebinary {folder} {
-    file rename [file join $folder oxide.raw] [file join $folder ascii.txt]
-    writefile [file join $folder convert.sp] \
-        "* convert\n.control\nload ascii.txt\nwrite oxide.raw\n.endc\n.end\n"
-    catch {exec sh -c "cd $folder && ngspice -b convert.sp 2>&1"}
-    file delete [file join $folder ascii.txt] [file join $folder convert.sp]
-}
-
-# the last bytes of a binary file, replaced
-proc replacetail {path count bytes} {
-    set handle [open $path rb]
-    set data [read $handle]
-    close $handle
-    set handle [open $path wb]
-    puts -nonewline $handle [string range $data 0 end-$count]$bytes
-    close $handle
-}
-
 proc oxidechange {folder change} {
     set raw [file join $folder oxide.raw]
     switch -- $change {
         "" {}
         binary {
-            oxidebinary $folder
+            binaryraw $raw
         }
         empty {
             writefile $raw ""
         }
         truncated {
-            oxidebinary $folder
+            binaryraw $raw
             replacetail $raw 12 ""
         }
         garbage {
-            oxidebinary $folder
+            binaryraw $raw
             replacetail $raw 8 [string repeat \xff 8]
         }
         cut {

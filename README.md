@@ -16,7 +16,7 @@ On a fresh machine two commands do everything:
 | Magic 8.3 with the kit's startup file | draws the cells through the kit's device generators |
 | xschem with the kit's xschemrc | netlists the cell schematics (the schematics for LVS) and the benches |
 | ngspice, netgen, KLayout | simulation, LVS and DRC, run by signoff |
-| python3 | the post scripts of the benches (bench/oxide.py, bench/gate_level.py) and the table generator |
+| python3 | the post scripts of the benches (bench/oxide.py, bench/gate_level.py, bench/junction.py) and the table generator |
 | `$PYTHON_EXE` with the klayout module | the layout check, check/layout.py (`make check-layout`) |
 | `signoff` | the project's sign-off command |
 
