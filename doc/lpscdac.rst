@@ -136,7 +136,7 @@ fbp_jump_error_pct         lpscdac_smoke           dac_share_hand, −5 % to 5 %
 junction_max_na            lpscdac_powerup         powerup_junction, at most 10 nA, at the four corners at 125 °C
 =========================  ======================  ===================================================
 
-bench/lpscdac_smoke.sch runs twelve periods at a VCM of 0.45 V, set by a parameter of the bench. D is 0 for ten periods and 1 in the eleventh, and changes only in phase 2 of the period before, so the 1 is shared at the eleventh rising edge of PHI2. The bench reads FB 0.5 ns before the middle of that edge and 0.1 Ts after it. The jump is the difference, and the hand figure is β (V_X − V_FB) with β = 1/11, V_X at VREFP in the positive half and at VREFN in the negative half, and V_FB the reading before the edge. The hand figure leaves out the decay of FB towards VCM in the 0.1 Ts after the edge, which adds about 1 % to the jump of FBP. The maximum time step is the parameter tstep, 0.1 ns by default, so that the cost of a run can be measured against its accuracy.
+bench/lpscdac_smoke.sch runs twelve periods at a VCM of 0.45 V, set by a parameter of the bench. D is 0 for ten periods and 1 in the eleventh, and changes only in phase 2 of the period before, so the 1 is shared at the eleventh rising edge of PHI2. The bench reads FB 0.5 ns before the middle of that edge and 0.1 Ts after it. The jump is the difference, and the hand figure is β (V_X − V_FB) with β = 1/11, V_X at VREFP in the positive half and at VREFN in the negative half, and V_FB the reading before the edge. The hand figure leaves out the decay of FB towards VCM in the 0.1 Ts after the edge, which adds about 1 % to the jump of FBP. The maximum time step is the parameter tstep, 0.2 ns by default, which the cost table below shows to be as accurate as 0.05 ns for the jump.
 
 bench/lpscdac_powerup.sch brings up VDD from 1 us, then VREFP from 3 us, then VCM at 0.6 V from 5 us, each in 1 us, and runs to 12 us with PHI1, PHI2 and D low and PHI1B, PHI2B and DB high. The times are parameters of the bench, so ``signoff sim signoff/lpscdac.toml lpscdac_powerup --at tvrefp=8e-6`` runs the forbidden order, VCM 3 us ahead of VREFP. Its post script bench/junction.py finds every source and drain on FBP, FBN, XP and XN, and on their pieces NET__* of the extraction, in the netlist that the run used. It prints the largest forward current of those junctions over the run, and for each net the device, the terminal and the time of its largest. The figure starts from zero with the DAC unpowered, and stays at a few fA or less while every junction is reverse-biased.
 
@@ -156,4 +156,37 @@ junction_max_na, in order   0                                          four hot 
 junction_max_na, reversed   316                                        ff_hot
 ==========================  ==================  =====================  ===============
 
-The reversed figure is smaller than the 11 uA of finding 16 because FB is fed through R, which drops most of VCM once the junction conducts. tests/junction.test holds bench/junction.py to cases written by tests/cases/junction/make_cases.py and, on a kit pfet and nfet whose drains are forced 0.6 V forward, to the currents that ngspice gives the well and the substrate. Neither bench has run on the DAC, which is not laid out yet.
+The reversed figure is smaller than the 11 uA of finding 16 because FB is fed through R, which drops most of VCM once the junction conducts. tests/junction.test holds bench/junction.py to cases written by tests/cases/junction/make_cases.py and, on a kit pfet and nfet whose drains are forced 0.6 V forward, to the currents that ngspice gives the well and the substrate. On the extracted DAC (``signoff sim`` at commit 6ae0e3e) the smoke bench gives a jump of 85.383 mV on FBP against 86.110 mV by hand, −0.845 %, and −75.751 mV on FBN against −68.532 mV. The power-up bench gives 5.0e-5 nA at ff_hot.
+
+The jump of FBN is 10.5 % larger than the hand figure while that of FBP is 0.8 % smaller. The pfets of S2 form their channels when S2 closes and take their holes from X and FB, which lowers both. Their channel charge grows with the level that X and FB share, about 0.68 V in the negative half against 0.34 V in the positive half, so it adds about 6 mV to the fall of FBN and about 3 mV against the rise of FBP, and the decay of FBN towards VCM in the 0.1 Ts adds about 2 mV more. This is the part of β that depends on the operating point, which row 3 judges.
+
+Simulation cost
+---------------
+
+The smoke bench was run on the extracted DAC in ngspice with one thread and the KLU solver at three maximum steps (``make cost`` at commit 6ae0e3e, 12 periods each, build/cost). The CPU time is that of each ngspice process and includes about 10 s of reading the kit's models.
+
+============  ======================  ===============  ==============================
+Maximum step  CPU per clock period    FBP jump         change against 0.05 ns
+============  ======================  ===============  ==============================
+0.05 ns       51.3 s                  85.3838 mV       0
+0.1 ns        29.5 s                  85.3819 mV       −0.002 %
+0.2 ns        16.9 s                  85.3822 mV       −0.002 %
+============  ======================  ===============  ==============================
+
+The same deck at 0.1 ns, timed by the shell over three periods before the table was made, took 87 s, 29 s a period. Without KLU it took 45 s a period.
+
+The extracted DAC has 202 devices, about 800 nodes, 1575 capacitors and 4861 resistors. The devices cost more than the wiring. The schematic netlist of the DAC, without any parasitics, ran three periods in 45 s with KLU at 0.1 ns, and in 10 s with the 81 res_xhigh_po segments replaced by plain 3972 ohm resistors. The kit's model of the segment evaluates a voltage-dependent resistance in every segment at every step, and the string's 80 segments are three quarters of the device time.
+
+At 0.2 ns the plan's benches cost far more than the plan's 90 CPU-minutes for signoff with faults.
+
+============================================================  =================  ==============
+Bench                                                         Periods            CPU-minutes
+============================================================  =================  ==============
+trim: 4 runs of 30 periods in two copies, nine corners         2160 (one copy)    608
+share: the plan's 10 CPU-minutes at 0.85 s a period            706                199
+fault trim_segment_short: row 1 again at the four hot corners  960                270
+fault cs_grown: row 3 again at nine corners                    706                199
+total                                                                             1276
+============================================================  =================  ==============
+
+A period of two copies is counted as two periods. The total is 14 times the budget, before the rows already signed are counted, and the whole of CI took 48 CPU-minutes without the DAC (.ci/run at commit acc1d17). The trim and share benches therefore cannot be built as the plan sizes them. The step is already at the largest that was measured, so the remaining levers are the number of periods, the copies, and the cost of the string. Building the fixed part of the string from fewer, longer segments would remove most of the resistor model's share, and the calibration does not need R_fix in units of R_u. These choices belong to the trim and share benches and are not made here.
