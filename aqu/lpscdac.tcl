@@ -252,13 +252,7 @@ proc aqu::dacswitch {command name s2 balance} {
         # VSS: the nfet rings up to S2's rail, carried on past S2
         lassign [dict get $at VSS] - ry1 - ry2
         set rail [expr {($ry1 + $ry2) / 2.0}]
-        set xs {}
-        foreach instance {xns xn1} {
-            lassign [dict get $placed $instance ring] rx - - ry
-            rect metal1 [expr {$rx - 0.115}] [expr {$ry - 0.3}] [expr {$rx + 0.115}] [expr {$rail + 0.16}]
-            via via1 $rx $rail
-            lappend xs $rx
-        }
+        set xs [ringties [list [dict get $placed xns] [dict get $placed xn1]] $rail]
         set vssx [expr {$dx + 28.4}]
         set mx [expr {$dx + 29.6}]
         set tie [expr {$mx + $side + 0.65}]
@@ -413,18 +407,8 @@ proc aqu::dactrim {command name trimbits} {
                 [dict get $index $net]
         }
 
-        # VSS rail over the row, each ring tied up to it from its left side
-        set rail [expr {[dict get $row top] + 0.6}]
-        set xs {}
-        foreach device $devices {
-            lassign [dict get $placed [dict get $device instance] ring] rx - - ry
-            rect metal1 [expr {$rx - 0.115}] [expr {$ry - 0.3}] [expr {$rx + 0.115}] [expr {$rail + 0.16}]
-            via via1 $rx $rail
-            lappend xs $rx
-        }
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
-        rect metal2 $x1 [expr {$rail - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$rail + 0.2}]
-        pin VSS metal2 $x1 [expr {$rail - 0.2}] [expr {$x1 + 0.4}] [expr {$rail + 0.2}] [dict get $index VSS]
+        vssrail [lmap device $devices {dict get $placed [dict get $device instance]}] \
+            [expr {[dict get $row top] + 0.6}] [dict get $index VSS]
 
         # gates: each bit's two stubs joined on metal3 at its own height,
         # the pin at the end of the first stub

@@ -350,6 +350,29 @@ proc aqu::driver_devices {parameters} {
             gate PN body VSS join none gap 1.0]]
 }
 
+# metal1 ties from the left side of each device's ring up to a rail at y,
+# with their vias; their x
+proc aqu::ringties {devices y} {
+    set xs {}
+    foreach device $devices {
+        lassign [dict get $device ring] rx - - ry
+        rect metal1 [expr {$rx - 0.115}] [expr {$ry - 0.3}] [expr {$rx + 0.115}] [expr {$y + 0.16}]
+        via via1 $rx $y
+        lappend xs $rx
+    }
+    return $xs
+}
+
+# a VSS rail on metal2 over a row at y, the rings tied up to it and the
+# pin at its left end
+proc aqu::vssrail {devices y index} {
+    set xs [ringties $devices $y]
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+    rect metal2 $x1 [expr {$y - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.2}]
+    pin VSS metal2 $x1 [expr {$y - 0.2}] [expr {$x1 + 0.4}] [expr {$y + 0.2}] $index
+    return $xs
+}
+
 # S2 as one row; EN and RST leave below, the pfet gates meet in a bar
 # above, and VSS runs in a rail over the row
 proc aqu::tee_draw {parameters} {
@@ -434,18 +457,8 @@ proc aqu::tee_draw {parameters} {
         pin $net metal2 $x1 [expr {$low - 0.16}] [expr {$x1 + 0.26}] [expr {$low + 0.16}] [dict get $ports $net]
     }
 
-    # VSS rail over the row, each nfet ring tied up to it from its left side
     set rail [expr {[dict get $row top] + 0.6}]
-    set xs {}
-    foreach device $nfets {
-        lassign [dict get $device ring] rx - - ry
-        rect metal1 [expr {$rx - 0.115}] [expr {$ry - 0.3}] [expr {$rx + 0.115}] [expr {$rail + 0.16}]
-        via via1 $rx $rail
-        lappend xs $rx
-    }
-    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
-    rect metal2 $x1 [expr {$rail - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$rail + 0.2}]
-    pin VSS metal2 $x1 [expr {$rail - 0.2}] [expr {$x1 + 0.4}] [expr {$rail + 0.2}] [dict get $ports VSS]
+    set xs [vssrail $nfets $rail [dict get $ports VSS]]
 
     set gatebar [list $gx1 [lindex [dict get $last tbar] 1] $gy]
     return [dict merge $row [dict create rail $rail taps $xs pfets $pfets gatebar $gatebar]]

@@ -4,15 +4,14 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from gate_level import figure  # noqa: E402
+from oxide import Failure  # noqa: E402
+
 # the typical corner of the specification
 CORNER = {'vdd': 1.8, 'vrefp': 1.2, 'vrefn': 0.0, 'fclk': 8.2404e6}
 TEMP = 27
 STEP = re.compile(r'^([0-9.]+)n$')
-FIGURE = re.compile(r'^fbp_jump_mv = (\S+)\s*$', re.MULTILINE)
-
-
-class Failure(Exception):
-    pass
 
 
 def read(path, what):
@@ -55,16 +54,9 @@ def finish(folder, process):
     _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
-    output = read(os.path.join(folder, 'run.log'), 'log')
     if process.returncode != 0:
         raise Failure(f'ngspice exited with {process.returncode} in {folder}')
-    found = FIGURE.findall(output)
-    if len(found) != 1:
-        raise Failure(f'{folder}: {len(found)} lines "fbp_jump_mv = ..." where one is expected')
-    try:
-        jump = float(found[0])
-    except ValueError:
-        raise Failure(f'{folder}: "{found[0]}" is not a number')
+    jump = figure(folder, 'fbp_jump_mv')
     return cpu, jump
 
 
