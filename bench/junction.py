@@ -54,11 +54,28 @@ def vector_name(device, terminal, definitions):
     return f'@m.{device.name}.{words[0].lower()}[{CURRENTS[positions[0]]}]'
 
 
-def junctions_of(folder, instance, names):
+# the far side of every device on the nets, inside the instance, with its
+# pieces; a channel that conducts carries the current of the nets there
+def neighbours(devices, nets, prefix):
+    found = []
+    for device in devices:
+        for near, far in (('drain', 'source'), ('source', 'drain')):
+            if not watched(device.nodes[near], nets):
+                continue
+            net = device.nodes[far].split('__')[0]
+            if net.startswith(prefix) and not watched(net, nets + found):
+                found.append(net)
+    return found
+
+
+def junctions_of(folder, instance, names, beyond):
+    if beyond and not instance:
+        raise Failure('--neighbours needs --instance, which keeps the rails out')
     deck, circuit = read_deck(folder)
     devices = devices_in(deck, circuit, [instance] if instance else [])
     prefix = instance.lower() + '.' if instance else ''
-    nets = [prefix + name.lower() for name in names]
+    asked = [prefix + name.lower() for name in names]
+    nets = asked + (neighbours(devices, asked, prefix) if beyond else [])
 
     junctions = []
     for device in devices:
@@ -68,7 +85,7 @@ def junctions_of(folder, instance, names):
                 vector = vector_name(device, terminal, circuit[1])
                 junctions.append(Junction(device, terminal, net, vector))
 
-    for net in nets:
+    for net in asked:
         if not any(junction.net == net for junction in junctions):
             raise Failure(f'no source or drain on net {net} or its pieces {net}__* in {deck}')
     return junctions
@@ -102,6 +119,8 @@ def columns_of(plot, path, number):
     return time, names
 
 
+# each net's junction currents are summed at each point, as they all leave
+# the same node; the figure is the largest sum
 def currents(junctions, plots, path):
     worst = None
     nets = {}
@@ -110,6 +129,7 @@ def currents(junctions, plots, path):
         width = len(variables)
         time, names = columns_of(plot, path, number)
 
+        columns = {}
         for junction in junctions:
             if junction.vector not in names:
                 raise Failure(f'{path}: no vector {junction.vector}, the {junction.terminal} '
@@ -119,37 +139,44 @@ def currents(junctions, plots, path):
                 if abs(value) > PLAUSIBLE_A:
                     raise Failure(f'{path}: plot {number}, point {k}, {junction.vector} is '
                                   f'{value} A, not a plausible junction current; the file is garbled')
-            index = max(range(points), key=column.__getitem__)
-            found = (column[index], junction, time[index], number)
+            columns.setdefault(junction.net, []).append((junction, column))
+
+        for net, members in columns.items():
+            totals = [sum(column[k] for junction, column in members) for k in range(points)]
+            index = max(range(points), key=totals.__getitem__)
+            largest = max(members, key=lambda member: member[1][index])
+            found = (totals[index], net, time[index], number, largest[0], largest[1][index])
             if worst is None or found[0] > worst[0]:
                 worst = found
-            best = nets.get(junction.net)
+            best = nets.get(net)
             if best is None or found[0] > best[0]:
-                nets[junction.net] = found
+                nets[net] = found
     return worst, nets
 
 
 # output
 
 def place(found, plots):
-    value, junction, time, number = found
+    total, net, time, number, junction, current = found
     device = junction.device
-    text = (f'{device.name} ({device.polarity}) {junction.terminal} on {junction.net} '
-            f'at {time * 1e9:.3f} ns')
+    text = f'at {time * 1e9:.3f} ns'
     if plots > 1:
         text += f' of plot {number}'
-    return text
+    return (text + f', {figure(current * 1e9)} nA of it through {device.name} '
+            f'({device.polarity}) {junction.terminal}')
 
 
 def main():
     parser = argparse.ArgumentParser(
         prog='junction.py',
-        description='largest forward current of the source and drain junctions on some nets, '
+        description='largest forward current of the source and drain junctions of some nets, '
                     f'from the diode currents written to {RAW}')
     parser.add_argument('--dir', help='run folder; $SIGNOFF_DIR by default')
     parser.add_argument('--instance', help='top-level instance that holds the nets')
     parser.add_argument('--net', nargs='+', action='extend', default=[], required=True,
                         help='nets whose junctions are watched, with their pieces NET__*')
+    parser.add_argument('--neighbours', action='store_true',
+                        help='also the nets one channel away from them, inside the instance')
     parser.add_argument('--saves', action='store_true',
                         help=f'write {SAVES}, which sets ${VARIABLE} to the vectors to save')
     options = parser.parse_args()
@@ -165,22 +192,23 @@ def main():
         saves = os.path.join(folder, SAVES)
         if os.path.exists(saves):
             os.remove(saves)
-        junctions = junctions_of(folder, options.instance, options.net)
+        junctions = junctions_of(folder, options.instance, options.net, options.neighbours)
         write_saves(saves, junctions)
         print(f'{len(junctions)} junctions in {SAVES}')
         return
 
-    junctions = junctions_of(folder, options.instance, options.net)
+    junctions = junctions_of(folder, options.instance, options.net, options.neighbours)
 
     raw = os.path.join(folder, RAW)
     plots = read_raw(raw)
     worst, nets = currents(junctions, plots, raw)
 
     lines = [f'junction_max_na = {figure(worst[0] * 1e9)}',
-             f'largest forward junction current: {place(worst, len(plots))}']
+             f'largest forward current from a net into the bodies: {worst[1]} '
+             f'{place(worst, len(plots))}']
     for net in sorted(nets):
         found = nets[net]
-        lines.append(f'net {net}: {figure(found[0] * 1e9)} nA, {place(found, len(plots))}')
+        lines.append(f'net {net}: {figure(found[0] * 1e9)} nA {place(found, len(plots))}')
     print('\n'.join(lines))
 
 

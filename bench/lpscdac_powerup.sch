@@ -43,7 +43,7 @@ C {code_shown.sym} -720 200 0 0 {name=control only_toplevel=true value="
 * ngspice saves the diode currents of a BSIM4 device only by their full names,
 * which follow the extracted netlist, so bench/junction.py lists them from
 * run.sp before the run
-shell python3 $ROOT/bench/junction.py --dir . --saves --instance xdac --net fbp fbn xp xn
+shell python3 $ROOT/bench/junction.py --dir . --saves --instance xdac --neighbours --net fbp fbn xp xn
 source junction.ctl
 save $junctions vdd vrefp vcm
 run

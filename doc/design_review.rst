@@ -139,4 +139,4 @@ These findings come with the second attempt at row 6, the lvt pfet whose gate G 
      - If VCM is driven before VREFP is up, FB forward-biases the drains of S2's pfets into their n-well on VREFP.
      - injection at power-up
      - VREFP is up before the integrator drives VCM (doc/lpscdac.rst, port rules).
-     - The row powerup_junction on bench/lpscdac_powerup.sch, at most 10 nA of forward current from FB or X into a well or the substrate at the four corners at 125 °C, with VCM at 0.6 V (doc/lpscdac.rst). It has not run on the DAC, which is not laid out yet. On a stand-in with the junctions of a T-switch the order of the rule gives no forward current, and VCM 3 us ahead of VREFP gives more than 100 nA at 125 °C (tests/bench.test), 316 nA at ff_hot.
+     - The row powerup_junction on bench/lpscdac_powerup.sch, at most 10 nA of forward current from FB or X, directly or through a channel, into a well or the substrate at the four corners at 125 °C, with VCM at 0.6 V (doc/lpscdac.rst). On the DAC of commit 2deb60d the order of the rule gives below 1e-13 nA, and VCM 7 us ahead of VREFP 712 to 731 nA. A stand-in with the junctions of a T-switch gives more than 100 nA in the forbidden order at 125 °C (tests/bench.test).

@@ -43,24 +43,27 @@ fbp_jump_error_pct         lpscdac_smoke           dac_share_hand, −5 % to 5 %
 junction_max_na            lpscdac_powerup         powerup_junction, at most 10 nA, at the four corners at 125 °C
 =========================  ======================  ===================================================
 
-bench/lpscdac_smoke.sch runs twelve periods at a VCM of 0.45 V, set by a parameter of the bench. D is 0 for ten periods and 1 in the eleventh, and changes only in phase 2 of the period before, so the 1 is shared at the eleventh rising edge of PHI2. The bench reads FB 0.5 ns before the middle of that edge and 0.1 Ts after it. The jump is the difference, and the hand figure is β (V_X − V_FB) with β = 1/11, V_X at VREFP in the positive half and at VREFN in the negative half, and V_FB the reading before the edge. The hand figure leaves out the decay of FB towards VCM in the 0.1 Ts after the edge, which adds about 1 % to the jump of FBP. The maximum time step is the parameter tstep, 0.1 ns by default, so that the cost of a run can be measured against its accuracy.
+bench/lpscdac_smoke.sch runs twelve periods at a VCM of 0.45 V, set by a parameter of the bench. D is 0 for ten periods and 1 in the eleventh, and changes only in phase 2 of the period before, so the 1 is shared at the eleventh rising edge of PHI2. The bench reads FB 0.5 ns before the middle of that edge and 0.1 Ts after it. The jump is the difference, and the hand figure is β (V_X − V_FB) with β = 1/11, V_X at VREFP in the positive half and at VREFN in the negative half, and V_FB the reading before the edge. The hand figure leaves out the decay of FB towards VCM in the 0.1 Ts after the edge, which adds about 1 % to the jump of FBP. The maximum time step is the parameter tstep, 0.5 ns by default. On the extracted DAC at tt a run takes 3.4 minutes with it and 9.5 minutes with 0.1 ns, and the figures agree to 0.002 %.
 
-bench/lpscdac_powerup.sch brings up VDD from 1 us, then VREFP from 3 us, then VCM at 0.6 V from 5 us, each in 1 us, and runs to 12 us with PHI1, PHI2 and D low and PHI1B, PHI2B and DB high. The times are parameters of the bench, so ``signoff sim signoff/lpscdac.toml lpscdac_powerup --at tvrefp=8e-6`` runs the forbidden order, VCM 3 us ahead of VREFP. Its post script bench/junction.py finds every source and drain on FBP, FBN, XP and XN, and on their pieces NET__* of the extraction, in the netlist that the run used. It prints the largest forward current of those junctions over the run, and for each net the device, the terminal and the time of its largest. The figure starts from zero with the DAC unpowered, and stays at a few fA or less while every junction is reverse-biased.
+bench/lpscdac_powerup.sch brings up VDD from 1 us, then VREFP from 3 us, then VCM at 0.6 V from 5 us, each in 1 us, and runs to 12 us with PHI1, PHI2 and D low and PHI1B, PHI2B and DB high. The times are parameters of the bench, so ``signoff sim signoff/lpscdac.toml lpscdac_powerup --at tvrefp=8e-6`` runs the forbidden order, VCM 3 us ahead of VREFP. Its post script bench/junction.py finds every source and drain on FBP, FBN, XP and XN and on their pieces NET__* of the extraction, in the netlist that the run used. With ``--neighbours``, which the bench gives it, it also watches the nets on the far side of each of those devices inside the DAC, the midpoints of S2 and the nodes between the selectors and S1. A conducting channel carries the current of FB there, and on the extracted DAC most of the forward current of finding 16 leaves through the junctions of the midpoint. The currents of a net's junctions are summed at each point, and the figure is the largest sum over the nets and the run. For each net the script also prints when its sum was largest and the junction that carried most of it. The figure starts from zero with the DAC unpowered, and stays at a few fA or less while every junction is reverse-biased.
 
 ngspice saves the junction currents of a BSIM4 device only by their full names. With ``.options savecurrents`` it saves [id] alone, and [is], [ig] and [ib] stay empty because BSIM4 has no such outputs. The diode currents are [ibd] and [ibs] of the model's element inside the kit's subcircuit, for instance @m.xdac.x12.msky130_fd_pr__pfet_01v8_lvt[ibd], positive when the junction conducts forward for either polarity. They hold no charging current of the junction capacitance. The names follow the extracted netlist, so before the run the deck calls bench/junction.py with ``--saves``, which writes junction.ctl, a script that sets the list ``junctions`` for the deck's save command. A save command inside a sourced script does not outlast the script, but a variable does. If the list cannot be written, ngspice stops on the missing script and the run fails.
 
-Both benches are tested on stand-ins in tests/cases (tests/bench.test). lpscdac_ideal.spice has ideal switches, Cs, C_lp,fb and R in each half. lpscdac_wells.spice adds the devices of a T-switch on FB and X, lvt pfets in an n-well on VREFP with their gates at VREFP and nfets in the substrate. The smoke figures are compared with the same steps computed by hand from the first period, FB decaying through R with R C_lp,fb in phase 1 and R (Cs + C_lp,fb) in phase 2.
+Both benches are tested on stand-ins in tests/cases (tests/bench.test). lpscdac_ideal.spice has ideal switches, Cs, C_lp,fb and R in each half. lpscdac_wells.spice adds the devices of a T-switch on FB and X, lvt pfets in an n-well on VREFP with their gates at VREFP and nfets in the substrate. The smoke figures are compared with the same steps computed by hand from the first period, FB decaying through R with R C_lp,fb in phase 1 and R (Cs + C_lp,fb) in phase 2. tests/junction.test holds bench/junction.py to cases written by tests/cases/junction/make_cases.py and, on a kit pfet and nfet whose drains are forced 0.6 V forward, to the currents that ngspice gives the well and the substrate.
 
-==========================  ==================  =====================  ===============
-Figure, stand-in            Bench               By hand                Corner
-==========================  ==================  =====================  ===============
-fbp_jump_mv                 85.725              85.711                 tt
-fbn_jump_mv                 −70.797             −70.782                tt
-fbp_jump_hand_mv            84.761              84.760                 tt
-fbn_jump_hand_mv            −68.541             −68.540                tt
-fbp_jump_error_pct          1.137               1.122                  tt
-junction_max_na, in order   0                                          four hot corners
-junction_max_na, reversed   316                                        ff_hot
-==========================  ==================  =====================  ===============
+The DAC of commit 2deb60d, extracted with resistance, was run with these benches before they joined it. bench/junction.py found 24 sources and drains on FB and X, those of S1 and of both sides of S2 in each half, and 54 with the midpoints and the selector nodes.
 
-The reversed figure is smaller than the 11 uA of finding 16 because FB is fed through R, which drops most of VCM once the junction conducts. tests/junction.test holds bench/junction.py to cases written by tests/cases/junction/make_cases.py and, on a kit pfet and nfet whose drains are forced 0.6 V forward, to the currents that ngspice gives the well and the substrate. Neither bench has run on the DAC, which is not laid out yet.
+==============================================  ======================  ===========  ===========  ==============
+Figure                                          Corners                 Stand-in     By hand      DAC
+==============================================  ======================  ===========  ===========  ==============
+fbp_jump_mv                                     tt                      85.725       85.711       85.382
+fbn_jump_mv                                     tt                      −70.797      −70.782      −75.752
+fbp_jump_hand_mv                                tt                      84.761       84.760       86.110
+fbn_jump_hand_mv                                tt                      −68.541      −68.540      −68.532
+fbp_jump_error_pct                              tt                      1.137        1.122        −0.846
+junction_max_na, in order                       four at 125 °C          0                         below 1e-13
+junction_max_na, VCM 3 us ahead of VREFP        ff_hot                  509                       417
+junction_max_na, VCM 7 us ahead of VREFP        four at 125 °C                                    712 to 731
+==============================================  ======================  ===========  ===========  ==============
+
+On the DAC the jump of FBN is 10.5 % larger than its hand figure, where the decay accounts for about 3 %, and the jump of FBP 2 % smaller than the decay alone gives. Both halves take an extra step of about −6.5 mV per volt of FB at the edge, −1.7 mV on FBP and −4.9 mV on FBN. That fits charge of about 70 fF at VREFN joining FB, as the midpoint of S2 and the channels of its pfets bring when S2 turns on, and row 3 must hold it. In the forbidden order FB settles at 0.49 V instead of 0.6 V (a probe of FBP at ff_hot, not kept), as the junctions of FB, X and the midpoint of each half carry about 0.87 uA from R into the n-well on VREFP, 0.73 uA of it through the midpoint. The junctions on FB alone carry 71 nA, and the largest single junction on FB 17.7 nA.

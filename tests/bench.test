@@ -210,7 +210,7 @@ test bench-smoke-no-cell "no cell, no figure" -body {
 # the power-up bench on the stand-in with a T-switch's junctions on FB and X
 # at 125 C: in the order of the port rules FB never rises above the n-well,
 # and with VCM 5 us ahead of VREFP it forward-biases the pfet drains on FB
-set junctionpost {python3 bench/junction.py --instance xdac --net fbp fbn xp xn}
+set junctionpost {python3 bench/junction.py --instance xdac --neighbours --net fbp fbn xp xn}
 
 test bench-powerup-order "VDD, VREFP, VCM leave every junction below 10 nA" -body {
     set figures [benchrun lpscdac_powerup lpscdac lpscdac_wells.spice $junctionpost {{.temp 125}}]

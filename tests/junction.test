@@ -86,7 +86,7 @@ proc junction {deck waves {change ""} {arguments ""}} {
 # the figure and where it was found
 proc junctionworst {run} {
     list [dict get $run figures junction_max_na] \
-        [lsearch -inline -glob [dict get $run notes] {largest forward junction current:*}]
+        [lsearch -inline -glob [dict get $run notes] {largest forward current*}]
 }
 
 # status, number of figures and complaint of a run that should fail
@@ -106,44 +106,63 @@ test junction-under-limit "9.999 nA on FBP gives a figure below 10" -body {
     list [expr {$value < 10}] [expr {abs($value - 9.999) < 1e-6}]
 } -result {1 1}
 
-# the largest of two junctions, in both orders
+# the currents of a net's junctions add up
+test junction-sum "6 nA and 5 nA at once on FBP, after 1 nA and 9 nA" -body {
+    junctionworst [junction dac sum]
+} -result {11.000000 {largest forward current from a net into the bodies: xdac.fbp at 2000.000 ns, 6.000000 nA of it through xdac.x0 (pfet) drain}}
+
+# the largest of two nets, in both orders
 test junction-order-first "FBP holds the largest" -body {
     junctionworst [junction dac order_a]
-} -result {7.000000 {largest forward junction current: xdac.x0 (pfet) drain on xdac.fbp at 1000.000 ns}}
+} -result {7.000000 {largest forward current from a net into the bodies: xdac.fbp at 1000.000 ns, 7.000000 nA of it through xdac.x0 (pfet) drain}}
 
 test junction-order-second "FBN holds the largest" -body {
     junctionworst [junction dac order_b]
-} -result {7.000000 {largest forward junction current: xdac.x3 (pfet) drain on xdac.fbn at 2000.000 ns}}
+} -result {7.000000 {largest forward current from a net into the bodies: xdac.fbn at 2000.000 ns, 7.000000 nA of it through xdac.x3 (pfet) drain}}
 
 test junction-order-nets "the largest of each net" -body {
     lsearch -all -inline -glob [dict get [junction dac order_b] notes] {net *}
 } -result [list \
-    {net xdac.fbn: 7.000000 nA, xdac.x3 (pfet) drain on xdac.fbn at 2000.000 ns} \
-    {net xdac.fbp: 5.000000 nA, xdac.x0 (pfet) drain on xdac.fbp at 1000.000 ns} \
-    {net xdac.xn: 0.000000 nA, xdac.x4 (nfet) drain on xdac.xn at 0.000 ns} \
-    {net xdac.xp: 0.000000 nA, xdac.x2 (pfet) drain on xdac.xp at 0.000 ns}]
+    {net xdac.fbn: 7.000000 nA at 2000.000 ns, 7.000000 nA of it through xdac.x3 (pfet) drain} \
+    {net xdac.fbp: 5.000000 nA at 1000.000 ns, 5.000000 nA of it through xdac.x0 (pfet) drain} \
+    {net xdac.xn: 0.000000 nA at 0.000 ns, 0.000000 nA of it through xdac.x4 (nfet) drain} \
+    {net xdac.xp: 0.000000 nA at 0.000 ns, 0.000000 nA of it through xdac.x2 (pfet) drain}]
 
 # terminals, pieces and cells; the devices on FBPX, on the selector and
 # outside xdac carry 1 uA each and are not watched
 test junction-piece-source "a source on a piece of FBP above a drain on FBP" -body {
     junctionworst [junction dac piece]
-} -result {8.000000 {largest forward junction current: xdac.x1 (nfet) source on xdac.fbp at 3000.000 ns}}
+} -result {8.000000 {largest forward current from a net into the bodies: xdac.fbp at 3000.000 ns, 8.000000 nA of it through xdac.x1 (nfet) source}}
 
 test junction-nested "a drain on FBN through the port of a nested cell" -body {
     junctionworst [junction dac nested]
-} -result {6.000000 {largest forward junction current: xdac.xs2.x7 (pfet) drain on xdac.fbn at 2000.000 ns}}
+} -result {6.000000 {largest forward current from a net into the bodies: xdac.fbn at 2000.000 ns, 6.000000 nA of it through xdac.xs2.x7 (pfet) drain}}
 
 test junction-x-nets "XN above XP" -body {
     junctionworst [junction dac xn]
-} -result {4.000000 {largest forward junction current: xdac.x4 (nfet) drain on xdac.xn at 2000.000 ns}}
+} -result {4.000000 {largest forward current from a net into the bodies: xdac.xn at 2000.000 ns, 4.000000 nA of it through xdac.x4 (nfet) drain}}
 
 test junction-reverse "every junction reverse-biased gives the smallest leakage, below zero" -body {
     junctionworst [junction dac reverse]
-} -result {-0.0005000 {largest forward junction current: xdac.x2 (pfet) drain on xdac.xp at 1000.000 ns}}
+} -result {-0.0005000 {largest forward current from a net into the bodies: xdac.xp at 1000.000 ns, -0.0005000 nA of it through xdac.x2 (pfet) drain}}
 
 test junction-one-net "only the nets asked for" -body {
     junctionworst [junction dac order_a "" {--instance xdac --net fbn}]
-} -result {5.000000 {largest forward junction current: xdac.x3 (pfet) drain on xdac.fbn at 2000.000 ns}}
+} -result {5.000000 {largest forward current from a net into the bodies: xdac.fbn at 2000.000 ns, 5.000000 nA of it through xdac.x3 (pfet) drain}}
+
+# MP and MN are one channel from the nets, VREFN is a rail outside xdac and
+# FBPX is two channels away
+test junction-neighbours "the midpoints with --neighbours, above FBP" -body {
+    set run [junction dac neighbours "" {--instance xdac --neighbours --net fbp fbn xp xn}]
+    list {*}[junctionworst $run] [lsearch -all -inline -glob [dict get $run notes] {net xdac.m*}]
+} -result [list 50.000000 \
+    {largest forward current from a net into the bodies: xdac.mp at 3000.000 ns, 30.000000 nA of it through xdac.x0 (pfet) source} \
+    [list {net xdac.mn: 35.000000 nA at 2000.000 ns, 35.000000 nA of it through xdac.xs2.x7 (pfet) source} \
+        {net xdac.mp: 50.000000 nA at 3000.000 ns, 30.000000 nA of it through xdac.x0 (pfet) source}]]
+
+test junction-no-neighbours "the same currents without --neighbours" -body {
+    lindex [junctionworst [junction dac neighbours]] 0
+} -result 4.000000
 
 # the list that the deck sources before its run
 test junction-saves "the vectors of every watched junction, for ngspice's save" -body {
@@ -155,11 +174,26 @@ test junction-saves "the vectors of every watched junction, for ngspice's save" 
     } finally {
         file delete -force $folder
     }
-} -result [list 0 {{6 junctions in junction.ctl}} [join [list *ng_script .control \
+} -result [list 0 {{7 junctions in junction.ctl}} [join [list *ng_script .control \
     "set junctions = ( @m.xdac.x0.msky130_fd_pr__pfet_01v8_lvt\[ibd\]\
         @m.xdac.x1.msky130_fd_pr__nfet_01v8\[ibs\] @m.xdac.x2.msky130_fd_pr__pfet_01v8_lvt\[ibd\]\
         @m.xdac.x3.msky130_fd_pr__pfet_01v8_lvt\[ibd\] @m.xdac.x4.msky130_fd_pr__nfet_01v8\[ibd\]\
+        @m.xdac.x8.msky130_fd_pr__nfet_01v8\[ibd\]\
         @m.xdac.xs2.x7.msky130_fd_pr__pfet_01v8_lvt\[ibd\] )" .endc ""] \n]]
+
+test junction-saves-neighbours "both sides of each device on the nets, and the far side's others" -body {
+    set folder [junctionfolder dac ""]
+    try {
+        set run [junctionscript [list --dir $folder --saves --instance xdac --neighbours --net fbp fbn xp xn]]
+        set text [readfile [file join $folder junction.ctl]]
+        list [dict get $run notes] [regexp -all {@m\.} $text] \
+            [string match {*@m.xdac.x6.msky130_fd_pr__nfet_01v8?ibs?*} $text] \
+            [string match {*x6.msky130_fd_pr__nfet_01v8?ibd?*} $text] \
+            [string match {*x8.msky130_fd_pr__nfet_01v8?ibs?*} $text]
+    } finally {
+        file delete -force $folder
+    }
+} -result {{{14 junctions in junction.ctl}} 14 1 0 0}
 
 test junction-saves-stale "a failed netlist leaves no list of an earlier run" -body {
     set folder [junctionfolder nokit ""]
@@ -225,6 +259,7 @@ foreach {name deck waves change arguments pattern} {
     no-devices       nodevices over    ""        {}  {*instance xdac holds no MOS*}
     no-instance      dac       over    ""        {--instance x9 --net fbp}  {*no top-level instance x9*}
     no-junction      dac       over    ""        {--instance xdac --net fbq} {*no source or drain on net xdac.fbq*}
+    no-instance-near dac       over    ""        {--neighbours --net fbp}    {*--neighbours needs --instance*}
     not-a-piece      dac       over    ""        {--instance xdac --net fb}  {*no source or drain on net xdac.fb *}
 } {
     test junction-fails-$name "no figure: $name" \
@@ -274,8 +309,8 @@ test junction-against-ngspice "the figures agree with the well and substrate cur
         return "no measures from ngspice"
     }
     set notes [dict get $run notes]
-    regexp {net d: (\S+) nA, xp \(pfet\) drain} [lsearch -inline $notes {net d:*}] -> pfet
-    regexp {net dn: (\S+) nA, xn \(nfet\) drain} [lsearch -inline $notes {net dn:*}] -> nfet
+    regexp {net d: (\S+) nA .* through xp \(pfet\) drain} [lsearch -inline $notes {net d:*}] -> pfet
+    regexp {net dn: (\S+) nA .* through xn \(nfet\) drain} [lsearch -inline $notes {net dn:*}] -> nfet
     set largest [dict get $run figures junction_max_na]
     list [expr {abs($pfet / (1e9 * $well) - 1) < 0.01}] \
         [expr {abs($nfet / (-1e9 * $substrate) - 1) < 0.01}] \

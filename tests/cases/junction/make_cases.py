@@ -15,7 +15,19 @@ WATCHED = {
     'xp': f'@m.xdac.x2.{LVT}[ibd]',
     'fbn': f'@m.xdac.x3.{LVT}[ibd]',
     'xn': f'@m.xdac.x4.{NFET}[ibd]',
+    'rail': f'@m.xdac.x8.{NFET}[ibd]',
     'nested': f'@m.xdac.xs2.x7.{LVT}[ibd]',
+}
+
+# the far sides of those devices, MP and MN, watched with --neighbours
+NEIGHBOURS = {
+    'mp_x0': f'@m.xdac.x0.{LVT}[ibs]',
+    'mp_x1': f'@m.xdac.x1.{NFET}[ibd]',
+    'mp_x2': f'@m.xdac.x2.{LVT}[ibs]',
+    'mp_x6': f'@m.xdac.x6.{NFET}[ibs]',
+    'mn_x3': f'@m.xdac.x3.{LVT}[ibs]',
+    'mn_x4': f'@m.xdac.x4.{NFET}[ibs]',
+    'mn_x7': f'@m.xdac.xs2.x7.{LVT}[ibs]',
 }
 OTHERS = {
     'selector': f'@m.xdac.x5.{PFET}[ibd]',
@@ -59,11 +71,11 @@ def waves(name, currents, replace=None, drop=None):
 
 
 def vector(key):
-    return WATCHED.get(key) or OTHERS[key]
+    return WATCHED.get(key) or NEIGHBOURS.get(key) or OTHERS[key]
 
 
 def currents(**changed):
-    found = {key: [0.0, -1e-12, -2e-12, -1e-12] for key in WATCHED}
+    found = {key: [0.0] * len(TIMES) for key in {**WATCHED, **NEIGHBOURS}}
     found.update({key: [0.0, 1e-6, 1e-6, 1e-6] for key in OTHERS})
     found.update(changed)
     return found
@@ -85,7 +97,8 @@ M{NFET[1:]} d g s b nshort_model l={{l}} w={{w}}
 ''')
 
 # an extracted DAC: FBP, its piece FBP__label5xt1, XP, FBN, XN inside, FBN
-# also on the port Y of a nested cell, and FBPX, which is no piece of FBP
+# also on the port Y of a nested cell and on a switch to the rail VREFN, and
+# FBPX, which is no piece of FBP and two channels away from it
 write('dac.spice', f'''* {MARK}
 .subckt s2 Y G M W
 X7 Y G M W sky130_fd_pr__pfet_01v8_lvt w=3.45 l=0.5
@@ -99,6 +112,7 @@ X3 FBN VREFP MN VREFP sky130_fd_pr__pfet_01v8_lvt w=3.45 l=0.5
 X4 XN VSS MN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 X5 VREFP VDD SP VREFP sky130_fd_pr__pfet_01v8 w=2 l=0.15
 X6 FBPX VSS MP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X8 FBN PHI1 VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 XS2 FBN VREFP MN VREFP s2
 Rw0 FBP FBP__label5xt1 12.5
 Rp FBP OUTP 121.4k
@@ -131,7 +145,10 @@ write('gatefirst.spice', open(os.path.join(FOLDER, 'kit.spice')).read().replace(
 waves('over', currents(fbp=[0, 2e-9, 10.001e-9, 1e-9]))
 waves('under', currents(fbp=[0, 2e-9, 9.999e-9, 1e-9]))
 
-# the largest of two junctions, in both orders and at other times
+# two junctions on FBP that sum to more than 10 nA
+waves('sum', currents(fbp=[0, 1e-9, 6e-9, 0], piece=[0, 9e-9, 5e-9, 0]))
+
+# the largest of two nets, in both orders and at other times
 waves('order_a', currents(fbp=[0, 7e-9, 1e-9, 0], fbn=[0, 1e-9, 5e-9, 0]))
 waves('order_b', currents(fbp=[0, 5e-9, 1e-9, 0], fbn=[0, 1e-9, 7e-9, 0]))
 
@@ -144,6 +161,10 @@ waves('xn', currents(xn=[0, 0, 4e-9, 0], xp=[0, 2e-9, 0, 0]))
 reverse = {key: [-3e-12, -1e-12, -2e-12, -1e-12] for key in WATCHED}
 reverse['xp'] = [-4e-12, -0.5e-12, -2e-12, -1e-12]
 waves('reverse', currents(**reverse))
+
+# the midpoint MP, one channel from FBP and XP, above FBP
+waves('neighbours', currents(fbp=[0, 4e-9, 0, 0], mp_x0=[0, 0, 0, 30e-9],
+                             mp_x2=[0, 0, 0, 20e-9], mn_x7=[0, 0, 35e-9, 0]))
 
 # broken runs
 waves('missing', currents(), drop='xn')
