@@ -72,7 +72,7 @@ The balancing MIM stands against the fixed part of the capacitance on X (S1, S2 
 Floorplan
 ---------
 
-The DAC is 226 um wide and 247 um high. The cap array takes the lower two thirds. Above it the port rails run across the whole width, and above them sit the positive half on the left, the negative half mirrored on the right, and the two resistor strings between them over their trim switches.
+The DAC is 226 um wide and 247 um high, 55838 um² in ``signoff run`` at commit cb69603, which misses the stretch row of 50000 um². The cap array with its buses takes 32750 um² on its pitch of 27.01 by 23.81 um, against about 28000 um² in the plan's estimate, and the switch blocks, as tall as the 2.5 pF of S2's driver, set the height of the top row. The cap array takes the lower two thirds. Above it the port rails run across the whole width, and above them sit the positive half on the left, the negative half mirrored on the right, and the two resistor strings between them over their trim switches.
 
 Each half (lpscdac_half) is one guard ring of p+ tap around the selector, S1, S2 with its driver and the balancing MIM. Every port of the half ends on metal2 at its lower edge and drops to its rail. X leaves between S1 and S2, where a metal5 riser from the array lands.
 
