@@ -52,18 +52,18 @@ The supply, reference, clock, data and trim ports are horizontal metal3 rails ac
 Elements
 --------
 
-=======================  ===================================  =====================================================
-Element                  Devices, W / L in um                 Connects
-=======================  ===================================  =====================================================
-reference selector       pfet_01v8 4 / 0.15, nfet_01v8 2/0.15  VREFP and VREFN to node A, gates on DB (positive half) or D
-S1                       nfet_01v8 1 / 0.15, pfet_01v8 2/0.15  A to X, gates PHI1 and PHI1B, n-well on VDD
-Cs                       one MIM unit of 22.21 um             X to VSS, top plate on X
-S2 and its driver        the cell lpscdac_s2                  X to FB (doc/tgate_ratio.rst)
-C_lp,fb                  ten MIM units of 22.21 um            FB to VSS, top plates on FB
-balancing MIM            one MIM of 12.1 um, 0.30 pF          FB to VSS
-R                        40 segments res_xhigh_po 0.69/1.26   FB to OUT, fixed part from FB, trim segments at OUT
-trim switches            nfet_01v8 4 / 0.15, one a bit        across the segments of 1, 2, 4 and 8 units
-=======================  ===================================  =====================================================
+=======================  =====================================  =====================================================
+Element                  Devices, W / L in um                   Connects
+=======================  =====================================  =====================================================
+reference selector       pfet_01v8 4 / 0.15, nfet_01v8 2/0.15   VREFP and VREFN to node A, gates on DB (positive half) or D
+S1                       nfet_01v8 1 / 0.15, pfet_01v8 2/0.15   A to X, gates PHI1 and PHI1B, n-well on VDD
+Cs                       one MIM unit of 22.21 um               X to VSS, top plate on X
+S2 and its driver        the cell lpscdac_s2                    X to FB (doc/tgate_ratio.rst)
+C_lp,fb                  ten MIM units of 22.21 um              FB to VSS, top plates on FB
+balancing MIM            one MIM of 12.1 um, 0.30 pF            FB to VSS
+R                        40 segments res_xhigh_po 0.69/1.26     FB to OUT, fixed part from FB, trim segments at OUT
+trim switches            nfet_01v8 4 / 0.15, one a bit          across the segments of 1, 2, 4 and 8 units
+=======================  =====================================  =====================================================
 
 The selector's pfet sees only 1.2 V of gate drive at VREFP, so it is twice the nfet's width. The selector and S1 were sized by hand for a time constant of about 6 ns with Cs through the path from VREFP, against the 59 ns of phase 1. S1 is kept small because its junction on X adds to Cs. The settling of X is not yet measured on the extracted DAC.
 
@@ -180,14 +180,14 @@ The extracted DAC has 202 devices, about 800 nodes, 1575 capacitors and 4861 res
 
 At 0.2 ns the plan's benches cost far more than the plan's 90 CPU-minutes for signoff with faults.
 
-============================================================  =================  ==============
-Bench                                                         Periods            CPU-minutes
-============================================================  =================  ==============
-trim: 4 runs of 30 periods in two copies, nine corners         2160 (one copy)    608
-share: the plan's 10 CPU-minutes at 0.85 s a period            706                199
-fault trim_segment_short: row 1 again at the four hot corners  960                270
-fault cs_grown: row 3 again at nine corners                    706                199
-total                                                                             1276
-============================================================  =================  ==============
+==============================================================  =================  ==============
+Bench                                                           Periods            CPU-minutes
+==============================================================  =================  ==============
+trim: 4 runs of 30 periods in two copies, nine corners          2160 (one copy)    608
+share: the plan's 10 CPU-minutes at 0.85 s a period             706                199
+fault trim_segment_short: row 1 again at the four hot corners   960                270
+fault cs_grown: row 3 again at nine corners                     706                199
+total                                                                              1276
+==============================================================  =================  ==============
 
 A period of two copies is counted as two periods. The total is 14 times the budget, before the rows already signed are counted, and the whole of CI took 48 CPU-minutes without the DAC (.ci/run at commit acc1d17). The trim and share benches therefore cannot be built as the plan sizes them. The step is already at the largest that was measured, so the remaining levers are the number of periods, the copies, and the cost of the string. Building the fixed part of the string from fewer, longer segments would remove most of the resistor model's share, and the calibration does not need R_fix in units of R_u. These choices belong to the trim and share benches and are not made here.
