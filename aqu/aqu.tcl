@@ -150,6 +150,15 @@ proc aqu::within {command option value low high {reason ""}} {
     return $value
 }
 
+# port name -> its index, from 1 in the order of the list of {name direction}
+proc aqu::portindex {ports} {
+    set index [dict create]
+    foreach port $ports {
+        dict set index [lindex $port 0] [expr {[dict size $index] + 1}]
+    }
+    return $index
+}
+
 # kit devices
 
 proc aqu::device {command option name class} {

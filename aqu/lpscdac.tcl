@@ -50,13 +50,8 @@ proc aqu::dacvalues {command fb cs clp trimbits} {
     }
 
     # Cs is one MIM unit, which the kit's sides limit
-    set mim [mimmodel]
-    set area [dict get $mim area]
-    set offset [expr {[dict get $mim offset] * 1e6}]
-    set kit [defaults cap_mim_m3_1]
-    within $command -cs $cs [expr {$area * ([dict get $kit wmin] + $offset) ** 2}] \
-        [expr {$area * ([dict get $kit wmax] + $offset) ** 2}] \
-        "one MIM unit of [fmt [dict get $kit wmin]] to [fmt [dict get $kit wmax]] um a side"
+    lassign [mimrange cap_mim_m3_1] smallest largest wmin wmax
+    within $command -cs $cs $smallest $largest "one MIM unit of [fmt $wmin] to [fmt $wmax] um a side"
     set units [expr {$clp / $cs}]
     if {abs($units - round($units)) > 1e-6 * $units} {
         fail $command -clp "[show $clp] is not a whole number of units of Cs ([show $cs])"
@@ -84,7 +79,7 @@ proc aqu::dacvalues {command fb cs clp trimbits} {
     set model [resmodel]
     set w 0.69
     set weff [expr {$w - [dict get $model dw]}]
-    set heads [expr {2 * [dict get $model head] / ($weff + [dict get $model headw])}]
+    set heads [segment $model $w [dict get $model dl]]
     set l [expr {[dict get $model dl] + ($unit - $heads) * $weff / [dict get $model sheet]}]
     set l [expr {round($l * 100) / 100.0}]
     within $command -fb $l 0.51 100 "the unit segment of [show $unit] ohm is [fmt $l] um long"
@@ -190,10 +185,7 @@ proc aqu::dacswitch {command name s2 balance} {
     variable switch [dict create]
     set ports {{X inout} {FB inout} {SEL in} {PHI1 in} {PHI1B in} {PHI2 in} {PHI2B in}
         {VDD inout} {VSS inout} {VREFP inout} {VREFN inout}}
-    set index [dict create]
-    foreach port $ports {
-        dict set index [lindex $port 0] [expr {[dict size $index] + 1}]
-    }
+    set index [portindex $ports]
     set devices {
         {instance xps device pfet_01v8 w 4 nf 1 l 0.15 pads bottom inner A outer VREFP gate SEL
             body VDD join none gap 0}
@@ -205,21 +197,11 @@ proc aqu::dacswitch {command name s2 balance} {
             body VDD join none gap 1.0}
     }
 
-    # the balancing MIM, square
-    set mim [mimmodel]
-    set side [snap [expr {sqrt($balance / [dict get $mim area]) - [dict get $mim offset] * 1e6}]]
-
+    set side [mimside $balance]
     set s2pins [cellpins $command $s2]
-    set schematic [list [dict create symbol $s2.sym name x1 values {} \
-        nets {X X Y FB EN PHI2 ENB PHI2B RST PHI1 VSS VSS VDD VDD VREFP VREFP VREFN VREFN}]]
-    foreach device $devices {
-        set model [dict get $device device]
-        lappend schematic [dict create symbol sky130_fd_pr/$model.sym \
-            name M[llength $schematic] \
-            values [list L 0.15 W [dict get $device w] nf 1 mult 1 model $model spiceprefix X] \
-            nets [list D [dict get $device inner] G [dict get $device gate] \
-                S [dict get $device outer] B [dict get $device body]]]
-    }
+    set schematic [concat [list [dict create symbol $s2.sym name x1 values {} \
+        nets {X X Y FB EN PHI2 ENB PHI2B RST PHI1 VSS VSS VDD VDD VREFP VREFP VREFN VREFN}]] \
+        [mosdevices $devices]]
     lappend schematic [dict create symbol sky130_fd_pr/cap_mim_m3_1.sym name C1 \
         values [list W [fmt $side] L [fmt $side] MF 1 model cap_mim_m3_1 spiceprefix X] \
         nets {c0 FB c1 VSS}]
@@ -365,10 +347,15 @@ proc aqu::dactrim {command name trimbits} {
     set tracks {}
     set nets {}
     foreach half {P N} {
-        set names [lmap bit [lrange {1 2 3 4 5 6 7 8 9} 0 [expr {$trimbits - 1}]] {string cat T $bit $half}]
+        set names {}
+        for {set tap 1} {$tap <= $trimbits} {incr tap} {
+            lappend names T$tap$half
+        }
         lappend names OUT$half
-        foreach net $names sense [lrange {1 -1 1 -1 1 -1 1 -1 1 -1} 0 $trimbits] {
-            dict set tracks $net $sense
+        set k 0
+        foreach net $names {
+            dict set tracks $net [expr {$k % 2 ? -1 : 1}]
+            incr k
         }
         for {set bit 0} {$bit < $trimbits} {incr bit} {
             lappend devices [list instance x$half$bit device nfet_01v8 w 4 nf 1 l 0.15 pads bottom \
@@ -381,19 +368,9 @@ proc aqu::dactrim {command name trimbits} {
     foreach net $nets {lappend ports [list $net inout]}
     for {set bit 0} {$bit < $trimbits} {incr bit} {lappend ports [list TRIM\[$bit\] in]}
     lappend ports {VSS inout}
-    set index [dict create]
-    foreach port $ports {
-        dict set index [lindex $port 0] [expr {[dict size $index] + 1}]
-    }
+    set index [portindex $ports]
 
-    set schematic {}
-    foreach device $devices {
-        lappend schematic [dict create symbol sky130_fd_pr/nfet_01v8.sym \
-            name M[expr {[llength $schematic] + 1}] \
-            values [list L 0.15 W 4 nf 1 mult 1 model nfet_01v8 spiceprefix X] \
-            nets [list D [dict get $device inner] G [dict get $device gate] \
-                S [dict get $device outer] B VSS]]
-    }
+    set schematic [mosdevices $devices]
 
     build $name {
         set row [row_draw [dict create devices $devices tracks $tracks y 0 reach 1.0]]

@@ -15,6 +15,23 @@ proc aqu::mimmodel {} {
     return $model
 }
 
+# least and largest capacitance of one unit of a MIM device, and the kit's
+# least and largest side
+proc aqu::mimrange {type} {
+    set model [mimmodel]
+    set area [dict get $model area]
+    set offset [expr {[dict get $model offset] * 1e6}]
+    set kit [defaults $type]
+    lassign [list [dict get $kit wmin] [dict get $kit wmax]] wmin wmax
+    return [list [expr {$area * ($wmin + $offset) ** 2}] [expr {$area * ($wmax + $offset) ** 2}] $wmin $wmax]
+}
+
+# side of a square MIM of the given capacitance, on the grid
+proc aqu::mimside {value} {
+    set model [mimmodel]
+    return [snap [expr {sqrt($value / [dict get $model area]) - [dict get $model offset] * 1e6}]]
+}
+
 # units in order of distance from the centre, paired with their mirror images
 proc aqu::mirrorpairs {rows cols} {
     set cells {}
@@ -177,15 +194,10 @@ proc aqu::mimarray {args} {
     set ring ${-dummies}
 
     # unit size from the kit's model and the generator's limits
-    set model [mimmodel]
-    set area [dict get $model area]
-    set offset [expr {[dict get $model offset] * 1e6}]
-    set kit [defaults ${-type}]
-    set smallest [expr {$area * ([dict get $kit wmin] + $offset) ** 2}]
-    set largest [expr {$area * ([dict get $kit wmax] + $offset) ** 2}]
+    lassign [mimrange ${-type}] smallest largest wmin wmax
     within $command -unit ${-unit} $smallest $largest \
-        "the kit's MIM sides are [fmt [dict get $kit wmin]] to [fmt [dict get $kit wmax]] um"
-    set side [snap [expr {sqrt(${-unit} / $area) - $offset}]]
+        "the kit's MIM sides are [fmt $wmin] to [fmt $wmax] um"
+    set side [mimside ${-unit}]
     within $command -dummies $ring 0 3
 
     # a plan gives the array row by row, top first, with - for a spare
@@ -271,7 +283,7 @@ proc aqu::mimarray {args} {
             }
         }
         foreach {group count} $groups {
-            set placed [llength [lsearch -all -exact [dict values $plan] $group]]
+            set placed [expr {[dict exists $counted $group] ? [dict get $counted $group] : 0}]
             if {$placed != $count} {
                 fail $command -plan "$group has $placed units in the plan and $count in -groups"
             }

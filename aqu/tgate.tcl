@@ -350,6 +350,22 @@ proc aqu::driver_devices {parameters} {
             gate PN body VSS join none gap 1.0]]
 }
 
+# schematic devices of a row's transistors, M1 up, each with its drain on
+# the inner strips and its width the sum of its fingers
+proc aqu::mosdevices {transistors} {
+    set devices {}
+    foreach transistor $transistors {
+        set model [dict get $transistor device]
+        set nf [dict get $transistor nf]
+        lappend devices [dict create symbol sky130_fd_pr/$model.sym name M[expr {[llength $devices] + 1}] \
+            values [list L [fmt [dict get $transistor l]] W [fmt [expr {[dict get $transistor w] * $nf}]] \
+                nf $nf mult 1 model $model spiceprefix X] \
+            nets [list D [dict get $transistor inner] G [dict get $transistor gate] \
+                S [dict get $transistor outer] B [dict get $transistor body]]]
+    }
+    return $devices
+}
+
 # metal1 ties from the left side of each device's ring up to a rail at y,
 # with their vias; their x
 proc aqu::ringties {devices y} {
@@ -709,12 +725,9 @@ proc aqu::tgate {args} {
         within $command -cb $cb 0.5e-12 10e-12 "0.5 to 10 pF of the kit's MIM"
         within $command -clamp $clamp 1 40
         set nc [fingers $command -clamp $clamp ${-finger} 1.0]
-        set mim [mimmodel]
-        set area [dict get $mim area]
-        set offset [expr {[dict get $mim offset] * 1e6}]
-        set largest [expr {$area * ([dict get [defaults cap_mim_m3_1] wmax] + $offset) ** 2}]
+        set largest [lindex [mimrange cap_mim_m3_1] 1]
         set units [expr {int(ceil($cb / $largest - 1e-9))}]
-        set side [snap [expr {sqrt($cb / $units / $area) - $offset}]]
+        set side [mimside [expr {$cb / $units}]]
     }
     set well [expr {$boost ? "VREFP" : [dict get {"" VDD vdd VDD pin NWELL} ${-well}]}]
     set gate [expr {$boost ? "G" : "ENB"}]
@@ -727,10 +740,7 @@ proc aqu::tgate {args} {
     lappend ports [list [expr {$boost ? "VDD" : $well}] inout]
     if {$boost} {lappend ports {VREFP inout}}
     if {$tee} {lappend ports {VREFN inout}}
-    set index [dict create]
-    foreach port $ports {
-        dict set index [lindex $port 0] [expr {[dict size $index] + 1}]
-    }
+    set index [portindex $ports]
 
     # the first attempt keeps its own drawing; the rest share one table of
     # transistors between layout and schematic
@@ -749,17 +759,8 @@ proc aqu::tgate {args} {
         set driver [driver_devices [dict create wc [snap [expr {$clamp / $nc}]] nc $nc]]
     }
 
-    # schematic: the transistors with drain on the inner strips, then Cb
-    set devices {}
-    foreach transistor [concat $s2 $driver] {
-        set model [dict get $transistor device]
-        set nf [dict get $transistor nf]
-        lappend devices [dict create symbol sky130_fd_pr/$model.sym name M[expr {[llength $devices] + 1}] \
-            values [list L [fmt [dict get $transistor l]] W [fmt [expr {[dict get $transistor w] * $nf}]] \
-                nf $nf mult 1 model $model spiceprefix X] \
-            nets [list D [dict get $transistor inner] G [dict get $transistor gate] \
-                S [dict get $transistor outer] B [dict get $transistor body]]]
-    }
+    # schematic: the transistors, then Cb
+    set devices [mosdevices [concat $s2 $driver]]
     if {$boost} {
         lappend devices [dict create symbol sky130_fd_pr/cap_mim_m3_1.sym name C1 \
             values [list W [fmt $side] L [fmt $side] MF $units model cap_mim_m3_1 spiceprefix X] \

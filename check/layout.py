@@ -57,7 +57,7 @@ def array_cells(layout):
     found = []
     for cell in layout.each_cell():
         for kind in ("mim", "res"):
-            if counts[cell.cell_index(), kind] - nested(layout, cell, kind, counts) < 3:
+            if counts[cell.cell_index(), kind] - nested(cell, kind, counts) < 3:
                 continue
             if any(counts[child, kind] >= 3 for child in cell.each_child_cell()):
                 continue
@@ -70,7 +70,7 @@ def array_cells(layout):
 # units that a child of the project holds in twos belong to that child's
 # own design, such as the two units of a driver's capacitor, and not to an
 # array of the cell that places it
-def nested(layout, cell, kind, counts):
+def nested(cell, kind, counts):
     total = 0
     for instance in cell.each_inst():
         child = instance.cell
