@@ -65,7 +65,7 @@ R                        40 segments res_xhigh_po 0.69/1.26     FB to OUT, fixed
 trim switches            nfet_01v8 4 / 0.15, one a bit          across the segments of 1, 2, 4 and 8 units
 =======================  =====================================  =====================================================
 
-The selector's pfet sees only 1.2 V of gate drive at VREFP, so it is twice the nfet's width. The selector and S1 were sized by hand for a time constant of about 6 ns with Cs through the path from VREFP, against the 59 ns of phase 1. S1 is kept small because its junction on X adds to Cs. The settling of X is not yet measured on the extracted DAC.
+The selector's pfet sees only 1.2 V of gate drive at VREFP, so it is twice the nfet's width. Their sizes come from an estimate of the on-resistance of the path from VREFP, which gives a time constant of about 6 ns with Cs against the 59 ns of phase 1. S1 is kept small because its junction on X adds to Cs. The settling of X is not yet measured on the extracted DAC.
 
 The balancing MIM stands against the fixed part of the capacitance on X (S1, S2 and the wiring of X), which adds to Cs and raises β by about 0.09 % a femtofarad. A MIM of ten times that capacitance on FB restores the ratio. Its value of 0.30 pF is a first estimate of 30 fF on X, and the share bench of row 3 sets it from the extracted DAC.
 
