@@ -34,6 +34,18 @@ foreach {name call pattern} {
     strings-over      {aqu::resarray -strings 3}                 {*option -strings:*}
     strings-garbled   {aqu::resarray -strings 2x}                {*option -strings:*}
     strings-apart     {aqu::resarray -join apart -strings 2}     {*option -strings:*}
+    lengths-short     {aqu::resarray -lengths {10.4 0.5}}        {*option -lengths: 0.5 is below 0.51*}
+    lengths-long      {aqu::resarray -lengths {100.01 1.26}}     {*option -lengths: 100.01 is above 100*}
+    lengths-grid      {aqu::resarray -lengths {1.26 1.265}}      {*option -lengths: 1.265 is not a multiple*}
+    lengths-garbled   {aqu::resarray -lengths {1.26 1..2}}       {*option -lengths: '1..2' is not a number}
+    lengths-empty     {aqu::resarray -lengths {}}                {*option -lengths: needs a value}
+    lengths-blank     {aqu::resarray -lengths { }}               {*option -lengths: 0 lengths*}
+    lengths-over      {aqu::resarray -lengths [lrepeat 65 1.26]} {*option -lengths: 65 lengths*}
+    lengths-list      {aqu::resarray -lengths "\{1.26"}          {*option -lengths:*}
+    lengths-segments  {aqu::resarray -segments 3 -lengths {1 2}} {*option -segments: not with -lengths*}
+    lengths-agreeing  {aqu::resarray -segments 2 -lengths {1 2}} {*option -segments: not with -lengths*}
+    lengths-l         {aqu::resarray -l 2 -lengths {1 2}}        {*option -l: not with -lengths*}
+    lengths-taps      {aqu::resarray -lengths {1 2 3} -taps {3}} {*option -taps: 3 is outside 1 to 2}
 } {
     test resarray-refuses-$name "refused: $call" \
         -body [list refusal $call] -match glob -result $pattern
@@ -206,3 +218,100 @@ test resarray-two-drc "inside the ring, magic's full rules find nothing" -body {
     }
     set count
 } -result 0
+
+# two strings of unequal segments with taps after 1 and 2, so the columns
+# run D RA1 RB1 RA2 RB2 RA3 RB3 RA4 RB4 D and the dummies take 4 and 2.6 um
+set sym [file join $aqu::xschemdir aqu_res_lengths.sym]
+set sch [file join $aqu::xschemdir aqu_res_lengths.sch]
+
+test resarray-lengths-make "-lengths gives the cell and both views" -body {
+    set name [aqu::resarray -name aqu_res_lengths -strings 2 -lengths {4 0.51 1.33 2.6} \
+        -taps {1 2} -dummies 1]
+    list $name [expr {$name in [cellname list allcells]}] [file exists $sym] [file exists $sch]
+} -result {aqu_res_lengths 1 1 1}
+
+test resarray-lengths-schematic "each segment has its own L, and each end's dummy its neighbour's" -body {
+    lmap device [dict get [schematic $sch] devices] {
+        describe $device {name L mult}
+    }
+} -result [list \
+    {sky130_fd_pr/res_xhigh_po_0p69.sym name=RA1 L=4 mult=1 B=B M=T1A P=PA} \
+    {sky130_fd_pr/res_xhigh_po_0p69.sym name=RA2 L=0.51 mult=1 B=B M=T1A P=T2A} \
+    {sky130_fd_pr/res_xhigh_po_0p69.sym name=RA3 L=1.33 mult=1 B=B M=JA3 P=T2A} \
+    {sky130_fd_pr/res_xhigh_po_0p69.sym name=RA4 L=2.6 mult=1 B=B M=JA3 P=MA} \
+    {sky130_fd_pr/res_xhigh_po_0p69.sym name=RB1 L=4 mult=1 B=B M=T1B P=PB} \
+    {sky130_fd_pr/res_xhigh_po_0p69.sym name=RB2 L=0.51 mult=1 B=B M=T1B P=T2B} \
+    {sky130_fd_pr/res_xhigh_po_0p69.sym name=RB3 L=1.33 mult=1 B=B M=JB3 P=T2B} \
+    {sky130_fd_pr/res_xhigh_po_0p69.sym name=RB4 L=2.6 mult=1 B=B M=JB3 P=MB} \
+    {sky130_fd_pr/res_xhigh_po_0p69.sym name=RD1 L=4 mult=1 B=B M=B P=B} \
+    {sky130_fd_pr/res_xhigh_po_0p69.sym name=RD2 L=2.6 mult=1 B=B M=B P=B}]
+
+# every instance is centred on y = 0; the generator's heads add 3.08 um
+# to the drawn length
+test resarray-lengths-centred "the segments stand on one centre line, each of its own length" -body {
+    load aqu_res_lengths
+    set saved [units]
+    units microns
+    set boxes [lmap instance {D1 RA1 RB1 RA2 RB2 RA3 RB3 RA4 RB4 D2} {
+        select cell $instance
+        lassign [box values] - y1 - y2
+        select clear
+        list [aqu::fmt [expr {$y1 + $y2}]] [aqu::fmt [expr {$y2 - $y1}]]
+    }]
+    units {*}[lindex $saved 0]
+    set boxes
+} -result {{0 8.16} {0 8.16} {0 8.16} {0 4.67} {0 4.67} {0 5.49} {0 5.49} {0 6.76} {0 6.76} {0 6.76}}
+
+# the columns are 1.17 um apart; the joins after 1 are at the bottom and
+# the ones after 2 at the top, on the tracks past the 4 um segments' pads
+test resarray-lengths-taps "each tap is the bar of its join, on the track of its string" -body {
+    set pins [aqu::cellpins aqu::resarray aqu_res_lengths]
+    lmap net {PA T1A T2A MA PB T1B T2B MB} {
+        lrange [dict get $pins $net] 0 1
+    }
+} -result {{metal1 {0.875 1.945 1.465 4.05}} {metal2 {1.01 -4.05 3.67 -3.73}} {metal2 {3.35 3.73 6.01 4.05}} {metal1 {7.895 1.245 8.485 3.35}} {metal1 {2.045 1.945 2.635 4.05}} {metal2 {2.18 -4.51 4.84 -4.19}} {metal2 {4.52 4.19 7.18 4.51}} {metal1 {9.065 1.245 9.655 3.35}}}
+
+test resarray-lengths-size "the ring encloses the longest segment and the tracks" -body {
+    load aqu_res_lengths
+    list [aqu::bbox] [lindex [aqu::extent psc 2 0 3 6] 1] [lindex [aqu::extent psc 2 -6 3 0] 3]
+} -result {{-1.235 -5.06 11.765 5.06} 4.65 -4.65}
+
+test resarray-lengths-drc "inside the ring, magic's full rules find nothing" -body {
+    load aqu_res_lengths
+    drc style drc(full)
+    select top cell
+    drc check
+    drc catchup
+    select clear
+    box values -0.725um -4.55um 11.255um 4.55um
+    set count 0
+    foreach {why boxes} [drc listall why] {
+        incr count [llength $boxes]
+    }
+    set count
+} -result 0
+
+# one string at both limits of length; a dummy's length follows its end
+test resarray-lengths-one "one string takes 0.51 and 100 um, its joins on metal1" -body {
+    set name [aqu::resarray -name aqu_res_lengths_one -lengths {100 0.51 2} -taps {1} -dummies 1]
+    set devices [lmap device [dict get [schematic [file join $aqu::xschemdir $name.sch]] devices] {
+        describe $device {L mult}
+    }]
+    set pins [aqu::cellpins aqu::resarray $name]
+    list $devices [lrange [dict get $pins T1] 0 1] [aqu::bbox]
+} -result [list [list \
+    {sky130_fd_pr/res_xhigh_po_0p69.sym L=100 mult=1 B=B M=T1 P=P} \
+    {sky130_fd_pr/res_xhigh_po_0p69.sym L=0.51 mult=1 B=B M=T1 P=J2} \
+    {sky130_fd_pr/res_xhigh_po_0p69.sym L=2 mult=1 B=B M=M P=J2} \
+    {sky130_fd_pr/res_xhigh_po_0p69.sym L=100 mult=1 B=B M=B P=B} \
+    {sky130_fd_pr/res_xhigh_po_0p69.sym L=2 mult=1 B=B M=B P=B}] \
+    {metal1 {0.875 -52.05 2.635 -49.945}} {-1.235 -52.97 5.915 52.97}]
+
+test resarray-lengths-apart "segments apart take their lengths in order" -body {
+    set name [aqu::resarray -name aqu_res_lengths_apart -join apart -lengths {2 1} -dummies 0]
+    lmap device [dict get [schematic [file join $aqu::xschemdir $name.sch]] devices] {
+        describe $device {L}
+    }
+} -result [list \
+    {sky130_fd_pr/res_xhigh_po_0p69.sym L=2 B=B M=M1 P=P1} \
+    {sky130_fd_pr/res_xhigh_po_0p69.sym L=1 B=B M=M2 P=P2}]
