@@ -90,6 +90,37 @@ test layout-res-edge "an end segment without its met1 tie fails" -body {
     layoutlines res_edge.gds
 } -result {1 {FAIL array res_array res 1x12: 9 units, 3 dummies, 0 missing, missing dummy at row 0 col 11 (unit not tied)} {layout check: 1 failure}}
 
+# segments of unequal lengths on one centre line, as resarray -lengths draws them
+test layout-res-lengths "unequal segments with two dummies at each end pass" -body {
+    layoutlines res_lengths.gds
+} -result {0 {pass array res_array res 1x14: 10 units, 4 dummies, 0 missing} {layout check: 0 failures}}
+
+test layout-res-lengths-gone "unequal segments with an outer dummy gone fail" -body {
+    layoutlines res_lengths_gone.gds
+} -result {1 {FAIL array res_array res 1x13: 10 units, 3 dummies, 0 missing, missing dummy at the right end of row 0 (1 against 2 dummies)} {layout check: 1 failure}}
+
+# the same drawn by resarray, and again without its outer right dummy, D4.
+# Magic leaves urpm out of a subcell that it writes to GDS a second time in
+# one session, so both arrays go into one file, side by side.
+foreach name {layout_res_lengths layout_res_gone} {
+    aqu::resarray -name $name -strings 2 -lengths {4 0.51 1.33 2.6} -taps {1 2} -dummies 2
+}
+load layout_res_gone
+select cell D4
+delete
+select clear
+aqu::build layout_res_drawn {
+    aqu::child layout_res_lengths full 0 0
+    aqu::child layout_res_gone gone 0 12
+}
+gds write [file join $layoutcases res_drawn.gds]
+
+# the lines sorted, as the order of the cells in the file is magic's
+test layout-res-drawn "a drawn -lengths array passes, and fails without an outer dummy" -body {
+    set lines [layoutlines res_drawn.gds]
+    list [lindex $lines 0] {*}[lsort [lrange $lines 1 end]]
+} -result {1 {FAIL array layout_res_gone res 1x11: 8 units, 3 dummies, 0 missing, missing dummy at the right end of row 0 (1 against 2 dummies)} {layout check: 1 failure} {pass array layout_res_lengths res 1x12: 8 units, 4 dummies, 0 missing} {pass ring layout_res_gone pdiff: closed, metal over all, 11 instances inside} {pass ring layout_res_lengths pdiff: closed, metal over all, 12 instances inside}}
+
 # guard rings
 test layout-ring-closed "a closed p+ ring with metal over it passes" -body {
     layoutlines ring_closed.gds

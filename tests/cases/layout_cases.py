@@ -70,27 +70,31 @@ def mim_pair(layout):
 
 # resistor: xhigh_po segments 0.69 um wide at the kit's pitch of 1.17 um;
 # the segments sit in a kit-named cell, as with one generator call for all
-# of them, and the dummies are tied in the array cell above
+# of them, and the dummies are tied in the array cell above. Bodies are 4 um
+# long unless lengths gives one for each column, all centred on y = 0.
 
 RES_PITCH = 1.17
 RES_WIDTH = 0.69
 
 
-def res_array(layout, name, segments, dummies, gone=(), untied=()):
+def res_array(layout, name, segments, dummies, gone=(), untied=(), lengths=None):
     count = segments + 2 * dummies
+    halves = [length / 2 for length in lengths] if lengths else [2.0] * count
     body = layout.create_cell("sky130_fd_pr__res_xhigh_po_0p69_case")
     for col in range(count):
         if col in gone:
             continue
         x = col * RES_PITCH
-        rect(layout, body, "poly", x, -4.08, x + RES_WIDTH, 4.08)
-        rect(layout, body, "polyres", x, -2.0, x + RES_WIDTH, 2.0)
-        for y in (3.0, -3.17):
+        half = halves[col]
+        rect(layout, body, "poly", x, -half - 2.08, x + RES_WIDTH, half + 2.08)
+        rect(layout, body, "polyres", x, -half, x + RES_WIDTH, half)
+        for y in (half + 1.0, -half - 1.17):
             rect(layout, body, "licon", x + 0.26, y, x + 0.43, y + 0.17)
             rect(layout, body, "mcon", x + 0.26, y, x + 0.43, y + 0.17)
-        rect(layout, body, "li1", x, 1.92, x + RES_WIDTH, 4.08)
-        rect(layout, body, "li1", x, -4.08, x + RES_WIDTH, -1.92)
-    rect(layout, body, "urpm", -0.3, -4.3, (count - 1) * RES_PITCH + RES_WIDTH + 0.3, 4.3)
+        rect(layout, body, "li1", x, half - 0.08, x + RES_WIDTH, half + 2.08)
+        rect(layout, body, "li1", x, -half - 2.08, x + RES_WIDTH, -half + 0.08)
+    top = max(halves) + 2.3
+    rect(layout, body, "urpm", -0.3, -top, (count - 1) * RES_PITCH + RES_WIDTH + 0.3, top)
 
     # left dummies tied on li1, right ones on met1
     array = layout.create_cell(name)
@@ -100,8 +104,17 @@ def res_array(layout, name, segments, dummies, gone=(), untied=()):
             continue
         x = col * RES_PITCH
         layer = "li1" if col < dummies else "met1"
-        rect(layout, array, layer, x + 0.2, -4.0, x + 0.5, 4.0)
+        reach = halves[col] + 2.0
+        rect(layout, array, layer, x + 0.2, -reach, x + 0.5, reach)
     return array
+
+
+# two interleaved strings of segments 8, 8, 1.5, 3 and 6 um long, with two
+# dummies at each end of the length beside them
+def res_lengths(layout, gone=()):
+    string = [8.0, 8.0, 1.5, 3.0, 6.0]
+    lengths = [string[0]] * 2 + [length for length in string for _ in "AB"] + [string[-1]] * 2
+    return res_array(layout, "res_array", 10, 2, gone=gone, lengths=lengths)
 
 
 # guard ring: a tap ring with li1 and met1 over it around a core cell
@@ -171,6 +184,8 @@ def main(folder):
         "res_outer": lambda layout: res_array(layout, "res_array", 8, 2, gone={0}),
         "res_inner": lambda layout: res_array(layout, "res_array", 8, 2, gone={1}),
         "res_edge": lambda layout: res_array(layout, "res_array", 8, 2, untied={11}),
+        "res_lengths": res_lengths,
+        "res_lengths_gone": lambda layout: res_lengths(layout, gone={13}),
         "ring_closed": lambda layout: guard_ring(layout, "ring"),
         "ring_ndiff": lambda layout: guard_ring(layout, "ring", kind="ndiff"),
         "ring_nowell": lambda layout: guard_ring(layout, "ring", kind="ndiff", well=False),
