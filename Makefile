@@ -7,7 +7,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK
 XSCHEM = xschem -n -s -q -x --rcfile bench/xschemrc --tcl 'set undo_type memory'
 SIGNOFF = signoff
 
-CELLS = aqu_tgate aqu_mimarray aqu_resarray aqu_guardring aqu_pair aqu_pair_centroid aqu_mirror lpscdac_s2 lpscdac_s2_attempt1 lpscdac_s2_attempt1_vdd lpscdac
+CELLS = aqu_tgate aqu_mimarray aqu_resarray aqu_resarray_lengths aqu_guardring aqu_pair aqu_pair_centroid aqu_mirror lpscdac_s2 lpscdac_s2_attempt1 lpscdac_s2_attempt1_vdd lpscdac
 BENCHES = tgate tgate_off tgate_stress tgate_attempt1 tgate_attempt1_vdd tgate_attempt1_off mimarray_coupling \
 	lpscdac_smoke lpscdac_powerup
 AQU = $(wildcard aqu/*.tcl)
