@@ -123,6 +123,7 @@ aqu::resarray
 
     aqu::resarray ?-name aqu_resarray? ?-type xhigh_po? ?-w 0.69? ?-l 1.26? ?-segments 8?
                   ?-dummies 2? ?-join series|apart? ?-taps {count ...}? ?-strings 1|2?
+                  ?-lengths {length ...}?
 
 A row of ``-segments`` equal res_xhigh_po segments with ``-dummies`` dummy segments at each end, all at one pitch, inside a p+ tap ring. Each segment is placed by the kit's generator for its width (``sky130_fd_pr__res_xhigh_po_0p69`` for 0.69 um) as its own instance of one generator cell, so the array, its routing and its dummy ties lie in the one cell. The pitch is w + 0.48 um, the spacing that the generator keeps between the heads of its own arrays, and the ring is 0.41 um wide at 0.48 um from the heads. The generator draws the body 0.16 um shorter than ``-l`` and Magic extracts it as ``-l``, so ``-l`` is the model's L.
 
@@ -165,6 +166,8 @@ B                  metal1    the tap ring, the substrate and every dummy
 
 The ports are in the order of the table, P, the taps, M and B in series, and P1, M1, P2, M2 and so on, then B, with ``-join apart``. Two strings give PA, the taps of A, MA, PB, the taps of B, MB and B. The symbol has the same order.
 
+Segments of unequal length are drawn with ``-lengths``, which lists the length of each segment of a string from P to M and so sets their number. It takes the place of ``-segments`` and ``-l``, which are refused with it, and each length keeps to the range and step of ``-l``. Two strings take the same list. Every segment is centred on one line, so the heads of a short segment stand back from those of the longest, and the dummies at each end take the length of the segment beside them. The joins are made at the heads of the longest segment: a metal1 bar there with one string, and the metal2 tracks of A and B over and past them with two. A pad that falls short of its join is carried out to it on metal1 within its own column. The ring encloses the longest segment. It keeps 0.28 um rather than 0.14 um from a carried-out pad that is over 3 um both wide and long (met1.3b), as with segments 5.73 um wide. In the schematic each segment has its own L, and the dummies are one device, RD, when both ends have the same length, or RD1 at the left and RD2 at the right.
+
 =========  ========  =================================  ==========================================
 Option     Default   Range                              Note
 =========  ========  =================================  ==========================================
@@ -176,6 +179,7 @@ Option     Default   Range                              Note
 -join      series    series or apart
 -taps      (none)    1 to segments − 1, increasing      series only
 -strings   1         1 or 2                             two need series
+-lengths   (none)    1 to 64 lengths, each as -l        not with -segments or -l
 =========  ========  =================================  ==========================================
 
 The shortest ``-l`` is 0.51 um although the kit's lmin is 0.50 um, because Magic's rules want 0.35 um of drawn body (P+poly.1a). A length off the 0.01 um step would put the heads off the 5 nm grid.
@@ -370,19 +374,20 @@ Writes the cell and its subcells as .mag files under ``folder/mag`` and the cell
 Signed cells
 ------------
 
-Each cell is made by its script in cells/ and signed by ``signoff run signoff/lpscdac.toml`` with DRC, LVS and extraction. The areas are from the run at commit 9a61c42.
+Each cell is made by its script in cells/ and signed by ``signoff run signoff/lpscdac.toml`` with DRC, LVS and extraction. The areas are from the run at commit 9a61c42, except that of aqu_resarray_lengths, which has so far passed DRC and LVS alone, in ``signoff run signoff/lpscdac.toml --only drc,lvs`` at commit 8468749.
 
-=================  =======================================================================  ==========
-Cell               Call                                                                     Area (um²)
-=================  =======================================================================  ==========
-aqu_tgate          ``aqu::tgate -wn 4 -wp 12 -l 0.15``                                      41.0
-aqu_mimarray       ``aqu::mimarray -unit 1p -rows 4 -cols 4 -pattern centroid -dummies 1``  23305
-aqu_resarray       ``aqu::resarray -type xhigh_po -w 0.69 -segments 8 -dummies 2``          116.2
-aqu_guardring      ``aqu::guardring -around [aqu::bbox] -kind pdiff`` around a tgate        60.3
-aqu_pair           ``aqu::pair -type nfet_01v8 -w 4 -l 0.5 -fingers 4 -style interdigit``   118.1
-aqu_pair_centroid  the same with ``-style centroid``                                        118.1
-aqu_mirror         ``aqu::mirror -type pfet_01v8 -ratio 1:4 -l 1``                          73.5
-=================  =======================================================================  ==========
+====================  ===================================================================================================  ==========
+Cell                  Call                                                                                                 Area (um²)
+====================  ===================================================================================================  ==========
+aqu_tgate             ``aqu::tgate -wn 4 -wp 12 -l 0.15``                                                                  41.0
+aqu_mimarray          ``aqu::mimarray -unit 1p -rows 4 -cols 4 -pattern centroid -dummies 1``                              23305
+aqu_resarray          ``aqu::resarray -type xhigh_po -w 0.69 -segments 8 -dummies 2``                                      116.2
+aqu_resarray_lengths  ``aqu::resarray -strings 2 -lengths {10.4 10.4 10.4 1.33 2.6 5.2 10.4} -taps {3 4 5 6} -dummies 2``  379.2
+aqu_guardring         ``aqu::guardring -around [aqu::bbox] -kind pdiff`` around a tgate                                    60.3
+aqu_pair              ``aqu::pair -type nfet_01v8 -w 4 -l 0.5 -fingers 4 -style interdigit``                               118.1
+aqu_pair_centroid     the same with ``-style centroid``                                                                    118.1
+aqu_mirror            ``aqu::mirror -type pfet_01v8 -ratio 1:4 -l 1``                                                      73.5
+====================  ===================================================================================================  ==========
 
 The cells of the DAC's charge-sharing gate are described in doc/tgate_ratio.rst, and the DAC, lpscdac (``aqu::lpscdac -fb 100e3 -cs 1p -clp 10p -trimbits 4``), in doc/lpscdac.rst.
 
