@@ -246,8 +246,7 @@ test resarray-lengths-schematic "each segment has its own L, and each end's dumm
     {sky130_fd_pr/res_xhigh_po_0p69.sym name=RD1 L=4 mult=1 B=B M=B P=B} \
     {sky130_fd_pr/res_xhigh_po_0p69.sym name=RD2 L=2.6 mult=1 B=B M=B P=B}]
 
-# every instance is centred on y = 0; the generator's heads add 3.08 um
-# to the drawn length
+# every instance is centred on y = 0 and 4.16 um longer than its L
 test resarray-lengths-centred "the segments stand on one centre line, each of its own length" -body {
     load aqu_res_lengths
     set saved [units]
@@ -263,7 +262,7 @@ test resarray-lengths-centred "the segments stand on one centre line, each of it
 } -result {{0 8.16} {0 8.16} {0 8.16} {0 4.67} {0 4.67} {0 5.49} {0 5.49} {0 6.76} {0 6.76} {0 6.76}}
 
 # the columns are 1.17 um apart; the joins after 1 are at the bottom and
-# the ones after 2 at the top, on the tracks past the 4 um segments' pads
+# the ones after 2 at the top, on the tracks at the 4 um segments' heads
 test resarray-lengths-taps "each tap is the bar of its join, on the track of its string" -body {
     set pins [aqu::cellpins aqu::resarray aqu_res_lengths]
     lmap net {PA T1A T2A MA PB T1B T2B MB} {
