@@ -28,7 +28,7 @@ decks: $(DECKS)
 # one Magic run draws a cell and writes its .mag, GDS and xschem views
 build/gds/%.gds: cells/%.tcl $(AQU) cells/make.tcl
 	@mkdir -p build/gds build/mag build/xschem
-	rm -f build/xschem/$*.sym build/xschem/$*.sch
+	rm -f build/xschem/$*.sym build/xschem/$*.sch build/xschem/$*.values
 	AQU_CELL=$< $(MAGIC) cells/make.tcl > build/$*.magic.log 2>&1 || (tail -5 build/$*.magic.log; exit 1)
 	test -s build/xschem/$*.sch -a -s build/xschem/$*.sym
 	@grep '^aqu::lpscdac:' build/$*.magic.log || true

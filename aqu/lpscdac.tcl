@@ -4,8 +4,8 @@ namespace eval aqu {
         -ptype pfet_01v8_lvt -finger 4 -cb 2.5p -clamp 16}
 }
 
-# sheet resistance, head constants and length and width offsets of the
-# res_xhigh_po model at the typical corner
+# sheet resistance, head constants, length and width offsets and the body's
+# temperature coefficients of the res_xhigh_po model at the typical corner
 proc aqu::resmodel {} {
     variable kit
     set models [file join $kit libs.tech combined continuous models_resistors.spice]
@@ -17,18 +17,25 @@ proc aqu::resmodel {} {
         close $handle
     }
     set number {([0-9.]+(?:[eE][+-]?[0-9]+)?)}
+    set signed {([+-]?[0-9.]+(?:[eE][+-]?[0-9]+)?)}
     set patterns [list \
         sheet "sw_sky130_fd_pr__res_xhigh_po_rs = \\x7b$number" \
         head "rhead0 = \\x7b$number/\\(weff-0.0672\\*max\\(0.69-w,0\\)\\+$number\\)" \
         dl "leff = \\x7bl-$number\\x7d" \
-        dw "weff = \\x7bw-$number\\+2\\*sw_polycd\\x7d"]
+        dw "weff = \\x7bw-$number\\+2\\*sw_polycd\\x7d" \
+        tc1 ".model resbody r tc1 = \\x7b$signed-$number\\*sw_sky130_fd_pr__res_xhigh_po_rs\\x7d" \
+        tc2 ".model resbody r tc1 = \\S+ tc2 = $signed tnom = $number"]
     set model [dict create]
     foreach {key pattern} $patterns {
         if {![regexp $pattern $text -> value extra]} {
             error "no $key of res_xhigh_po in $models"
         }
         dict set model $key $value
-        if {$key eq "head"} {dict set model headw $extra}
+        switch -- $key {
+            head {dict set model headw $extra}
+            tc1 {dict set model tc1 [expr {$value - $extra * [dict get $model sheet]}]}
+            tc2 {dict set model tnom $extra}
+        }
     }
     return $model
 }
@@ -40,77 +47,196 @@ proc aqu::segment {model w l} {
     return [expr {2 * $head / ($weff + $headw) + $sheet * ($l - $dl) / $weff}]
 }
 
-# the values of the DAC from its arguments, as a dict
-proc aqu::dacvalues {command fb cs clp trimbits} {
+# drawn length of a segment of resistance r, on the 0.01 um grid
+proc aqu::seglength {model w r} {
+    dict with model {}
+    set weff [expr {$w - $dw}]
+    set l [expr {$dl + ($r - 2 * $head / ($weff + $headw)) * $weff / $sheet}]
+    return [expr {round($l * 100) / 100.0}]
+}
+
+# the body's resistance at temp against tnom, by the model's coefficients
+proc aqu::bodyscale {model temp} {
+    dict with model {}
+    set delta [expr {$temp - $tnom}]
+    return [expr {1 + $tc1 * $delta + $tc2 * $delta * $delta}]
+}
+
+# the DAC's temperatures, coldest, typical and hottest
+namespace eval aqu {
+    variable temperatures {-40 27 125}
+}
+
+# R of the string at a code: a high bit shorts its segment through its switch
+proc aqu::stringr {fixed trim ron code} {
+    set r [tcl::mathop::+ {*}$fixed]
+    set bit 0
+    foreach segment $trim {
+        if {($code >> $bit) & 1} {
+            set r [expr {$r + $ron * $segment / ($ron + $segment)}]
+        } else {
+            set r [expr {$r + $segment}]
+        }
+        incr bit
+    }
+    return $r
+}
+
+# the values of the DAC from its options, as a dict
+proc aqu::dacvalues {command o} {
+    dict with o {}
     set pi [expr {acos(-1)}]
-    foreach {option value} [list -fb $fb -cs $cs -clp $clp] {
-        if {$value <= 0} {
-            fail $command $option "[show $value] is not above zero"
+    foreach option {-fb -cs -clp} {
+        if {[set $option] <= 0} {
+            fail $command $option "[show [set $option]] is not above zero"
         }
     }
 
     # Cs is one MIM unit, which the kit's sides limit
     lassign [mimrange cap_mim_m3_1] smallest largest wmin wmax
-    within $command -cs $cs $smallest $largest "one MIM unit of [fmt $wmin] to [fmt $wmax] um a side"
-    set units [expr {$clp / $cs}]
+    within $command -cs ${-cs} $smallest $largest "one MIM unit of [fmt $wmin] to [fmt $wmax] um a side"
+    set units [expr {${-clp} / ${-cs}}]
     if {abs($units - round($units)) > 1e-6 * $units} {
-        fail $command -clp "[show $clp] is not a whole number of units of Cs ([show $cs])"
+        fail $command -clp "[show ${-clp}] is not a whole number of units of Cs ([show ${-cs}])"
     }
     set units [expr {int(round($units))}]
     within $command -clp $units 4 44 "4 to 44 units of Cs in the array"
 
-    set tau [expr {2.0 / (5 * $pi * $fb)}]
-    set beta [expr {$cs / ($cs + $clp)}]
+    set tau [expr {2.0 / (5 * $pi * ${-fb})}]
+    set beta [expr {${-cs} / (${-cs} + ${-clp})}]
     set gamma [expr {1 - $beta}]
     set fclk [expr {1.0 / ($tau * log(1 / $gamma))}]
-    set r [expr {1.0 / ($fclk * $cs)}]
+    set r [expr {1.0 / ($fclk * ${-cs})}]
 
-    # the trim string spans 0.82 to 1.31 of R in 2^trimbits - 1 equal steps
-    within $command -trimbits $trimbits 1 8
-    set steps [expr {(1 << $trimbits) - 1}]
-    set unit [expr {(1.31 - 0.82) * $r / $steps}]
-    set fixed [expr {int(round(0.82 * $r / $unit))}]
-    set segments [expr {$fixed + $steps}]
-    if {$segments > 64} {
-        fail $command -trimbits "$trimbits bits need a string of $segments segments, and it holds 64"
+    # R that tau needs at 27 C, lowest and highest over the halves and
+    # their operating points; R of the hand calculation by default
+    set need ${-rneed}
+    if {$need eq ""} {
+        set need [list $r $r]
     }
+    if {[catch {llength $need} count] || $count < 1 || $count > 2} {
+        fail $command -rneed "give one or two resistances"
+    }
+    set need [lmap value $need {
+        if {[catch {number $value} value]} {
+            fail $command -rneed "'$value' is not a number"
+        }
+        within $command -rneed $value [expr {0.5 * $r}] [expr {2 * $r}] "half to twice R = [show $r] ohm"
+    }]
+    lassign [lsort -real $need] rlow rhigh
+    if {$rhigh eq ""} {set rhigh $rlow}
+    within $command -margin ${-margin} 0 0.2
+    within $command -fixed ${-fixed} 1 8
+    within $command -trimbits ${-trimbits} 1 8
 
-    # segment length for R_u at the resistor array's width
+    # codes 15 and 0 reach the R needed at the coldest and hottest corner by
+    # the model's coefficients, each with the margin
     set model [resmodel]
-    set w 0.69
-    set weff [expr {$w - [dict get $model dw]}]
-    set heads [segment $model $w [dict get $model dl]]
-    set l [expr {[dict get $model dl] + ($unit - $heads) * $weff / [dict get $model sheet]}]
-    set l [expr {round($l * 100) / 100.0}]
-    within $command -fb $l 0.51 100 "the unit segment of [show $unit] ohm is [fmt $l] um long"
-    set drawn [segment $model $w $l]
+    variable temperatures
+    lassign [lmap temp $temperatures {bodyscale $model $temp}] cold typical hot
+    set cold [expr {$cold / $typical}]
+    set hot [expr {$hot / $typical}]
+    set steps [expr {(1 << ${-trimbits}) - 1}]
+    set rmin [expr {$rlow / $cold / (1 + ${-margin})}]
+    set rmax [expr {$rhigh / $hot * (1 + ${-margin})}]
+    set unit [expr {($rmax - $rmin) / $steps}]
 
-    set taps {}
-    for {set bit 0} {$bit < $trimbits} {incr bit} {
-        lappend taps [expr {$fixed + (1 << $bit) - 1}]
+    # trim segments of 2^bit units, each with the on-resistance of its switch
+    # so that the steps are equal; the fixed part makes up code 15. A unit
+    # too short to draw is put down to the bits where there are more than the
+    # plan's four, and otherwise to the R that sets the span.
+    set w 0.69
+    set shortest 0.51
+    if {${-trimbits} > 4} {
+        set option -trimbits
+    } else {
+        set option [expr {${-rneed} eq "" ? "-fb" : "-rneed"}]
     }
-    set code [expr {$steps - round(($r - $fixed * $drawn) / $drawn)}]
+    set trim {}
+    set lengths {}
+    for {set bit 0} {$bit < ${-trimbits}} {incr bit} {
+        set l [seglength $model $w [expr {(1 << $bit) * $unit + ${-ron}}]]
+        if {$l < $shortest} {
+            fail $command $option "the segment of 1 R_u ([show $unit] ohm) is [fmt $l] um long, under $shortest um"
+        }
+        if {$l > 100} {
+            fail $command -trimbits "the segment of [expr {1 << $bit}] R_u is [fmt $l] um long, over 100 um"
+        }
+        lappend lengths $l
+        lappend trim [segment $model $w $l]
+    }
+    within $command -ron ${-ron} 0 [expr {0.5 * $unit}] "half of R_u = [show $unit] ohm"
+    set shorted [tcl::mathop::+ {*}[lmap segment $trim {expr {${-ron} * $segment / (${-ron} + $segment)}}]]
+    set l [seglength $model $w [expr {($rmin - $shorted) / ${-fixed}}]]
+    if {$l < $shortest || $l > 100} {
+        fail $command -fixed "[show ${-fixed}] fixed segments are [fmt $l] um long each, outside $shortest to 100 um"
+    }
+    set fixed [lrepeat ${-fixed} [segment $model $w $l]]
+    set lengths [concat [lrepeat ${-fixed} $l] $lengths]
+
+    set rcode {}
+    for {set code 0} {$code <= $steps} {incr code} {
+        lappend rcode [stringr $fixed $trim ${-ron} $code]
+    }
+    set stepsizes {}
+    for {set code 0} {$code < $steps} {incr code} {
+        lappend stepsizes [expr {[lindex $rcode $code] - [lindex $rcode $code+1]}]
+    }
+    set taps {}
+    for {set bit 0} {$bit < ${-trimbits}} {incr bit} {
+        lappend taps [expr {${-fixed} + $bit}]
+    }
+    set codes [lsort -integer [lmap need [list $rlow $rhigh] {
+        expr {max(0, min($steps, $steps - round(($need - [lindex $rcode end]) / $unit)))}
+    }]]
     return [dict create tau $tau tauc [expr {$tau / 2}] beta $beta gamma $gamma fclk $fclk \
         ts [expr {1 / $fclk}] r $r tail [expr {(1 - $beta) * $gamma}] units $units \
-        unit $unit drawn $drawn l [fmt $l] w $w fixed $fixed steps $steps segments $segments \
-        taps $taps code [expr {max(0, min($steps, $code))}] \
-        low [expr {$fixed * $drawn / $r}] high [expr {$segments * $drawn / $r}]]
+        rlow $rlow rhigh $rhigh cold $cold hot $hot margin ${-margin} unit $unit ron ${-ron} \
+        w $w lengths $lengths fixed $fixed trim $trim steps $steps segments [llength $lengths] \
+        taps $taps rcode $rcode stepsizes $stepsizes codes $codes]
 }
 
 proc aqu::dacreport {values} {
     dict with values {}
+    set middle [tcl::mathfunc::min {*}$codes]
+    set low [lindex $rcode end]
+    set high [lindex $rcode 0]
     set lines [list \
-        [format "tau %.5g us, tau_c %.5g us" [expr {$tau * 1e6}] [expr {$tauc * 1e6}]] \
+        [format "tau %.5g us, tau_c %.5g us" [expr {$tau * 1e6}] [expr {$tau * 5e5}]] \
         [format "beta %.6f, gamma %.6f, tail ratio %.6f" $beta $gamma $tail] \
-        [format "fclk %.5g MHz, Ts %.5g ns" [expr {$fclk * 1e-6}] [expr {$ts * 1e9}]] \
-        [format "R %.5g kohm at the nominal code" [expr {$r * 1e-3}]] \
-        [format "R_u %.4g ohm, segment %s x %s um of %.4g ohm" $unit $w $l $drawn] \
-        [format "R(code) = %d R_u + (%d - code) R_u, from %.4f to %.4f of R" $fixed $steps $low $high] \
-        [format "string %d segments, taps %s, nominal code %d" $segments $taps $code]]
+        [format "fclk %.5g MHz, Ts %.5g ns, R = 1/(fclk Cs) %.5g kohm" \
+            [expr {$fclk * 1e-6}] [expr {$ts * 1e9}] [expr {$r * 1e-3}]] \
+        [format "R needed at 27 C %.5g to %.5g kohm, at -40 C %.4f and at 125 C %.4f of it, margin %.3g %%" \
+            [expr {$rlow * 1e-3}] [expr {$rhigh * 1e-3}] $cold $hot [expr {$margin * 100}]] \
+        [format "string %d fixed segments %s x %s um, trim segments %s um, taps %s" \
+            [llength $fixed] $w [lindex $lengths 0] [lrange $lengths [llength $fixed] end] $taps] \
+        [format "R_u %.4g ohm, trim switch %.4g ohm, R(%d) %.5g, R(%d) %.5g, R(0) %.5g kohm" \
+            $unit $ron $steps [expr {$low * 1e-3}] $middle [expr {[lindex $rcode $middle] * 1e-3}] \
+            [expr {$high * 1e-3}]] \
+        [format "steps %.4g to %.4g of R_u, 27 C needs codes %d to %d" \
+            [expr {[tcl::mathfunc::min {*}$stepsizes] / $unit}] \
+            [expr {[tcl::mathfunc::max {*}$stepsizes] / $unit}] {*}$codes]]
     foreach line $lines {
         puts "aqu::lpscdac: $line"
     }
     return $lines
+}
+
+# the hand values of the string as "name = value" lines, which the string's
+# bench holds its DC run against
+proc aqu::dacfile {path values} {
+    dict with values {}
+    set lines [list [format "r_unit_ohm = %.6g" $unit] [format "ron_ohm = %.6g" $ron] \
+        [format "cold_scale = %.6g" $cold] [format "hot_scale = %.6g" $hot]]
+    set code 0
+    foreach value $rcode {
+        lappend lines [format "r_code%d_ohm = %.6g" $code $value]
+        incr code
+    }
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $path
 }
 
 # name -> {layer box under} of the port labels of a cell, read with the
@@ -476,10 +602,14 @@ proc aqu::lpscdac {args} {
         {-clp number 10p}
         {-trimbits integer 4}
         {-balance number 0.3p}
+        {-rneed list {}}
+        {-margin number 0.02}
+        {-fixed integer 3}
+        {-ron number 310}
     } $args]
     dict with o {}
     set name ${-name}
-    set values [dacvalues $command ${-fb} ${-cs} ${-clp} ${-trimbits}]
+    set values [dacvalues $command $o]
     within $command -balance ${-balance} 0.05e-12 1e-12 "a MIM of 0.05 to 1 pF"
 
     set plan [dacplan [dict get $values units]]
@@ -505,8 +635,8 @@ proc aqu::lpscdac {args} {
         set units [dict get $values units]
         mimarray -name lpscdac_caps -unit ${-cs} -plan $plan \
             -groups [list XP 1 XN 1 FBP $units FBN $units] -edge top -dummies 1
-        resarray -name lpscdac_string -type xhigh_po -w [dict get $values w] -l [dict get $values l] \
-            -segments [dict get $values segments] -taps [dict get $values taps] -dummies 2 -strings 2
+        resarray -name lpscdac_string -type xhigh_po -w [dict get $values w] \
+            -lengths [dict get $values lengths] -taps [dict get $values taps] -dummies 2 -strings 2
         dacswitch $command lpscdac_switch lpscdac_s2 ${-balance}
         load lpscdac_switch
         guardring -name lpscdac_half -cell lpscdac_switch -around [bbox] -kind pdiff
@@ -514,6 +644,7 @@ proc aqu::lpscdac {args} {
         load lpscdac_trimsw
         guardring -name lpscdac_trim -cell lpscdac_trimsw -around [bbox] -kind pdiff
         dactop $command $name $values
+        dacfile [file join $aqu::xschemdir $name.values] $values
     } message options]} {
         foreach cell [cellname list allcells] {
             if {$cell ni $before} {catch {cellname delete $cell}}
@@ -521,6 +652,69 @@ proc aqu::lpscdac {args} {
         return -options $options $message
     }
     return $name
+}
+
+# x of each tap route's vertical from the string: one of the ends of its bar,
+# the first one where all else is equal, so that the verticals lie as far
+# apart as they can, and at least 0.8 um; empty if they cannot
+proc aqu::tapends {ends} {
+    set bars [lsearch -all -regexp $ends {^\S+ \S+$}]
+    set best ""
+    set widest 0
+    for {set mask 0} {$mask < (1 << [llength $bars])} {incr mask} {
+        set xs [lmap end $ends {lindex $end 0}]
+        set bit 0
+        foreach index $bars {
+            if {($mask >> $bit) & 1} {
+                lset xs $index [lindex $ends $index 1]
+            }
+            incr bit
+        }
+        set nearest inf
+        set count [llength $xs]
+        for {set i 0} {$i < $count} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                set nearest [expr {min($nearest, abs([lindex $xs $i] - [lindex $xs $j]))}]
+            }
+        }
+        if {$best eq "" ? $nearest >= 0.8 : $nearest > $widest + 1e-9} {
+            set widest $nearest
+            set best $xs
+        }
+    }
+    return $best
+}
+
+# levels of the tap routes, lowest 0. Each route runs down from the string at
+# its tap's x to its level and down again to the trim switch at its pin's x,
+# so where one route's tap lies above another's pin, the tap's route must turn
+# above the other's level. No order exists if two routes need it both ways,
+# and the result is then empty.
+proc aqu::tapranks {stringx trimx} {
+    set count [llength $stringx]
+    set below [lrepeat $count {}]
+    set waiting [lrepeat $count 0]
+    for {set j 0} {$j < $count} {incr j} {
+        for {set k 0} {$k < $count} {incr k} {
+            if {$j != $k && abs([lindex $stringx $j] - [lindex $trimx $k]) < 1.0} {
+                lset below $k [concat [lindex $below $k] $j]
+                lset waiting $j [expr {[lindex $waiting $j] + 1}]
+            }
+        }
+    }
+    set ranks [lrepeat $count ""]
+    for {set rank 0} {$rank < $count} {incr rank} {
+        set next [lsearch -exact $waiting 0]
+        if {$next < 0} {
+            return ""
+        }
+        lset ranks $next $rank
+        lset waiting $next -1
+        foreach j [lindex $below $next] {
+            lset waiting $j [expr {[lindex $waiting $j] - 1}]
+        }
+    }
+    return $ranks
 }
 
 # bbox of a cell, read with it as the edit cell
@@ -585,18 +779,27 @@ proc aqu::dactop {command name values} {
 
     # the trim row under the string's taps, where no vertical of one route
     # meets one of another
-    # a via on a tap's bar goes at the end that the other string's bar leaves free
-    set stringx {}
+    set ends {}
     set taps [dict create]
     foreach {net trimnet} $routes {
         lassign [dict get $stringpins $net] layer box
         lassign [placed $box $dxs $dys] bx1 - bx2
         lassign [centre [placed $box $dxs $dys]] px py
-        if {$layer eq "metal2"} {
-            set px [expr {[string index $net end] eq "A" ? $bx1 + 0.3 : $bx2 - 0.3}]
-        }
         dict set taps $net [list $layer $px $py]
-        lappend stringx $px
+        if {$layer ne "metal2"} {
+            lappend ends [list $px]
+        } elseif {[string index $net end] eq "A"} {
+            lappend ends [list [expr {$bx1 + 0.3}] [expr {$bx2 - 0.3}]]
+        } else {
+            lappend ends [list [expr {$bx2 - 0.3}] [expr {$bx1 + 0.3}]]
+        }
+    }
+    set stringx [tapends $ends]
+    if {$stringx eq ""} {
+        error "no end of the string's tap bars leaves their routes 0.8 um apart"
+    }
+    foreach {net trimnet} $routes px $stringx {
+        dict set taps $net [lreplace [dict get $taps $net] 1 1 $px]
     }
     set lowest [expr {$dxp + $hx2 + 3.0}]
     set highest [expr {$dxn - $hx2 - 3.0 - ($tx2 - $tx1)}]
@@ -606,18 +809,11 @@ proc aqu::dactop {command name values} {
         set left [expr {$start - 0.05 * $step}]
         if {$left < $lowest} break
         set candidate [snap [expr {$left - $tx1}]]
-        set ok 1
-        set k 0
-        foreach {net trimnet} $routes {
-            set tx [lindex [centre [placed [lindex [dict get $trimpins $trimnet] 1] $candidate $dyt]] 0]
-            set j 0
-            foreach other $stringx {
-                if {$j != $k && abs($other - $tx) < 1.0} {set ok 0}
-                incr j
-            }
-            incr k
-        }
-        if {$ok} {
+        set trimx [lmap {net trimnet} $routes {
+            lindex [centre [placed [lindex [dict get $trimpins $trimnet] 1] $candidate $dyt]] 0
+        }]
+        set ranks [tapranks $stringx $trimx]
+        if {$ranks ne ""} {
             set dxt $candidate
             break
         }
@@ -749,21 +945,23 @@ proc aqu::dactop {command name values} {
             dict set fbx $net $x
         }
 
-        # FB over to the string's first heads
-        foreach net {FBP FBN} pad {PA PB} level [list $fbplevel $fbnlevel] {
+        # FB up beside its half and over the string to the string's first
+        # heads, so that it crosses none of the tap routes under the string
+        set top [expr {$dys + $sy2 + 1.5}]
+        set sides [list [expr {($dxp + $hx2 + $dxs + $sx1) / 2.0}] [expr {($dxn - $hx2 + $dxs + $sx2) / 2.0}]]
+        foreach net {FBP FBN} pad {PA PB} level [list $fbplevel $fbnlevel] side $sides {
             set x [dict get $fbx $net]
             lassign [dict get $stringpins $pad] layer box
             lassign [centre [placed $box $dxs $dys]] px py
-            route metal4 0.6 [list $x $level $px $level $px $py]
+            route metal4 0.6 [list $x $level $side $level $side $top $px $top $px $py]
             stack $px $py $layer metal4
         }
 
         # taps to their trim switches, a level each
-        set k 0
-        foreach {net trimnet} $routes {
+        foreach {net trimnet} $routes rank $ranks {
             lassign [dict get $taps $net] layer px py
             lassign [centre [placed [lindex [dict get $trimpins $trimnet] 1] $dxt $dyt]] tx ty
-            set level [expr {$dyt + $ty2 + 0.8 + 0.8 * $k}]
+            set level [expr {$dyt + $ty2 + 0.8 + 0.8 * $rank}]
             stack $px $py $layer metal3
             rect metal3 [expr {$px - 0.2}] $level [expr {$px + 0.2}] $py
             via via3 $px $level
@@ -775,7 +973,6 @@ proc aqu::dactop {command name values} {
                 pin $trimnet metal4 [expr {$tx - 0.3}] [expr {$level - 0.2}] [expr {$tx + 0.3}] [expr {$level + 0.2}] \
                     [expr {[lsearch -exact $order $trimnet] + 1}]
             }
-            incr k
         }
 
         xschem::write $name $ports $devices
