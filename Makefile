@@ -68,12 +68,9 @@ check-layout: layouts
 
 # times each stage; signoff's exit status is kept
 check: all
-	@start=$$(date +%s); $(MAKE) --no-print-directory test; status=$$?; \
-	echo "stage test: $$(( $$(date +%s) - start )) s"; exit $$status
-	@start=$$(date +%s); $(MAKE) --no-print-directory check-layout; status=$$?; \
-	echo "stage layout check: $$(( $$(date +%s) - start )) s"; exit $$status
-	@start=$$(date +%s); $(SIGNOFF) run signoff/lpscdac.toml; status=$$?; \
-	echo "stage signoff: $$(( $$(date +%s) - start )) s"; exit $$status
+	@.ci/stage test $(MAKE) --no-print-directory test
+	@.ci/stage "layout check" $(MAKE) --no-print-directory check-layout
+	@.ci/stage signoff $(SIGNOFF) run signoff/lpscdac.toml
 
 # tables of the row 6 study from the last signoff run
 doc:
