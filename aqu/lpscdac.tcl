@@ -654,9 +654,9 @@ proc aqu::lpscdac {args} {
     return $name
 }
 
-# x of each tap route's vertical from the string: one of the ends of its bar,
-# the first one where all else is equal, so that the verticals lie as far
-# apart as they can, and at least 0.8 um; empty if they cannot
+# x of each tap route's vertical from the string, one of each route's
+# places, the first one where all else is equal, so that the verticals lie as
+# far apart as they can and at least 0.7 um; empty if they cannot
 proc aqu::tapends {ends} {
     set bars [lsearch -all -regexp $ends {^\S+ \S+$}]
     set best ""
@@ -677,7 +677,7 @@ proc aqu::tapends {ends} {
                 set nearest [expr {min($nearest, abs([lindex $xs $i] - [lindex $xs $j]))}]
             }
         }
-        if {$best eq "" ? $nearest >= 0.8 : $nearest > $widest + 1e-9} {
+        if {$best eq "" ? $nearest >= 0.7 : $nearest > $widest + 1e-9} {
             set widest $nearest
             set best $xs
         }
@@ -779,27 +779,45 @@ proc aqu::dactop {command name values} {
 
     # the trim row under the string's taps, where no vertical of one route
     # meets one of another
+    # A via on a tap's bar goes at the end that the other string's bar leaves
+    # free. The free end of a string's last segment shares its column with the
+    # other string's last tap when both are taps, so that pin may move one
+    # pitch out over the dummies on metal2.
+    set pitch [expr {[dict get $values w] + 0.48}]
     set ends {}
     set taps [dict create]
     foreach {net trimnet} $routes {
         lassign [dict get $stringpins $net] layer box
         lassign [placed $box $dxs $dys] bx1 - bx2
         lassign [centre [placed $box $dxs $dys]] px py
-        dict set taps $net [list $layer $px $py]
-        if {$layer ne "metal2"} {
-            lappend ends [list $px]
-        } elseif {[string index $net end] eq "A"} {
-            lappend ends [list [expr {$bx1 + 0.3}] [expr {$bx2 - 0.3}]]
-        } else {
-            lappend ends [list [expr {$bx2 - 0.3}] [expr {$bx1 + 0.3}]]
+        if {$layer eq "metal2"} {
+            set px [expr {[string index $net end] eq "A" ? $bx1 + 0.3 : $bx2 - 0.3}]
         }
+        dict set taps $net [list $layer $px $py]
+        lappend ends [list $px]
+    }
+    set xs [lmap end $ends {lindex $end 0}]
+    foreach pad {PA PB} {
+        lappend xs [lindex [centre [placed [lindex [dict get $stringpins $pad] 1] $dxs $dys]] 0]
+    }
+    set index 0
+    foreach {net trimnet} $routes {
+        lassign [dict get $taps $net] layer px
+        if {$layer ne "metal2"} {
+            if {$px >= [tcl::mathfunc::max {*}$xs]} {
+                lset ends $index [list $px [expr {$px + $pitch}]]
+            } elseif {$px <= [tcl::mathfunc::min {*}$xs]} {
+                lset ends $index [list $px [expr {$px - $pitch}]]
+            }
+        }
+        incr index
     }
     set stringx [tapends $ends]
     if {$stringx eq ""} {
-        error "no end of the string's tap bars leaves their routes 0.8 um apart"
+        error "no place for the string's tap routes 0.7 um apart"
     }
     foreach {net trimnet} $routes px $stringx {
-        dict set taps $net [lreplace [dict get $taps $net] 1 1 $px]
+        dict lappend taps $net $px
     }
     set lowest [expr {$dxp + $hx2 + 3.0}]
     set highest [expr {$dxn - $hx2 - 3.0 - ($tx2 - $tx1)}]
@@ -957,21 +975,36 @@ proc aqu::dactop {command name values} {
             stack $px $py $layer metal4
         }
 
-        # taps to their trim switches, a level each
+        # taps to their trim switches, a level each, crossing over on metal4
+        # or, where the two verticals nearly meet, on metal3
         foreach {net trimnet} $routes rank $ranks {
-            lassign [dict get $taps $net] layer px py
+            lassign [dict get $taps $net] layer pad py px
             lassign [centre [placed [lindex [dict get $trimpins $trimnet] 1] $dxt $dyt]] tx ty
             set level [expr {$dyt + $ty2 + 0.8 + 0.8 * $rank}]
+            if {$px != $pad} {
+                via via1 $pad $py
+                rect metal2 [expr {min($pad, $px) - 0.13}] [expr {$py - 0.16}] \
+                    [expr {max($pad, $px) + 0.13}] [expr {$py + 0.16}]
+                set layer metal2
+            }
             stack $px $py $layer metal3
             rect metal3 [expr {$px - 0.2}] $level [expr {$px + 0.2}] $py
-            via via3 $px $level
-            rect metal4 [expr {min($px, $tx) - 0.3}] [expr {$level - 0.2}] [expr {max($px, $tx) + 0.3}] [expr {$level + 0.2}]
-            via via3 $tx $level
+            if {abs($px - $tx) < 1.0} {
+                set across metal3
+                set half 0.2
+            } else {
+                set across metal4
+                set half 0.3
+                via via3 $px $level
+                via via3 $tx $level
+            }
+            rect $across [expr {min($px, $tx) - $half}] [expr {$level - 0.2}] \
+                [expr {max($px, $tx) + $half}] [expr {$level + 0.2}]
             rect metal3 [expr {$tx - 0.2}] $ty [expr {$tx + 0.2}] $level
             via via2 $tx $ty
             if {$trimnet in {OUTP OUTN}} {
-                pin $trimnet metal4 [expr {$tx - 0.3}] [expr {$level - 0.2}] [expr {$tx + 0.3}] [expr {$level + 0.2}] \
-                    [expr {[lsearch -exact $order $trimnet] + 1}]
+                pin $trimnet $across [expr {$tx - $half}] [expr {$level - 0.2}] [expr {$tx + $half}] \
+                    [expr {$level + 0.2}] [expr {[lsearch -exact $order $trimnet] + 1}]
             }
         }
 
