@@ -16,7 +16,7 @@ LAYOUTS = $(CELLS:%=build/gds/%.gds)
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 DECKS = $(BENCHES:%=build/bench/%.spice)
 
-.PHONY: all layouts netlists decks test check check-layout doc review study cost clean
+.PHONY: all layouts netlists decks test check check-layout doc review study steps steps-doc cost clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists decks
@@ -83,12 +83,23 @@ doc:
 review:
 	$(MAKE) -C bench/review
 
-# CPU time per clock period of the extracted DAC at three maximum steps,
-# one thread each; about 15 CPU-minutes
-cost: build/bench/lpscdac_smoke.spice
-	$(SIGNOFF) extract signoff/lpscdac.toml lpscdac
-	python3 bench/cost.py --deck build/bench/lpscdac_smoke.spice --netlist build/extracted/lpscdac.spice \
-		--periods 12 --folder build/cost 0.05n 0.1n 0.2n
+# the largest maximum step of one bench whose figures hold to their run at
+# 0.05 ns at every corner, three ngspice runs at a time
+STEPS = 0.1n 0.2n 0.5n 1n 2n
+S2_BENCHES = tgate tgate_off tgate_stress tgate_attempt1 tgate_attempt1_vdd tgate_attempt1_off
+
+steps: all
+	@test -n "$(BENCH)" || (echo "usage: make steps BENCH=name"; exit 1)
+	python3 bench/steps.py study $(BENCH) $(STEPS) --folder build/steps/$(BENCH)
+
+steps-doc:
+	python3 bench/steps.py table --folder build/steps $(S2_BENCHES) > doc/steps_s2.rst.tmp || (rm -f doc/steps_s2.rst.tmp; exit 1)
+	mv doc/steps_s2.rst.tmp doc/steps_s2.rst
+
+# the smoke bench of the extracted DAC at tt at 0.05, 0.1 and 0.2 ns; about
+# 15 CPU-minutes
+cost: all
+	python3 bench/steps.py study lpscdac_smoke 0.1n 0.2n --corner tt --folder build/cost
 
 # the schematic study of the structures for S2, nine corners each
 study:

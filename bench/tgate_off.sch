@@ -62,8 +62,9 @@ C {code_shown.sym} -720 300 0 0 {name=control only_toplevel=true value="
 * FB at the ends of its range for a VCM of 0.3 to 0.6 V, X at the references;
 * the current into FB over the second half of phase 1 of the second period,
 * as a share of Cs = 1 pF charged to 1.2 V over half a period
+.param tstep=0.1n
 .options reltol=1e-5
-.tran 0.1n \{1.5/fclk\}
+.tran \{tstep\} \{1.5/fclk\} 0 \{tstep\}
 .control
 run
 let period = v(per)[0]
