@@ -86,14 +86,15 @@ review:
 # the largest maximum step of one bench whose figures hold to their run at
 # 0.05 ns at every corner, three ngspice runs at a time
 STEPS = 0.1n 0.2n 0.5n 1n 2n
+STEPS_FOLDER = build/steps
 S2_BENCHES = tgate tgate_off tgate_stress tgate_attempt1 tgate_attempt1_vdd tgate_attempt1_off
 
 steps: all
 	@test -n "$(BENCH)" || (echo "usage: make steps BENCH=name"; exit 1)
-	python3 bench/steps.py study $(BENCH) $(STEPS) --folder build/steps/$(BENCH)
+	python3 bench/steps.py study $(BENCH) $(STEPS) --folder $(STEPS_FOLDER)/$(BENCH)
 
 steps-doc:
-	python3 bench/steps.py table --folder build/steps $(S2_BENCHES) > doc/steps_s2.rst.tmp || (rm -f doc/steps_s2.rst.tmp; exit 1)
+	python3 bench/steps.py table --folder $(STEPS_FOLDER) $(S2_BENCHES) > doc/steps_s2.rst.tmp || (rm -f doc/steps_s2.rst.tmp; exit 1)
 	mv doc/steps_s2.rst.tmp doc/steps_s2.rst
 
 # the smoke bench of the extracted DAC at tt at 0.05, 0.1 and 0.2 ns; about
