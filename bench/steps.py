@@ -58,6 +58,10 @@ def name_of(value):
     return f'{value:g}n'
 
 
+def nanoseconds_text(name):
+    return name.replace('n', ' ns')
+
+
 def candidates(texts):
     reference = nanoseconds(REFERENCE)
     values = sorted(nanoseconds(text) for text in texts)
@@ -121,26 +125,16 @@ def judging(config, bench):
     return found
 
 
-def rule(row):
+# the tolerance and how it was found; a lone limit of 0 needs the figure
+def tolerance(row, reference=None):
     limits = [row[key] for key in ('min', 'max') if key in row]
     if row['name'] in FIXED:
-        return f'{FIXED[row["name"]]:g} fixed for row {row["name"]}'
+        return FIXED[row['name']], f'{FIXED[row["name"]]:g} for row {row["name"]}'
     if len(limits) == 2:
-        return f'0.1 % of the window {abs(limits[1] - limits[0]):g}'
+        return SHARE * abs(limits[1] - limits[0]), f'0.1 % of the window {abs(limits[1] - limits[0]):g}'
     if limits[0] != 0:
-        return f'0.1 % of the limit {abs(limits[0]):g}'
-    return f'0.1 % of the figure at {REFERENCE}'
-
-
-def tolerance(row, reference):
-    limits = [row[key] for key in ('min', 'max') if key in row]
-    if row['name'] in FIXED:
-        return FIXED[row['name']]
-    if len(limits) == 2:
-        return SHARE * abs(limits[1] - limits[0])
-    if limits[0] != 0:
-        return SHARE * abs(limits[0])
-    return SHARE * abs(reference)
+        return SHARE * abs(limits[0]), f'0.1 % of the limit {abs(limits[0]):g}'
+    return None if reference is None else SHARE * abs(reference), f'0.1 % of the figure at {REFERENCE}'
 
 
 def applies(row, corner):
@@ -345,7 +339,7 @@ def judge(config, bench, keys, runs, steps):
             for index, (value, text) in enumerate(values):
                 if chosen and not math.isfinite(value):
                     raise Failure(f'{bench} at {key} tstep={REFERENCE}: {figure} is "{text}", not a number')
-                limit = min(tolerance(row, value) for row in chosen) if chosen else None
+                limit = min(tolerance(row, value)[0] for row in chosen) if chosen else None
                 entry = {'key': key, 'figure': figure, 'index': index, 'count': len(values),
                          'reference': text, 'tolerance': limit, 'rows': [row['name'] for row in chosen], 'steps': {},
                          'coarse': limit is not None and resolution(value, text) > limit / 10}
@@ -414,7 +408,7 @@ def report(summary):
         entries = [entry for entry in summary['results'] if entry['figure'] == figure]
         if figure in rows:
             lines.append(f'{figure}: row {", ".join(row["name"] for row in rows[figure])}, tolerance '
-                         + '; '.join(rule(row) for row in rows[figure]))
+                         + '; '.join(tolerance(row)[1] for row in rows[figure]))
         else:
             lines.append(f'{figure}: in no row, not judged')
         table = [['corner', REFERENCE, 'tolerance', *steps]]
@@ -459,8 +453,10 @@ def report(summary):
                       f'{scale * sum(summary["setup"].values()):.2f}', f'{scale * sum(summary["models"].values()):.2f}'])
     lines += columns(table)
     lines.append(f'signoff sim took {summary["signoff_cpu"]:.1f} CPU seconds in all, its extraction included')
+    # signoff sim judges every row at the corners it is given, a row's own
+    # corners aside
     for line in summary['missed']:
-        lines.append(f'signoff: {line}')
+        lines.append(f'signoff sim: {line}')
     return '\n'.join(lines) + '\n'
 
 
@@ -485,6 +481,7 @@ def study(arguments):
         raise Failure(f'no row of {arguments.config} judges a figure of bench {arguments.bench}')
     check_deck(entry, arguments.bench)
 
+    revision = commit()
     folder = os.path.abspath(arguments.folder)
     os.makedirs(folder, exist_ok=True)
     for name in ('bin', 'setup'):
@@ -507,7 +504,7 @@ def study(arguments):
 
     summary = {
         'bench': arguments.bench, 'config': config, 'command': ' '.join(['python3', 'bench/steps.py', *sys.argv[1:]]),
-        'commit': commit(), 'runs': os.path.join(out, 'spec', arguments.bench), 'keys': keys, 'steps': steps,
+        'commit': revision, 'runs': os.path.join(out, 'spec', arguments.bench), 'keys': keys, 'steps': steps,
         'results': results, 'holds': holds, 'chosen': chosen, 'cpu': cpu,
         'setup': {key: seconds[decks[key]['deck']] for key in keys},
         'models': {key: seconds[decks[key]['models']] for key in keys},
@@ -529,11 +526,9 @@ def tolerances(arguments):
         raise Failure(f'no row of {arguments.config} judges a figure of bench {arguments.bench}')
     for figure, chosen in rows.items():
         for row in chosen:
-            limits = [row[key] for key in ('min', 'max') if key in row]
-            fixed = row['name'] in FIXED or len(limits) == 2 or limits[0] != 0
-            value = f'{tolerance(row, 0):.6g}' if fixed else 'relative'
+            value, text = tolerance(row)
             corners = ', '.join(row['corners']) if 'corners' in row else 'every corner'
-            print(f'{figure} = {value}  row {row["name"]}, {rule(row)}, {corners}')
+            print(f'{figure} = {"relative" if value is None else f"{value:.6g}"}  row {row["name"]}, {text}, {corners}')
     return 0
 
 
@@ -576,34 +571,37 @@ def table(arguments):
                        for (command, head), benches in made.items())
     lines = [f'.. generated by python3 bench/steps.py table from {origin}; do not edit', '']
 
-    header = ['Bench', 'Step', 'Corners', f'CPU at {REFERENCE} (s)', 'CPU at step (s)', 'All corners at step (s)',
-              'Set-up (s)', 'Models (s)', 'Next step']
+    reference = nanoseconds_text(REFERENCE)
+    header = ['Bench', 'Step', 'Corners', f'Run at {reference} (s)', 'Run at step (s)', f'All at {reference} (s)',
+              'All at step (s)', 'Set-up (s)', 'Models (s)', 'Next step']
     rows = []
     for summary in summaries:
         keys, chosen, steps = summary['keys'], summary['chosen'], summary['steps']
-        mean = {step: sum(summary['cpu'][key][step] for key in keys) / len(keys) for step in [REFERENCE] + steps}
+        total = {step: sum(summary['cpu'][key][step] for key in keys) for step in [REFERENCE] + steps}
         larger = [step for step in steps if chosen == REFERENCE or steps.index(step) > steps.index(chosen)]
         following = '-'
         if larger:
             failing = sorted(worst(summary['results'], larger[0]).items(), key=lambda item: -item[1]['share'])
-            following = f'{larger[0]} fails ({failing[0][0]})' if not summary['holds'][larger[0]] else f'{larger[0]} holds'
-        rows.append([summary['bench'], chosen.replace('n', ' ns'), len(keys), f'{mean[REFERENCE]:.1f}', f'{mean[chosen]:.1f}',
-                     f'{mean[chosen] * len(keys):.0f}', f'{sum(summary["setup"].values()) / len(keys):.2f}',
-                     f'{sum(summary["models"].values()) / len(keys):.2f}', following])
+            following = nanoseconds_text(larger[0]) + (' holds' if summary['holds'][larger[0]] else f' fails on {failing[0][0]}')
+        rows.append([summary['bench'], nanoseconds_text(chosen), len(keys), f'{total[REFERENCE] / len(keys):.1f}',
+                     f'{total[chosen] / len(keys):.1f}', f'{total[REFERENCE]:.0f}', f'{total[chosen]:.0f}',
+                     f'{sum(summary["setup"].values()) / len(keys):.2f}', f'{sum(summary["models"].values()) / len(keys):.2f}',
+                     following])
     for bench in plain:
-        rows.append([bench, 'DC', '-', '-', '-', '-', '-', '-', '-'])
+        rows.append([bench, 'DC', '-', '-', '-', '-', '-', '-', '-', 'no time step'])
     lines += rest(header, rows) + ['']
 
-    header = ['Bench', 'Figure', 'Tolerance', 'Worst change', 'Share', 'Corner']
+    header = ['Bench', 'Figure', 'Unit', 'Tolerance', 'Step', 'Worst change', 'Of tolerance', 'Corner']
     rows = []
     for summary in summaries:
-        if summary['chosen'] == REFERENCE:
-            continue
-        for figure, found in worst(summary['results'], summary['chosen']).items():
-            rows.append([summary['bench'], figure, f'{found["tolerance"]:.3g}', f'{found["change"]:+.3g}',
-                         f'{100 * found["share"]:.0f} %', found['key']])
-    if rows:
-        lines += rest(header, rows)
+        step = summary['chosen'] if summary['chosen'] != REFERENCE else summary['steps'][0]
+        units = {figure: chosen[0].get('unit', '-') for figure, chosen in judging(summary['config'], summary['bench']).items()}
+        for figure, found in worst(summary['results'], step).items():
+            change = found['why'] if found['change'] is None else f'{found["change"]:+.3g}'
+            share = '-' if math.isinf(found['share']) else f'{100 * found["share"]:.0f} %'
+            rows.append([summary['bench'], figure, units[figure], f'{found["tolerance"]:.3g}', nanoseconds_text(step),
+                         change, share, found['key']])
+    lines += rest(header, rows)
     sys.stdout.write('\n'.join(lines) + '\n')
     return 0
 
