@@ -189,7 +189,7 @@ C {gnd.sym} 1400 610 0 0 {name=l230 lab=0}
 C {code_shown.sym} -720 880 0 0 {name=control only_toplevel=true value="
 * the 1 mV difference needs a tight tolerance; the clamp sets G in the first
 * gap, so the second phase 2 is already at its steady level
-.param tstep=0.1n
+.param tstep=0.05n
 .options reltol=1e-5
 .tran \{tstep\} \{2/fclk\} 0 \{tstep\}
 .control

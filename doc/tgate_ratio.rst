@@ -72,6 +72,23 @@ bench/tgate.sch measures row 6 as a transient. Ten copies of the extracted cell,
 
 bench/tgate_off.sch holds X at VREFP with FB at 0.15 V and X at 0 V with FB at 0.9 V, with the driver clocked, and integrates the current into FB over the second half of phase 1. bench/tgate_stress.sch puts three copies in one half with ideal Cs, C_lp,fb, R and S1 at VCM 0.6 V: from the top of the range of FB with 0 0 0 1 1 1, from the bottom with 1 1 1 0 0 0, and a restart whose clock was stopped in phase 2 until 20 ns with G at VREFP. Its post script bench/oxide.py reads every transistor of the three copies from the extracted netlist and their waveforms from oxide.raw, and prints the largest gate-to-drain, gate-to-source and gate-to-body voltage over all of them (row s2_oxide, at most 1.98 V), and the largest forward bias of a source or drain junction (stretch row s2_junction).
 
+Maximum step of the benches
+---------------------------
+
+bench/tgate.sch, tgate_off.sch and tgate_stress.sch hold ngspice's maximum step to the parameter tstep (``.tran {tstep} STOP 0 {tstep}``), and ``signoff sim signoff/lpscdac.toml tgate --at tstep=0.2n`` moves it. The default in each deck is the largest step at which every figure that a row judges stays within an absolute tolerance of the same bench run at 0.05 ns, at all nine corners, on the cell extracted with resistance and capacitance. The tolerance is 0.1 % of the row's window, 0.1 % of its lone limit, or 0.1 % of the figure at 0.05 ns where that lone limit is 0. Rows 4 and 5 of the specification take 0.01 percentage points instead. Stretch rows judge their figures like any other row, a row that names its corners judges only at those, and a figure in no row is printed but not judged. A step is taken only if every shorter step also holds, because a figure does not converge steadily with the step and a long step can land near the reference by chance. The three benches of the first attempt are a DC sweep and operating points and have no time step.
+
+``make steps BENCH=tgate`` runs bench/steps.py, which runs the bench through ``signoff sim`` at 0.05, 0.1, 0.2, 0.5, 1 and 2 ns at every corner, three runs at a time and one ngspice thread each. signoff therefore supplies the models, temperature, parameters and extracted netlist of each run as sign-off does. signoff does not report the CPU time of a run, so bench/steps.py puts bench/timed.py first on the PATH of that signoff sim in place of ngspice. bench/timed.py starts ngspice, takes the CPU time of ngspice and its children from os.wait4 and writes it beside the run's log. signoff itself is not changed, and the post scripts and the extraction are not counted. In the first table a run is the mean over the corners and all is their sum. Set-up is the deck of the run at 0.05 ns with its analyses replaced by one step of 1 ps, which reads the models and the netlist and solves the operating point, and models is the header of that deck with one resistor. The second table gives the largest change of each judged figure over the corners at the step taken, or at 0.1 ns where no longer step holds. ``python3 bench/steps.py tolerances tgate`` lists the tolerance of each judged figure, and ``make steps-doc`` writes the tables from the studies.
+
+.. include:: steps_s2.rst
+
+tgate_off keeps 0.1 ns. At tt and the cold corners its leak stays below 1e-4 % and differs between 0.05 and 0.1 ns by factors of 3 to 80, so it is mostly numerical there. At 0.2 ns the leak moves by up to eight times its tolerance of 0.0001 % (fs_hot), and by more at longer steps.
+
+tgate goes from 0.1 to 0.05 ns, which raises its cost over the nine corners from 1212 to 2084 CPU seconds. At 0.1 ns ron_ratio moves by 0.002 and ron_0v_ohm by 5.7 ohm at ss_hot, against 0.00045 and 2.9 ohm. The resistances scatter between the steps without a trend, as each comes from the difference of the currents of two copies 1 mV apart. A run at 0.025 ns at ss_hot read ron_ratio 0.944518 and 1460.18 ohm at 0 V, within 0.00017 and 0.42 ohm of the run at 0.05 ns, so 0.05 ns holds there against a shorter step.
+
+tgate_stress stays at 0.05 ns, although no step holds its oxide figure to 0.00198 V. The largest oxide voltage lies in a spike of a few tens of picoseconds at the end of phase 2, near 120.23 ns, and oxide_max_v depends on where the time points fall on it. At fs_cold it reads 1.8681 V at 0.05 ns and 1.8756 to 1.8803 V at every longer step. A run of the bench at 0.025 ns at all nine corners differed from the run at 0.05 ns by up to 0.0107 V (fs_cold) and by more than 0.00198 V at six corners, so a shorter step does not settle the figure either. The largest oxide voltage of the study, 1.880 V at fs_cold and 1 ns, is 0.10 V below the limit of s2_oxide, about nine times that scatter. junction_forward_max_v holds at every step.
+
+The runs at 0.025 ns were ``signoff sim signoff/lpscdac.toml tgate --corner ss_hot --at tstep=0.025n`` and ``signoff sim signoff/lpscdac.toml tgate_stress --at tstep=0.025n`` at commit 6231e63.
+
 Results
 -------
 
