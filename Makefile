@@ -98,7 +98,7 @@ steps-doc:
 	mv doc/steps_s2.rst.tmp doc/steps_s2.rst
 
 # the smoke bench of the extracted DAC at tt at 0.05, 0.1 and 0.2 ns; about
-# 15 CPU-minutes
+# 20 CPU-minutes
 cost: all
 	python3 bench/steps.py study lpscdac_smoke 0.1n 0.2n --corner tt --folder build/cost
 
