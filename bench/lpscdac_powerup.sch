@@ -37,9 +37,9 @@ C {lab_pin.sym} 80 10 0 1 {name=l116 lab=vcm}
 C {code_shown.sym} -720 200 0 0 {name=control only_toplevel=true value="
 * D, PHI1 and PHI2 low, DB, PHI1B, PHI2B and the trim code 9 high with VDD;
 * the outputs are the integrator's virtual grounds
-.param vcm=0.6 tstep=10n tramp=1u tvdd=1u tvrefp=3u tvcm=5u tstop=12u
+.param vcm=0.6 tstep=20n tramp=1u tvdd=1u tvrefp=3u tvcm=5u tstop=12u
 .options klu
-.tran \{tstep\} \{tstop\}
+.tran \{tstep\} \{tstop\} 0 \{tstep\}
 .control
 * ngspice saves the diode currents of a BSIM4 device only by their full names,
 * which follow the extracted netlist, so bench/junction.py lists them from

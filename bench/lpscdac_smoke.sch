@@ -73,7 +73,7 @@ C {lab_pin.sym} 80 10 0 1 {name=l116 lab=outn}
 C {code_shown.sym} -720 400 0 0 {name=control only_toplevel=true value="
 * D is 1 in period 10 only, set in phase 2 of period 9, so it is shared at
 * the eleventh PHI2 edge; trim code 9
-.param vcm=0.45 tstep=0.2n
+.param vcm=0.45 tstep=2n
 .options reltol=1e-4 klu
 .tran \{tstep\} \{12/fclk\} 0 \{tstep\}
 .control

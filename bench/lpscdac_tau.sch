@@ -96,7 +96,7 @@ C {lab_pin.sym} 80 310 0 1 {name=l216 lab=outn}
 C {code_shown.sym} -720 700 0 0 {name=control only_toplevel=true value="
 * codes 0, 9 and 15 in turn; the impulse copy xdac takes D high in period 1
 * only, set in phase 2 of period 0, so it is shared at the second PHI2 edge
-.param vcm=0.45 tstep=1n
+.param vcm=0.45 tstep=0.5n
 .param fbp0=\{vcm*11/21\} fbn0=\{vcm+((10*vcm+11*vrefp)/21-vcm)*10/11\}
 .param code=9
 .param bit0=\{floor(code/1)-2*floor(code/2)\} bit1=\{floor(code/2)-2*floor(code/4)\}

@@ -11,8 +11,13 @@ import tomllib
 HERE = os.path.dirname(os.path.abspath(__file__))
 REFERENCE = '0.05n'
 SHARE = 1e-3
-# rows 4 and 5 of the specification, in percentage points
-FIXED = {'beta_mismatch': 0.01, 'beta_offset': 0.01, 'settling': 0.01}
+# rows 4 and 5 of the specification and the margins of the trim span, in
+# percentage points, and the leads of S2's clamp, in ns; the margins and the
+# leads have a lone limit of 0, which gives no window, and 1 ps is 0.5 % of
+# the clock edges whose order the leads measure
+FIXED = {'beta_mismatch': 0.01, 'beta_offset': 0.01, 'settling': 0.01, 'trim_range': 0.01,
+         'span_cold_margin': 0.01, 'span_hot_margin': 0.01,
+         's2_clamp_off_lead': 0.001, 's2_clamp_on_lead': 0.001}
 
 STEP = re.compile(r'^(\d+\.?\d*|\.\d+)(?:[eE]([-+]?\d+))?([fpnu]?)s?$', re.IGNORECASE)
 NANOSECONDS = {'f': 1e-6, 'p': 1e-3, 'n': 1.0, 'u': 1e3, '': 1e9}
@@ -102,12 +107,16 @@ def bench_entry(config, path, bench):
     raise Failure(f'there is no bench {bench} in {path}')
 
 
-def corner_names(config, path, chosen):
+# the corners given, or else those where a row judges the bench
+def corner_names(config, path, chosen, bench=None):
     names = [corner['name'] for corner in config.get('corner', [])]
     if not names:
         raise Failure(f'{path} has no [[corner]]')
     if not chosen:
-        return names
+        rows = [row for found in judging(config, bench).values() for row in found] if bench else []
+        if not rows or any('corners' not in row for row in rows):
+            return names
+        return [name for name in names if any(name in row['corners'] for row in rows)]
     picked = [name.strip() for name in chosen.split(',') if name.strip()]
     unknown = [name for name in picked if name not in names]
     if unknown or not picked:
@@ -473,7 +482,7 @@ def commit():
 def study(arguments):
     config = load(arguments.config)
     entry = bench_entry(config, arguments.config, arguments.bench)
-    corners = corner_names(config, arguments.config, arguments.corner)
+    corners = corner_names(config, arguments.config, arguments.corner, arguments.bench)
     steps = candidates(arguments.steps)
     if arguments.jobs < 1:
         raise Failure(f'{arguments.jobs} jobs')

@@ -188,17 +188,20 @@ C {lab_pin.sym} 1400 550 0 1 {name=l229 lab=ye1}
 C {gnd.sym} 1400 610 0 0 {name=l230 lab=0}
 C {code_shown.sym} -720 880 0 0 {name=control only_toplevel=true value="
 * the 1 mV difference needs a tight tolerance; the clamp sets G in the first
-* gap, so the second phase 2 is already at its steady level
-.param tstep=0.05n
+* gap, so the second phase 2 is already at its steady level. The currents are
+* averaged over the last 40 % of phase 2, as a single sample moves with the
+* time step by more than row 6 can take.
+.param tstep=2n
 .options reltol=1e-5
 .tran \{tstep\} \{2/fclk\} 0 \{tstep\}
 .control
 run
 let period = v(per)[0]
+let from = 1.5 * period + 0.5 * (0.5 * period - 1.4n)
 let t = 1.5 * period + 0.9 * (0.5 * period - 1.4n)
 foreach level a b c d e
-  meas tran i0 find i(vy\{$level\}0) at=$&t
-  meas tran i1 find i(vy\{$level\}1) at=$&t
+  meas tran i0 avg i(vy\{$level\}0) from=$&from to=$&t
+  meas tran i1 avg i(vy\{$level\}1) from=$&from to=$&t
   let r\{$level\} = 1m / abs(i1 - i0)
 end
 meas tran g find v(xb1.g) at=$&t

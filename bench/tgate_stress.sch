@@ -84,8 +84,10 @@ rr yr vcm 121.4k
 s1r dr xr phi1r 0 s1
 vdr dr 0 pulse(0 \{vrefp\} 0 0.1n 0.1n \{1/fclk-0.2n\} \{2/fclk\})
 .ic v(yt)=0.9 v(xt)=0.9 v(yb)=0.15 v(xb)=0.15 v(yr)=0.6 v(xr)=0.6 v(xrestart.g)=1.2
-.param tstep=0.05n
-.options reltol=1e-4
+* the oxide peaks in a spike of tens of ps as S2 opens, which a looser
+* tolerance steps over
+.param tstep=2n
+.options reltol=1e-5
 .tran \{tstep\} \{6/fclk\} 0 \{tstep\}
 .control
 run

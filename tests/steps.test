@@ -65,12 +65,24 @@ test steps-vanish "a figure that a step no longer prints fails that step" -body 
     list $status [chosen $output] [regexp -line {^0\.2n does not hold: gain at tt not printed$} $output]
 } -result {0 0.1n 1}
 
+test steps-row-corners "a bench whose rows name one corner is studied there alone" -body {
+    lassign [study lone 0.1n] status output
+    list $status [regexp -all -line {^(tt|ss_cold|ff_hot) } $output] [regexp -line {^ss_cold } $output]
+} -result {0 2 1}
+
 # row 6 of the project's own specification: 0.1 % of 1.25 - 0.8
 test steps-tolerance-hand "the tolerance of ron_ratio against 0.1 % of its window" -body {
     lassign [steps tolerances tgate] status output
     regexp -line {^ron_ratio = (\S+)  row ron_ratio,} $output -> tolerance
     list $status [expr {abs($tolerance - 0.001 * (1.25 - 0.8)) < 1e-12}]
 } -result {0 1}
+
+# the margins of the trim span have a lone limit of 0 and take 0.01
+# percentage points, not 0.1 % of a margin of about 2 %
+test steps-tolerance-span "the tolerances of the span's margins" -body {
+    lassign [steps tolerances lpscdac_tau] status output
+    list $status [regexp -all -line {^span_(cold|hot)_margin_pct = 0.01  row span_(cold|hot)_margin, 0.01 for row} $output]
+} -result {0 2}
 
 test steps-cpu "every run has its CPU seconds, and the mean row is their mean" -body {
     lassign [study near 0.1n --corner tt,ff_hot] status output

@@ -96,3 +96,12 @@ name = "absent_gain"
 figure = "absent.gain"
 min = 0
 max = 10
+
+# a row that names one corner, so its bench is studied there alone
+[[spec]]
+name = "lone_gain"
+figure = "lone.gain"
+min = 0
+max = 10
+corners = ["ss_cold"]
+reason = "a case of the step study"

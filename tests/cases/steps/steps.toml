@@ -51,3 +51,7 @@ deck = "tests/cases/steps/near.spice"
 [[bench]]
 name = "absent"
 deck = "tests/cases/steps/absent.spice"
+
+[[bench]]
+name = "lone"
+deck = "tests/cases/steps/near.spice"
