@@ -86,6 +86,7 @@ review:
 STEPS = 0.1n 0.2n 0.5n 1n 2n
 STEPS_FOLDER = build/steps
 S2_BENCHES = tgate tgate_off tgate_stress tgate_attempt1 tgate_attempt1_vdd tgate_attempt1_off
+DAC_BENCHES = lpscdac_smoke lpscdac_powerup lpscdac_string lpscdac_tau
 
 steps: all
 	@test -n "$(BENCH)" || (echo "usage: make steps BENCH=name"; exit 1)
@@ -93,12 +94,14 @@ steps: all
 
 steps-doc:
 	python3 bench/steps.py table --folder $(STEPS_FOLDER) $(S2_BENCHES) > doc/steps_s2.rst.tmp || (rm -f doc/steps_s2.rst.tmp; exit 1)
+	python3 bench/steps.py table --folder $(STEPS_FOLDER) $(DAC_BENCHES) > doc/steps_dac.rst.tmp || (rm -f doc/steps_*.rst.tmp; exit 1)
 	mv doc/steps_s2.rst.tmp doc/steps_s2.rst
+	mv doc/steps_dac.rst.tmp doc/steps_dac.rst
 
-# the smoke bench of the extracted DAC at tt at 0.05, 0.1 and 0.2 ns; about
-# 20 CPU-minutes
+# the smoke bench of the extracted DAC at tt, twelve periods at 0.05, 0.2,
+# 0.5, 1 and 2 ns; about 20 CPU-minutes
 cost: all
-	python3 bench/steps.py study lpscdac_smoke 0.1n 0.2n --corner tt --folder build/cost
+	python3 bench/steps.py study lpscdac_smoke 0.2n 0.5n 1n 2n --corner tt --folder build/cost
 
 # the schematic study of the structures for S2, nine corners each
 study:

@@ -184,13 +184,13 @@ Option     Default   Range                              Note
 
 The shortest ``-l`` is 0.51 um although the kit's lmin is 0.50 um, because Magic's rules want 0.35 um of drawn body (P+poly.1a). A length off the 0.01 um step would put the heads off the 5 nm grid.
 
-The default length gives one unit of the DAC's string. The kit's model (``combined/continuous/models_resistors.spice``, which the simulations load) gives a segment
+The default length gives about one unit of the first layout of the DAC's string. The kit's model (``combined/continuous/models_resistors.spice``, which the simulations load) gives a segment
 
     R = 2 · 188.2 Ω·um / (W_eff + 1.41 um) + 2000 Ω · (L − 0.0592 um) / W_eff, with W_eff = W − 0.056 um
 
 at the typical corner. At W = 0.69 um the two heads are 184.1 Ω and the body 3154.6 Ω per um of L − 0.0592 um, so L = 1.26 um gives 3972 Ω, close to R_u = 3.97 kΩ. An operating point in ngspice at tt and 27 °C, with 1 V across the eight segments of aqu_resarray, gives 3969 Ω a segment.
 
-The string of the DAC, R_fix of 25 units followed by trim sections of 1, 2, 4 and 8 units, is ``aqu::resarray -segments 40 -taps {25 26 28 32}``: P to T1 is R_fix and the sections lie between T1, T2, T3, T4 and M. With ``-dummies 2 -strings 2`` the strings of both halves share one cell of 99.83 by 7.63 um.
+The string of the DAC, three fixed segments followed by trim segments of 1, 2, 4 and 8 units, is ``aqu::resarray -lengths {9.17 9.17 9.17 1.22 2.34 4.57 9.05} -taps {3 4 5 6}``: P to T1 is R_fix and the trim segments lie between T1, T2, T3, T4 and M. With ``-dummies 2 -strings 2`` the strings of both halves share one cell of 22.61 by 15.54 um.
 
 Netgen merges segments in series, so LVS compares the sections between ports and taps rather than single segments, and drops the dummies, which are shorted to B.
 
@@ -346,8 +346,9 @@ aqu::lpscdac
 ::
 
     aqu::lpscdac ?-name lpscdac? ?-fb 100e3? ?-cs 1p? ?-clp 10p? ?-trimbits 4? ?-balance 0.3p?
+        ?-rneed {}? ?-margin 0.02? ?-fixed 3? ?-ron 310?
 
-The whole DAC, both halves with their guard rings, from the signal bandwidth, the unit capacitor, the low-pass capacitor and the number of trim bits. It prints its values (time constant, β, clock, R and the trim string) on lines that begin with ``aqu::lpscdac:`` and makes the cells lpscdac_caps, lpscdac_switch, lpscdac_half, lpscdac_string, lpscdac_trimsw and lpscdac_trim, and lpscdac_s2 unless it exists, under these names. doc/lpscdac.rst describes the result.
+The whole DAC, both halves with their guard rings, from the signal bandwidth, the unit capacitor, the low-pass capacitor and the number of trim bits. It prints its values (time constant, β, clock, the span of R and the trim string) on lines that begin with ``aqu::lpscdac:``, writes the hand values of the string (R at every code, R_u, the switch's on-resistance and the body's scale at −40 °C and 125 °C) as ``name = value`` lines to NAME.values beside the xschem views, and makes the cells lpscdac_caps, lpscdac_switch, lpscdac_half, lpscdac_string, lpscdac_trimsw and lpscdac_trim, and lpscdac_s2 unless it exists, under these names. doc/lpscdac.rst describes the result.
 
 ==========  ================================================  ============================================
 Option      Range                                             Note
@@ -355,11 +356,17 @@ Option      Range                                             Note
 -fb         above 0, up to where a unit segment is 0.51 um    signal bandwidth, sets τ = 2/(5π·fb)
 -cs         one MIM unit, 9.245 fF to 1.818 pF                Cs
 -clp        4 to 44 whole units of Cs                         C_lp,fb; no spare place on the array's edge
--trimbits   1 to 8, while the string holds 64 segments         the trim string of 2^trimbits − 1 steps
+-trimbits   1 to 8, while every segment is 0.51 to 100 um     the trim string of 2^trimbits − 1 steps
 -balance    0.05 to 1 pF                                      MIM on FB against the fixed part of C_X
+-rneed      one or two values, half to twice 1/(fclk·Cs)      R that τ needs at 27 °C, lowest and highest
+-margin     0 to 0.2                                          spare span at each end, as a fraction
+-fixed      1 to 8, while a segment is 0.51 to 100 um         segments of the fixed part
+-ron        0 to half of R_u                                  on-resistance of a trim switch at 27 °C
 ==========  ================================================  ============================================
 
-A count of units of C_lp,fb that leaves a spare place on the top or bottom row of the array (9 units, for example) is refused under ``-clp``. The parts' names are fixed, so a second DAC in one Magic session is refused under ``-name``.
+The string spans R(15) = R_low/(s_cold·(1 + margin)) to R(0) = R_high·(1 + margin)/s_hot in 2^trimbits − 1 steps of R_u, where R_low and R_high are the values of -rneed (1/(fclk·Cs) for both by default) and s_cold and s_hot the resistance of the xhigh_po body at −40 °C and 125 °C against 27 °C by the tc1 and tc2 of the kit's model (1.1778 and 0.7839). Each trim segment of 2^bit units is drawn to 2^bit·R_u + ron as one segment, and the fixed part makes up R(15) in -fixed equal segments, all by the kit's model at the typical corner on the 0.01 um grid. R(code) = R_fix + Σ (bit set ? ron ∥ R_bit : R_bit).
+
+A count of units of C_lp,fb that leaves a spare place on the top or bottom row of the array (9 units, for example) is refused under ``-clp``. A unit segment too short to draw is refused under ``-trimbits`` above four bits, and otherwise under ``-rneed`` or ``-fb``. The parts' names are fixed, so a second DAC in one Magic session is refused under ``-name``.
 
 aqu::bbox
 ---------

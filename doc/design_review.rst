@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the twelve findings of the design review of the plan, the second the cases of a second review, and the third the findings of the review of the change to S2. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the later work that will.
+The first table holds the twelve findings of the design review of the plan, the second the cases of a second review, the third the findings of the review of the change to S2, and the fourth those of the review of the benches of rows 1 to 5. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the later work that will.
 
 Findings of the design review
 -----------------------------
@@ -140,3 +140,53 @@ These findings come with the second attempt at row 6, the lvt pfet whose gate G 
      - injection at power-up
      - VREFP is up before the integrator drives VCM (doc/lpscdac.rst, port rules).
      - The row powerup_junction on bench/lpscdac_powerup.sch, at most 10 nA of forward current from FB or X, directly or through a channel, into a well or the substrate at the four corners at 125 °C, with VCM at 0.6 V (doc/lpscdac.rst). On the DAC of commit 2deb60d the order of the rule gives below 1e-13 nA, and VCM 7 us ahead of VREFP 712 to 731 nA. A stand-in with the junctions of a T-switch gives more than 100 nA in the forbidden order at 125 °C (tests/bench.test).
+
+Findings of the review of the benches of rows 1 to 5
+----------------------------------------------------
+
+The first layout of the DAC showed the benches of rows 1 to 5 far over the CI budget, and the plan's benches and budget were rewritten. Findings 17 to 21 come from the review of that rewrite, and 22 and 23 were found while the first layout was measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - S2's midpoint is reset to VREFN in phase 1, so FB loses part of its charge at each phase 2 edge, and γ taken as r/(1 − β) reads τ several per cent low.
+     - rows 1 and 2 fail at the hot corners, a fault not caught
+     - γ is the decay of FB between two sharing edges (eq. 3.3 of section 3.2 of Efficient Sigma-Delta modulators for ultra-deep sub-micron CMOS), measured on the FB difference of two copies. r, r/γ and 1 − β are printed beside it, and the share bench measures the net charge that S2 takes from FB.
+     - bench/lpscdac_tau.sch takes γ so, with the phase 2 and phase 1 decays of the difference fitted on their own samples to carry them to the edges (doc/lpscdac.rst). tests/bench.test holds it to the hand calculation of an ideal DAC, where swapping the two decays would read τ 1 % off. Later: r, r/γ and 1 − β in the trim bench at nine corners, and the net charge in the share bench (order of work 6 and 8).
+   * - 18
+     - Row 4's 30 samples would run the whole share bench each, and two copies in one deck get independent mismatch draws.
+     - breaks CI time, wrong row 4
+     - In a mismatch sample the share bench runs one one-bit pair as two runs in one ngspice process separated by reset.
+     - Later: the share bench's mismatch mode (order of work 7). The cost table of doc/lpscdac.rst projects its cost from the measured CPU time of a period.
+   * - 19
+     - The budget left out the reading of the models, the faulted rebuilds and extractions, and the trim fault re-running every code at nine corners.
+     - breaks CI time
+     - Each corner's codes run in one ngspice process with alterparam and reset, and the budget counts the model reads and the faulted builds.
+     - .ci/run prints the wall and CPU time of each stage through .ci/stage (tests/stage.test). bench/lpscdac_tau.sch runs its three codes in one process with alterparam and reset. The cost table of doc/lpscdac.rst lists each bench's CPU time and the set-up of a run.
+   * - 20
+     - Under trim_segment_short at 125 °C the linear prediction of the code is about −15, and simulating it voids the run.
+     - a fault not caught, a row voided
+     - The prediction is clamped to 0..15 and the end code is simulated, with τ and the margin printed and a zero exit.
+     - Later: the calibration and its test with a target outside the span (order of work 8).
+   * - 21
+     - A tolerance of 0.1 % of a residual figure is below the solver's floor, so no step but 0.05 ns would pass.
+     - breaks CI time
+     - Each figure gets an absolute tolerance, a small fraction of its row's window in its own unit.
+     - bench/steps.py judges every figure of a bench at each step against the same bench at 0.05 ns with 0.1 % of its row's window, 0.01 percentage points for rows 4 and 5 and the margins of the trim span, and 1 ps for the leads of S2's clamp (tests/steps.test). Every bench of S2 and of the DAC runs at the largest step that holds at the corners of its rows (doc/steps_s2.rst, doc/steps_dac.rst), but lpscdac_powerup, which was studied at ff_hot alone. tgate now averages its currents and tgate_stress runs at a relative tolerance of 1e-5, so that their figures hold at 2 ns (doc/tgate_ratio.rst).
+   * - 22
+     - ngspice leaves the xhigh_po body flat over temperature and the process corners carry nominal resistors, so rows 1 and 2 would pass at nine corners with one code.
+     - rows 1 and 2 blind to the trim's main task
+     - The span is designed for the model's tc1 and tc2, and binding rows at the four cold and four hot corners will run on a copy of the extracted netlist with scaled segment bodies.
+     - aqu::lpscdac scales the R that τ needs by the body's coefficients read from the kit's model (1.1778 at −40 °C, 0.7839 at 125 °C, tests/lpscdac.test by hand). The rows span_cold_margin and span_hot_margin hold those ends inside codes 15 and 0 at tt. Later: rows 1 and 2 at eight corners on the scaled netlist, with a test of the scaling (order of work 8).
+   * - 23
+     - The span was set with C_lp,fb at 10 pF, and on the first layout τ at code 9 read 1.47 to 1.52 us, so −40 °C would need R below code 15.
+     - row 2 fails at the cold corners
+     - The string is redrawn and its span centred on τ measured on the extracted DAC at tt.
+     - doc/lpscdac.rst gives τ at codes 0, 9 and 15 on both layouts, R by hand and by a DC run of the extracted string (row string_hand), the steps (row trim_step) and the margins at both ends (rows span_cold_margin and span_hot_margin).

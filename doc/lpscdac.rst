@@ -6,26 +6,30 @@ The DAC is the differential low-pass filtering switched-capacitor DAC of section
 Values
 ------
 
-aqu::lpscdac computes the DAC from its arguments and prints these values when it runs (build/lpscdac.magic.log, and the terminal under make).
+aqu::lpscdac computes the DAC from its arguments and prints these values when it runs (build/lpscdac.magic.log, and the terminal under make). cells/lpscdac.tcl adds ``-rneed {105.7k 108.3k}``, the R that τ needs at 27 °C on the extracted DAC (see The string and its span).
 
-==========================  ===========================  ==============================================
+==========================  ===========================  ==================================================
 Quantity                    Value                        From
-==========================  ===========================  ==============================================
+==========================  ===========================  ==================================================
 τ                           1.2732 us                    2/(5π·fb)
 τc                          0.63662 us                   τ/2
 β                           0.090909                     Cs/(Cs + C_lp,fb)
 γ                           0.909091                     1 − β
 (1 − β)γ                    0.826446                     tail ratio from one period to the next
 fclk, Ts                    8.2404 MHz, 121.35 ns        1/(τ·ln(1/γ))
-R at the nominal code       121.35 kohm                  1/(fclk·Cs)
-R_u                         3964 ohm                     0.49·R/15
-segment                     0.69 × 1.26 um, 3972 ohm     res_xhigh_po_0p69, by the kit's model at tt
-string                      40 segments                  R_fix of 25 units, trim segments of 1, 2, 4, 8
-R(15), R(0)                 0.8183 R, 1.3093 R           with the drawn segment
-nominal code                9                            R(code) nearest R
-==========================  ===========================  ==============================================
+1/(fclk·Cs)                 121.35 kohm                  R of the hand calculation
+R needed at 27 °C           105.7 to 108.3 kohm          -rneed, from τ on the extracted DAC
+body at −40 °C, 125 °C      1.1778, 0.7839               tc1 and tc2 of the kit's xhigh_po model, to 27 °C
+R(15), R(9), R(0)           87.97, 109.16, 140.96 kohm   by the kit's model, 2 % beyond each end
+R_u                         3529 ohm                     (R(0) − R(15))/15
+trim switch                 310 ohm                      on-resistance at 27 °C, added to each trim segment
+fixed part                  3 segments 0.69 × 9.17 um    makes up R(15)
+trim segments               1.22, 2.34, 4.57, 9.05 um    1, 2, 4 and 8 R_u, each with 310 ohm
+steps                       0.983 to 1.008 R_u           by hand, with the drawn lengths
+codes at 27 °C              9 to 10                      R(code) nearest the R needed
+==========================  ===========================  ==================================================
 
-The trim string gives R(code) = R_fix + (15 − code)·R_u. A high bit of TRIM[3:0] closes the nfet across its segment, so R falls as the code rises.
+The trim string gives R(code) = R_fix + Σ (bit set ? R_on ∥ R_bit : R_bit). A high bit of TRIM[3:0] closes the nfet across its segment, so R falls as the code rises.
 
 Ports
 -----
@@ -61,7 +65,7 @@ Cs                       one MIM unit of 22.21 um               X to VSS, top pl
 S2 and its driver        the cell lpscdac_s2                    X to FB (doc/tgate_ratio.rst)
 C_lp,fb                  ten MIM units of 22.21 um              FB to VSS, top plates on FB
 balancing MIM            one MIM of 12.1 um, 0.30 pF            FB to VSS
-R                        40 segments res_xhigh_po 0.69/1.26     FB to OUT, fixed part from FB, trim segments at OUT
+R                        7 segments res_xhigh_po 0.69 wide      FB to OUT, fixed part from FB, trim segments at OUT
 trim switches            nfet_01v8 4 / 0.15, one a bit          across the segments of 1, 2, 4 and 8 units
 =======================  =====================================  =====================================================
 
@@ -78,7 +82,7 @@ Each half (lpscdac_half) is one guard ring of p+ tap around the selector, S1, S2
 
 The cap array (lpscdac_caps) holds the 22 active units in 4 rows by 6 columns inside one ring of dummies, 6 by 8 places. Two inner places are spares, drawn and tied as dummies. All four buses run above the array, XP and XN nearest to it, so X reaches S2 over the shortest path and FB leaves the array beside it. Each metal4 trunk serves one group in its own channel between shields on VSS, so no wire of X passes over a unit of FB or the reverse. X rises from its bus to the half on metal5 and crosses the bus of FB of its half there, an overlap of 1.6 by 1.6 um.
 
-The strings (lpscdac_string) are one resistor array of 80 segments, the two strings interleaved column by column between two dummies at each end, inside their own p+ ring. The trim switches of both halves (lpscdac_trim) are one row of eight nfets in a guard ring between the strings and the rails. Their gates share the TRIM rails, so both halves take the same code.
+The strings (lpscdac_string) are one resistor array of 14 segments, the two strings interleaved column by column between two dummies at each end, inside their own p+ ring, 22.61 by 15.54 um. Every segment is centred on one line, the fixed segments first and the trim segments of 1, 2, 4 and 8 units last, and the dummies take the length of their neighbours. The trim switches of both halves (lpscdac_trim) are one row of eight nfets in a guard ring between the strings and the rails. Their gates share the TRIM rails, so both halves take the same code. Each tap of the strings drops on metal3 to a level of its own between the strings and the switches, crosses on metal4 and drops again to its switch. The levels are ordered so that no tap's drop meets another route's drop to a switch, and a route whose two drops lie within 1 um crosses on metal3. FB rises on metal4 beside its half and crosses over the strings to their first heads, clear of the tap routes.
 
 Matching
 --------
@@ -94,7 +98,44 @@ Each half takes three adjacent columns of the array. Cs is in the middle column,
 
 Cs sits at the centroid of its own C_lp,fb across the array, so a gradient along the rows does not change β. Along the columns the centroid of C_lp,fb is half a row above Cs in both halves alike, so a gradient there moves both β by the same amount and leaves their difference. The negative half is the mirror image of the positive half, so every gradient that is even about the array's middle also moves both alike, and X of both halves has trunks of equal length between the same shields. XN's bus lies 3.2 um further from the array than XP's, which adds about 0.5 fF of metal4 to XN.
 
-Segment k of both strings are neighbours, so a gradient along the strings moves R_fix and each trim segment of both halves alike. Both strings start at their left end, so FBN is carried over the middle of the top row to the first head of its string on a longer metal4 wire than FBP. The difference adds to C_lp,fb of the negative half only, and 10 fF there would move its β by 0.09 %.
+Segment k of both strings are neighbours, so a gradient along the strings moves R_fix and each trim segment of both halves alike. Both strings start at their left end, so FBN crosses over the strings to the first head of its string on a metal4 wire about 13 um longer than that of FBP. The difference adds to C_lp,fb of the negative half only, and 10 fF there would move its β by 0.09 %.
+
+The string and its span
+-----------------------
+
+The span of the trim must hold the R that τ needs from −40 °C to 125 °C. By the tc1 and tc2 of the kit's xhigh_po model, the body is 1.1778 times its 27 °C value at −40 °C and 0.7839 times at 125 °C, so code 15 must reach the R that τ needs at 27 °C divided by 1.1778, and code 0 that R divided by 0.7839. The MIM capacitors have no temperature coefficient in the kit's model. ngspice does not apply tc1 and tc2 to the xhigh_po body, whose value is an expression of its voltage, so in every simulation R is flat over temperature (one 0.69 by 1.26 um segment reads 3966, 3971 and 3939 ohm at −40, 27 and 125 °C), and the process corners carry nominal resistors. The nine corners of the specification therefore cannot show whether the span holds. The span is designed for the model's coefficients instead, and the rows span_cold_margin and span_hot_margin judge it at 27 °C.
+
+The R that τ needs at 27 °C was measured on the extracted first layout of the DAC (commit 2065868), whose string had 40 unit segments a half. The time constant bench (bench/lpscdac_tau.sch, below) read τ at codes 0, 9 and 15, and a DC run of the same string read R at those codes. With the decay of one period written as Ts/τ = Ts/(R·C) − ε, where ε is the share of the FB difference that S2 gives back to FB as it opens at the end of phase 2, a fit over the three codes gives each half its C and ε, and so the R for 1.2716 us, the middle of row 1's window.
+
+==========================  ==============================  ==============================
+First layout, tt            FBP, after a run of 0s          FBN, after a run of 0s
+==========================  ==============================  ==============================
+R at codes 0, 9, 15 (DC)    160.60, 125.18, 101.73 kohm     160.61, 125.21, 101.77 kohm
+τ at codes 0, 9, 15         1.8935, 1.4723, 1.1932 us       1.9740, 1.5196, 1.2220 us
+C, ε                        11.62 pF, 0.09 %                11.56 pF, 0.40 %
+R for 1.2716 us at 27 °C    108.3 kohm                      105.7 kohm
+==========================  ==============================  ==============================
+
+These runs were made with the deck of bench/lpscdac_tau.sch at a 1 ns step and the DC deck of bench/lpscdac_string.sch on the netlist of ``signoff extract`` at commit 2065868, before the benches joined the project. The extracted C is about 11 % above the hand calculation's 10.48 pF (C_lp,fb and half of Cs), because Magic adds about 4.4 % to every MIM unit, the balancing MIM adds 0.3 pF and the wiring of FB adds about 0.65 pF. The R needed at 27 °C is 105.7 to 108.3 kohm, not the 121.35 kohm of the hand calculation, and the first layout's code 15 (101.7 kohm) lay 10 to 12 % above what −40 °C needs (design review, finding 23). cells/lpscdac.tcl gives these values to ``-rneed``, and aqu::lpscdac puts code 15 2 % below the lower one divided by 1.1778 and code 0 2 % above the higher one divided by 0.7839.
+
+The halves do not differ as drawn. After a run of 0s FBP sits near 0.24 V and FBN near 0.81 V, and ε, the part of the decay of a period that does not scale with R, grows with the level of FB. Most of it is charge that S2 gives back to FB at the end of phase 2. After a run of 1s the halves swap their figures within 0.3 % (τ at code 9 1.5245 us on FBP and 1.4687 us on FBN, a run of the same deck with D inverted). τ of one half thus moves by about 3.5 % with the level of FB, which the trim cannot follow, as both halves take one code. With steps of 3.3 % this leaves less than the 5.74 % of row 1's window for quantization, and row 1 may miss at some corners unless the level dependence of ε is reduced or the trim step is made finer.
+
+The redrawn string, in ``signoff run signoff/lpscdac.toml`` at commit 182c13e:
+
+==============================  ===============================  ===============================
+Figure, tt                      FBP                              FBN
+==============================  ===============================  ===============================
+R at codes 0, 9, 15 by hand     140.96, 109.16, 87.97 kohm       140.96, 109.16, 87.97 kohm
+R at codes 0, 9, 15 (DC)        141.26, 109.49, 88.25 kohm       141.26, 109.48, 88.25 kohm
+largest error (string_hand)     +0.335 % at code 14              +0.330 % at code 14
+steps (trim_step)               3.472 to 3.580 kohm, −1.62 %     3.466 to 3.580 kohm, −1.79 %
+τ at codes 0, 9, 15             1.6601, 1.2816, 1.0309 us        1.7200, 1.3157, 1.0507 us
+C, ε                            11.62 pF, 0.10 %                 11.54 pF, 0.41 %
+R for 1.2716 us at 27 °C        108.3 kohm                       105.7 kohm
+margin at −40 °C, at 125 °C     4.54 %, 2.02 %                   2.02 %, 4.54 %
+==============================  ===============================  ===============================
+
+The hand values leave out the contacts and the li1 of the heads, about 45 ohm a segment on the first layout, and the DC run reads 0.3 % above them at every code. A segment left out of the string would read at least 2.5 % off at every code where it is in the string, which row string_hand catches. The steps are held within 10 % of R_u by the row trim_step, and the largest error is the step from code 3 to code 4, where the on-resistance of three switches is swapped for that of one. C and ε of the redrawn DAC are those of the first layout within 0.2 % and 0.02 percentage points, so the span keeps its 2 % at both ends.
 
 Sense of the data
 -----------------
@@ -123,7 +164,7 @@ VREFP is up before the integrator drives VCM. The n-well of the pfets of S2 is o
 Benches of the whole DAC
 ------------------------
 
-Two benches drive the whole DAC (instance xdac) from ideal sources for the supplies, the references, the clocks, D, DB and the trim code 9, with OUTP and OUTN held at VCM as the virtual grounds of the integrator. Their xschem symbol is build/xschem/lpscdac.sym, which the DAC's cell writes. FBP, XP, FBN and XN are labelled in the DAC's top cell, and the benches reach them as xdac.fbp and so on.
+Four benches drive the whole DAC (instance xdac) from ideal sources for the supplies, the references, the clocks, D, DB and the trim code (9, unless the bench steps through codes), with OUTP and OUTN held at VCM as the virtual grounds of the integrator. Their xschem symbol is build/xschem/lpscdac.sym, which the DAC's cell writes. FBP, XP, FBN and XN are labelled in the DAC's top cell, and the benches reach them as xdac.fbp and so on.
 
 =========================  ======================  ===================================================
 Figure                     Bench                   Row
@@ -134,15 +175,24 @@ fbp_jump_hand_mv           lpscdac_smoke           printed
 fbn_jump_hand_mv           lpscdac_smoke           printed
 fbp_jump_error_pct         lpscdac_smoke           dac_share_hand, −5 % to 5 %, at tt
 junction_max_na            lpscdac_powerup         powerup_junction, at most 10 nA, at the four corners at 125 °C
+string_error_pct           lpscdac_string          string_hand, −1 % to 1 %, each half, at tt
+step_error_pct             lpscdac_string          trim_step, −10 % to 10 %, each half, at tt
+tau_h_codeN_us             lpscdac_tau             printed, each half at codes 0, 9 and 15
+span_cold_margin_pct       lpscdac_tau             span_cold_margin, at least 0, each half, at tt
+span_hot_margin_pct        lpscdac_tau             span_hot_margin, at least 0, each half, at tt
 =========================  ======================  ===================================================
 
-bench/lpscdac_smoke.sch runs twelve periods at a VCM of 0.45 V, set by a parameter of the bench. D is 0 for ten periods and 1 in the eleventh, and changes only in phase 2 of the period before, so the 1 is shared at the eleventh rising edge of PHI2. The bench reads FB 0.5 ns before the middle of that edge and 0.1 Ts after it. The jump is the difference, and the hand figure is β (V_X − V_FB) with β = 1/11, V_X at VREFP in the positive half and at VREFN in the negative half, and V_FB the reading before the edge. The hand figure leaves out the decay of FB towards VCM in the 0.1 Ts after the edge, which adds about 1 % to the jump of FBP. The maximum time step is the parameter tstep, 0.2 ns by default, which the cost table below shows to be as accurate as 0.05 ns for the jump.
+bench/lpscdac_smoke.sch runs twelve periods at a VCM of 0.45 V, set by a parameter of the bench. D is 0 for ten periods and 1 in the eleventh, and changes only in phase 2 of the period before, so the 1 is shared at the eleventh rising edge of PHI2. The bench reads FB 0.5 ns before the middle of that edge and 0.1 Ts after it. The jump is the difference, and the hand figure is β (V_X − V_FB) with β = 1/11, V_X at VREFP in the positive half and at VREFN in the negative half, and V_FB the reading before the edge. The hand figure leaves out the decay of FB towards VCM in the 0.1 Ts after the edge, which adds about 1 % to the jump of FBP. The maximum time step is the parameter tstep, 2 ns by default (see Simulation cost).
 
 bench/lpscdac_powerup.sch brings up VDD from 1 us, then VREFP from 3 us, then VCM at 0.6 V from 5 us, each in 1 us, and runs to 12 us with PHI1, PHI2 and D low and PHI1B, PHI2B and DB high. The times are parameters of the bench, so ``signoff sim signoff/lpscdac.toml lpscdac_powerup --at tvrefp=8e-6`` runs the forbidden order, VCM 3 us ahead of VREFP. Its post script bench/junction.py finds every source and drain on FBP, FBN, XP and XN and on their pieces NET__* of the extraction, in the netlist that the run used. With ``--neighbours``, which the bench gives it, it also watches the nets on the far side of each of those devices inside the DAC, the midpoints of S2 and the nodes between the selectors and S1. A conducting channel carries the current of FB there, and on the extracted DAC most of the forward current of finding 16 leaves through the junctions of the midpoint. The currents of a net's junctions are summed at each point, and the figure is the largest sum over the nets and the run. For each net the script also prints when its sum was largest and the junction that carried most of it. The figure starts from zero with the DAC unpowered, and stays at a few fA or less while every junction is reverse-biased.
 
 ngspice saves the junction currents of a BSIM4 device only by their full names. With ``.options savecurrents`` it saves [id] alone, and [is], [ig] and [ib] stay empty because BSIM4 has no such outputs. The diode currents are [ibd] and [ibs] of the model's element inside the kit's subcircuit, for instance @m.xdac.x12.msky130_fd_pr__pfet_01v8_lvt[ibd], positive when the junction conducts forward for either polarity. They hold no charging current of the junction capacitance. The names follow the extracted netlist, so before the run the deck calls bench/junction.py with ``--saves``, which writes junction.ctl, a script that sets the list ``junctions`` for the deck's save command. A save command inside a sourced script does not outlast the script, but a variable does. If the list cannot be written, ngspice stops on the missing script and the run fails.
 
-Both benches are tested on stand-ins in tests/cases (tests/bench.test). lpscdac_ideal.spice has ideal switches, Cs, C_lp,fb and R in each half. lpscdac_wells.spice adds the devices of a T-switch on FB and X, lvt pfets in an n-well on VREFP with their gates at VREFP and nfets in the substrate. The smoke figures are compared with the same steps computed by hand from the first period, FB decaying through R with R C_lp,fb in phase 1 and R (Cs + C_lp,fb) in phase 2. tests/junction.test holds bench/junction.py to cases written by tests/cases/junction/make_cases.py and, on a kit pfet and nfet whose drains are forced 0.6 V forward, to the currents that ngspice gives the well and the substrate.
+bench/lpscdac_string.sch stops the clock in phase 1, so S2 is open, forces FBP and FBN 50 mV above the outputs with sources on the labelled nets, and runs an operating point at each of the 16 trim codes, changed with alterparam. It prints R of each half at each code, and its post script bench/resistance.py holds them against the hand values that aqu::lpscdac writes to build/xschem/lpscdac.values. It prints the largest error over the codes, signed, and the step between neighbouring codes furthest from R_u.
+
+bench/lpscdac_tau.sch holds two copies of the DAC, xdac and xref, from the steady state of a run of 0s set with .ic. xdac takes D high in period 1 only, so the FB difference of the copies is zero until the second PHI2 edge and then decays. γ is the decay of that difference from the 50 % point of this edge to that of the next one (eq. 3.3 of section 3.2 of Efficient Sigma-Delta modulators for ultra-deep sub-micron CMOS). A sample 0.1 Ts after the edge is carried back to it with the decay of phase 2, fitted on the difference at 0.1 and 0.45 Ts, and a sample 0.05 Ts before the next edge is carried to it with the decay of phase 1, fitted at 0.4 and 0.05 Ts before that edge, and τ = −Ts/ln γ. Codes 0, 9 and 15 run in one ngspice process with alterparam and reset, 2.6 periods each. The post script bench/span.py fits Ts/τ = a/R(code) − ε over the three codes with R from the hand values, finds the R for 1.2716 us, and prints how far codes 15 and 0 lie beyond that R scaled to −40 °C and 125 °C.
+
+The four benches are tested on stand-ins in tests/cases (tests/bench.test), and the post scripts of the string and time constant benches on written logs (tests/resistance.test). lpscdac_ideal.spice has ideal switches, Cs, C_lp,fb and R in each half. lpscdac_wells.spice adds the devices of a T-switch on FB and X, lvt pfets in an n-well on VREFP with their gates at VREFP and nfets in the substrate. The smoke figures are compared with the same steps computed by hand from the first period, FB decaying through R with R C_lp,fb in phase 1 and R (Cs + C_lp,fb) in phase 2. On the ideal stand-in τ is held to −Ts/ln γ with γ = exp(−t2/(R(Cs + C_lp,fb)) − (Ts − t2)/(R·C_lp,fb)), t2 = Ts/2 − 1.2 ns, within 0.02 %, and R at every code to the stand-in's 121.4 kohm. tests/junction.test holds bench/junction.py to cases written by tests/cases/junction/make_cases.py and, on a kit pfet and nfet whose drains are forced 0.6 V forward, to the currents that ngspice gives the well and the substrate.
 
 The DAC of commit 2deb60d, extracted with resistance, was run with these benches before they joined it. bench/junction.py found 24 sources and drains on FB and X, those of S1 and of both sides of S2 in each half, and 54 with the midpoints and the selector nodes.
 
@@ -164,30 +214,39 @@ On the DAC the jump of FBN is 10.5 % larger than its hand figure, where the deca
 Simulation cost
 ---------------
 
-The smoke bench was run on the extracted DAC in ngspice with one thread and the KLU solver at three maximum steps (``make cost`` at commit 6ae0e3e, 12 periods each, build/cost). The CPU time is that of each ngspice process and includes about 10 s of reading the kit's models.
+Every bench of the DAC runs at the largest maximum step whose judged figures stay within their tolerances of the same bench at 0.05 ns, by the rule and the tool of doc/tgate_ratio.rst (bench/steps.py, ``make steps``). The CPU time is that of each ngspice process with one thread and the KLU solver, as ``signoff sim`` runs it.
 
-============  ======================  ===============  ==============================
-Maximum step  CPU per clock period    FBP jump         change against 0.05 ns
-============  ======================  ===============  ==============================
-0.05 ns       51.3 s                  85.3838 mV       0
-0.1 ns        29.5 s                  85.3819 mV       −0.002 %
-0.2 ns        16.9 s                  85.3822 mV       −0.002 %
-============  ======================  ===============  ==============================
+.. include:: steps_dac.rst
 
-The same deck at 0.1 ns, timed by the shell over three periods before the table was made, took 87 s, 29 s a period. Without KLU it took 45 s a period.
+lpscdac_powerup was studied at ff_hot alone, as its run at 0.05 ns takes 1165 CPU seconds a corner. It has no source faster than its 1 us ramps, and its figure, below 1e-13 nA, moves by 3e-8 nA at 20 ns against a tolerance of 0.01 nA. lpscdac_string runs operating points and has no step. lpscdac_tau needs 0.5 ns because its margins hold to 0.01 percentage points, which is about 0.01 % of τ.
 
-The extracted DAC has 202 devices, about 800 nodes, 1575 capacitors and 4861 resistors. The devices cost more than the wiring. The schematic netlist of the DAC, without any parasitics, ran three periods in 45 s with KLU at 0.1 ns, and in 10 s with the 81 res_xhigh_po segments replaced by plain 3972 ohm resistors. The kit's model of the segment evaluates a voltage-dependent resistance in every segment at every step, and the string's 80 segments are three quarters of the device time.
+The smoke bench gives the cost of a clock period of the extracted DAC, its twelve periods less the set-up of the deck:
 
-At 0.2 ns the plan's benches cost far more than the plan's 90 CPU-minutes for signoff with faults.
+============  ==================  ==================  ============================
+Maximum step  First layout        Redrawn string      FBP jump, redrawn string
+============  ==================  ==================  ============================
+0.05 ns       50.5 s              17.3 s              84.4723 mV
+0.2 ns        16.1 s              5.35 s              84.4727 mV
+0.5 ns                            3.22 s              84.4725 mV
+1 ns                              2.17 s              84.4743 mV
+2 ns                              2.11 s              84.4768 mV
+============  ==================  ==================  ============================
 
-==============================================================  =================  ==============
-Bench                                                           Periods            CPU-minutes
-==============================================================  =================  ==============
-trim: 4 runs of 30 periods in two copies, nine corners          2160 (one copy)    608
-share: the plan's 10 CPU-minutes at 0.85 s a period             706                199
-fault trim_segment_short: row 1 again at the four hot corners   960                270
-fault cs_grown: row 3 again at nine corners                     706                199
-total                                                                              1276
-==============================================================  =================  ==============
+The redrawn string is from the study above (``python3 bench/steps.py study lpscdac_smoke 0.2n 0.5n 1n 2n`` at commit cf7bda6). The first layout is from ``make cost`` at commit 6ae0e3e, less the 10 s that its decks took to read the whole library file of the kit. The extracted DAC now has 18 res_xhigh_po devices (14 segments and 4 dummies) against 84, 136 devices in all, 3069 resistors and 1063 capacitors. Beyond 1 ns the period costs no less, as the solver's own step control takes over.
 
-A period of two copies is counted as two periods. The total is 14 times the budget, before the rows already signed are counted, and the whole of CI took 48 CPU-minutes without the DAC (.ci/run at commit acc1d17). The trim and share benches therefore cannot be built as the plan sizes them. The step is already at the largest that was measured, so the remaining levers are the number of periods, the copies, and the cost of the string. Building the fixed part of the string from fewer, longer segments would remove most of the resistor model's share, and the calibration does not need R_fix in units of R_u. These choices belong to the trim and share benches and are not made here.
+signoff reads only the kit's model files that a corner needs, in 0.3 to 0.4 CPU seconds a process, and the set-up of a deck of the DAC (netlist, models and operating point) takes 1.1 s with one copy and 3.7 s with two. The 8 to 10 CPU seconds of the plan are the reading of the kit's whole library file, which only the tests' stand-in runs do.
+
+The benches of rows 1 to 5 are not built yet. Their cost is projected from the cost of a period at the step that a bench of their kind needs, 3.22 s at 0.5 ns for the fitted figures of the trim, share and mismatch benches, and from the set-up.
+
+==============================================  =============================================  ==========  ===========
+Part of signoff                                 Runs                                           Projected   Budget
+==============================================  =============================================  ==========  ===========
+share: rows 3, 4 (offset), 5, iref              9 corners, 24 periods each                     11.9        12
+mismatch: row 4                                 30 samples, 6 periods each                     10.4        12.5
+trim: rows 1 and 2                              9 corners, 4 codes of 2 copies, 2.6 periods    10.6        12
+trim at the scaled corners (finding 22)         8 corners, as above                            9.4
+fault cs_grown                                  share at 9 corners and a faulted rebuild       13.4        12
+fault trim_segment_short                        trim at 9 corners and a faulted rebuild        12.1        12
+==============================================  =============================================  ==========  ===========
+
+The share bench is counted as two one-bit pairs of two copies for β after runs of 0s and of 1s, three periods each, the four worst steps of row 5 from .ic in two periods each, and four periods of the worst pattern for iref. A mismatch sample is one one-bit pair, two runs of three periods in one process. A faulted rebuild and its extraction are counted at 1.5 CPU-minutes, from the faults of the run named below. With the rest of signoff as measured, these parts bring signoff to about the 90 CPU-minutes that it may take, and the trim runs at the scaled corners are not in the plan's budget. The levers left are a longer step for the fitted figures where a study allows it, fewer periods in the one-bit pairs, and the benches of this issue that the trim bench will supersede (lpscdac_tau and its margins, 0.8 CPU-minutes).

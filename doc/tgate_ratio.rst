@@ -68,26 +68,26 @@ The pfet widths were set on the cell extracted with resistance, to centre row 6 
 The benches
 -----------
 
-bench/tgate.sch measures row 6 as a transient. Ten copies of the extracted cell, each with its own driver, run from phase 1 with PHI1, PHI2 and PHI2B from sources at fclk. Two copies at each of 0, 0.6, 0.8, 0.9 and 1.199 V differ only by 1 mV on X, and the resistance is 1 mV over the difference of their currents into Y, late in phase 2 of the second period. No source stands in for G. The clamp sets G in the first gap, so the second phase 2 is already at its steady level. The deck runs with a relative tolerance of 1e-5, because the default tolerance of ngspice does not resolve a difference of 1 mV between two copies to better than several percent. It prints ``ron_ratio``, the five resistances and ``g_on_v``, the level of G at the same instant. Its post script bench/gate_level.py computes G from VREFP − VDD · Cb / (Cb + C_G), with Cb from the MIM units on G and the wiring from G to P, and C_G from the gate area of the pfets on G (8.16 fF/um² and 0.04 fF/um of overlap), the p+ junctions on G and the rest of the wiring on G, all read from the extracted netlist. The project's row s2_gate_hand holds the shortfall of the boost below VDD within 25 % of that hand calculation at tt. A factor of 2 in C_G doubles the shortfall. The hand calculation counts the full oxide capacitance of the pfets over the whole swing of G, although they conduct only over its lower part, so it expects a larger shortfall than the simulation gives.
+bench/tgate.sch measures row 6 as a transient. Ten copies of the extracted cell, each with its own driver, run from phase 1 with PHI1, PHI2 and PHI2B from sources at fclk. Two copies at each of 0, 0.6, 0.8, 0.9 and 1.199 V differ only by 1 mV on X, and the resistance is 1 mV over the difference of their currents into Y, each averaged over the last 40 % of phase 2 of the second period. No source stands in for G. The clamp sets G in the first gap, so the second phase 2 is already at its steady level. The deck runs with a relative tolerance of 1e-5, because the default tolerance of ngspice does not resolve a difference of 1 mV between two copies to better than several percent. It prints ``ron_ratio``, the five resistances and ``g_on_v``, the level of G at the end of that window. Its post script bench/gate_level.py computes G from VREFP − VDD · Cb / (Cb + C_G), with Cb from the MIM units on G and the wiring from G to P, and C_G from the gate area of the pfets on G (8.16 fF/um² and 0.04 fF/um of overlap), the p+ junctions on G and the rest of the wiring on G, all read from the extracted netlist. The project's row s2_gate_hand holds the shortfall of the boost below VDD within 25 % of that hand calculation at tt. A factor of 2 in C_G doubles the shortfall. The hand calculation counts the full oxide capacitance of the pfets over the whole swing of G, although they conduct only over its lower part, so it expects a larger shortfall than the simulation gives.
 
 bench/tgate_off.sch holds X at VREFP with FB at 0.15 V and X at 0 V with FB at 0.9 V, with the driver clocked, and integrates the current into FB over the second half of phase 1. bench/tgate_stress.sch puts three copies in one half with ideal Cs, C_lp,fb, R and S1 at VCM 0.6 V: from the top of the range of FB with 0 0 0 1 1 1, from the bottom with 1 1 1 0 0 0, and a restart whose clock was stopped in phase 2 until 20 ns with G at VREFP. Its post script bench/oxide.py reads every transistor of the three copies from the extracted netlist and their waveforms from oxide.raw, and prints the largest gate-to-drain, gate-to-source and gate-to-body voltage over all of them (row s2_oxide, at most 1.98 V), and the largest forward bias of a source or drain junction (stretch row s2_junction).
 
 Maximum step of the benches
 ---------------------------
 
-bench/tgate.sch, tgate_off.sch and tgate_stress.sch hold ngspice's maximum step to the parameter tstep (``.tran {tstep} STOP 0 {tstep}``), and ``signoff sim signoff/lpscdac.toml tgate --at tstep=0.2n`` moves it. The default in each deck is the largest step at which every figure that a row judges stays within an absolute tolerance of the same bench run at 0.05 ns, at all nine corners, on the cell extracted with resistance and capacitance. The tolerance is 0.1 % of the row's window, 0.1 % of its lone limit, or 0.1 % of the figure at 0.05 ns where that lone limit is 0. Rows 4 and 5 of the specification take 0.01 percentage points instead. Stretch rows judge their figures like any other row, a row that names its corners judges only at those, and a figure in no row is printed but not judged. A step is taken only if every shorter step also holds, because a figure does not converge steadily with the step and a long step can land near the reference by chance. The three benches of the first attempt are a DC sweep and operating points and have no time step.
+bench/tgate.sch, tgate_off.sch and tgate_stress.sch hold ngspice's maximum step to the parameter tstep (``.tran {tstep} STOP 0 {tstep}``), and ``signoff sim signoff/lpscdac.toml tgate --at tstep=0.2n`` moves it. The default in each deck is the largest step at which every figure that a row judges stays within an absolute tolerance of the same bench run at 0.05 ns, at all nine corners, on the cell extracted with resistance and capacitance. The tolerance is 0.1 % of the row's window, 0.1 % of its lone limit, or 0.1 % of the figure at 0.05 ns where that lone limit is 0. Rows 4 and 5 of the specification and the margins of the trim span take 0.01 percentage points instead, and the leads of the clamp 1 ps. Stretch rows judge their figures like any other row, a row that names its corners judges only at those, and a figure in no row is printed but not judged. A step is taken only if every shorter step also holds, because a figure does not converge steadily with the step and a long step can land near the reference by chance. The three benches of the first attempt are a DC sweep and operating points and have no time step.
 
-``make steps BENCH=tgate`` runs bench/steps.py, which runs the bench through ``signoff sim`` at 0.05, 0.1, 0.2, 0.5, 1 and 2 ns at every corner, three runs at a time and one ngspice thread each. signoff therefore supplies the models, temperature, parameters and extracted netlist of each run as sign-off does. signoff does not report the CPU time of a run, so bench/steps.py puts bench/timed.py first on the PATH of that signoff sim in place of ngspice. bench/timed.py starts ngspice, takes the CPU time of ngspice and its children from os.wait4 and writes it beside the run's log. signoff itself is not changed, and the post scripts and the extraction are not counted. In the first table a run is the mean over the corners and all is their sum. Set-up is the deck of the run at 0.05 ns with its analyses replaced by one step of 1 ps, which reads the models and the netlist and solves the operating point, and models is the header of that deck with one resistor. The second table gives the largest change of each judged figure over the corners at the step taken, or at 0.1 ns where no longer step holds. ``python3 bench/steps.py tolerances tgate`` lists the tolerance of each judged figure, and ``make steps-doc`` writes the tables from the studies.
+``make steps BENCH=tgate`` runs bench/steps.py, which runs the bench through ``signoff sim`` at 0.05, 0.1, 0.2, 0.5, 1 and 2 ns at every corner where a row judges it, three runs at a time and one ngspice thread each. signoff therefore supplies the models, temperature, parameters and extracted netlist of each run as sign-off does. signoff does not report the CPU time of a run, so bench/steps.py puts bench/timed.py first on the PATH of that signoff sim in place of ngspice. bench/timed.py starts ngspice, takes the CPU time of ngspice and its children from os.wait4 and writes it beside the run's log. signoff itself is not changed, and the post scripts and the extraction are not counted. In the first table a run is the mean over the corners and all is their sum. Set-up is the deck of the run at 0.05 ns with its analyses replaced by one step of 1 ps, which reads the models and the netlist and solves the operating point, and models is the header of that deck with one resistor. The second table gives the largest change of each judged figure over the corners at the step taken, or at 0.1 ns where no longer step holds. ``python3 bench/steps.py tolerances tgate`` lists the tolerance of each judged figure, and ``make steps-doc`` writes the tables from the studies.
 
 .. include:: steps_s2.rst
 
 tgate_off keeps 0.1 ns. At tt and the cold corners its leak stays below 1e-4 % and differs between 0.05 and 0.1 ns by factors of 3 to 80, so it is mostly numerical there. At 0.2 ns the leak moves by up to eight times its tolerance of 0.0001 % (fs_hot), and by more at longer steps.
 
-tgate goes from 0.1 to 0.05 ns, which raises its cost over the nine corners from 1212 to 2084 CPU seconds. At 0.1 ns ron_ratio moves by 0.002 and ron_0v_ohm by 5.7 ohm at ss_hot, against 0.00045 and 2.9 ohm. The resistances scatter between the steps without a trend, as each comes from the difference of the currents of two copies 1 mV apart. A run at 0.025 ns at ss_hot read ron_ratio 0.944518 and 1460.18 ohm at 0 V, within 0.00017 and 0.42 ohm of the run at 0.05 ns, so 0.05 ns holds there against a shorter step.
+tgate runs at 2 ns. It used to take the currents of the two copies at one instant, and their difference, 1 mV over about 1 kohm, then moved between steps without a trend, by up to 0.002 in ron_ratio and 5.7 ohm at ss_hot at 0.1 ns against tolerances of 0.00045 and 2.9 ohm. Each current is now averaged over the last 40 % of phase 2, and the resistances then hold to within 1.1e-5 in ron_ratio and 0.13 ohm at every step up to 2 ns. The averaged figures differ from the instant ones of the same bench at 0.05 ns by at most 0.0004 in ron_ratio. The leads of the clamp have a lone limit of 0 and take an absolute tolerance of 1 ps, 0.5 % of the 0.2 ns clock edges whose order they measure. Over the nine corners tgate costs 293 CPU seconds at 2 ns, against 2044 at 0.05 ns.
 
-tgate_stress stays at 0.05 ns, although no step holds its oxide figure to 0.00198 V. The largest oxide voltage lies in a spike of a few tens of picoseconds at the end of phase 2, near 120.23 ns, and oxide_max_v depends on where the time points fall on it. At fs_cold it reads 1.8681 V at 0.05 ns and 1.8756 to 1.8803 V at every longer step. A run of the bench at 0.025 ns at all nine corners differed from the run at 0.05 ns by up to 0.0107 V (fs_cold) and by more than 0.00198 V at six corners, so a shorter step does not settle the figure either. The largest oxide voltage of the study, 1.880 V at fs_cold and 1 ns, is 0.10 V below the limit of s2_oxide, about nine times that scatter. junction_forward_max_v holds at every step.
+tgate_stress runs at 2 ns with a relative tolerance of 1e-5. The largest oxide voltage lies in a spike of a few tens of picoseconds at the end of phase 2, near 120.23 ns. With ngspice's relative tolerance at 1e-4 the solver stepped over the spike by different amounts at every step, and oxide_max_v scattered by up to 0.0107 V between 0.025 and 0.05 ns (fs_cold, ``signoff sim signoff/lpscdac.toml tgate_stress --at tstep=0.025n`` at commit 6231e63), so no step held it to 0.00198 V. At 1e-5 the solver resolves the spike at any maximum step, and the figure holds to 0.00123 V of the run at 0.05 ns up to 2 ns at every corner. At fs_cold it reads 1.8846 V at 0.05 ns, 0.0165 V above the 1.8681 V of the looser tolerance, and a run at 1e-6 read 1.8874 V at 0.05 ns and 1.8873 V at 0.5 ns there. The largest oxide voltage of the study, 1.8856 V at fs_cold, is 0.094 V below the limit of s2_oxide.
 
-The runs at 0.025 ns were ``signoff sim signoff/lpscdac.toml tgate --corner ss_hot --at tstep=0.025n`` and ``signoff sim signoff/lpscdac.toml tgate_stress --at tstep=0.025n`` at commit 6231e63.
+The studies in the tables above ran on the decks of this page as they are now, tgate and tgate_stress at commit cf7bda6 with the averaged currents, the tolerances of the clamp's leads and the relative tolerance of 1e-5 not yet committed, and tgate_off at commit 6231e63. The runs at 1e-6 were made with the deck of tgate_stress at fs_cold from ``signoff run`` at commit 182c13e, its tolerance and step edited, outside the project.
 
 Results
 -------
