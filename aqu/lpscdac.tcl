@@ -4,6 +4,11 @@ namespace eval aqu {
         -ptype pfet_01v8_lvt -finger 4 -cb 2.5p -clamp 16}
 }
 
+# the DAC's temperatures, coldest, typical and hottest
+namespace eval aqu {
+    variable temperatures {-40 27 125}
+}
+
 # sheet resistance, head constants, length and width offsets and the body's
 # temperature coefficients of the res_xhigh_po model at the typical corner
 proc aqu::resmodel {} {
@@ -62,11 +67,6 @@ proc aqu::bodyscale {model temp} {
     return [expr {1 + $tc1 * $delta + $tc2 * $delta * $delta}]
 }
 
-# the DAC's temperatures, coldest, typical and hottest
-namespace eval aqu {
-    variable temperatures {-40 27 125}
-}
-
 # R of the string at a code: a high bit shorts its segment through its switch
 proc aqu::stringr {fixed trim ron code} {
     set r [tcl::mathop::+ {*}$fixed]
@@ -118,10 +118,10 @@ proc aqu::dacvalues {command o} {
         fail $command -rneed "give one or two resistances"
     }
     set need [lmap value $need {
-        if {[catch {number $value} value]} {
+        if {[catch {number $value} parsed]} {
             fail $command -rneed "'$value' is not a number"
         }
-        within $command -rneed $value [expr {0.5 * $r}] [expr {2 * $r}] "half to twice R = [show $r] ohm"
+        within $command -rneed $parsed [expr {0.5 * $r}] [expr {2 * $r}] "half to twice R = [show $r] ohm"
     }]
     lassign [lsort -real $need] rlow rhigh
     if {$rhigh eq ""} {set rhigh $rlow}

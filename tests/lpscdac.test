@@ -20,7 +20,7 @@ foreach {name call pattern} {
     balance-small    {aqu::lpscdac -balance 0.04p}           {*option -balance:*}
     balance-large    {aqu::lpscdac -balance 1.01p}           {*option -balance:*}
     name-garbled     {aqu::lpscdac -name 1dac}               {*option -name:*}
-    rneed-garbled    {aqu::lpscdac -rneed {105k 108kohm}}    {*option -rneed:*not a number*}
+    rneed-garbled    {aqu::lpscdac -rneed {105k 108kohm}}    {*option -rneed: '108kohm' is not a number}
     rneed-three      {aqu::lpscdac -rneed {105k 106k 107k}}  {*option -rneed:*one or two*}
     rneed-list       {aqu::lpscdac -rneed "\{105k"}          {*option -rneed:*}
     rneed-low        {aqu::lpscdac -rneed 60.6k}             {*option -rneed:*below*}
