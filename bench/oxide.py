@@ -40,6 +40,16 @@ class Device:
         self.model = model
 
 
+# text of a file whose absence or error fails the run
+
+def read(path, what):
+    try:
+        with open(path, errors='replace') as handle:
+            return handle.read()
+    except OSError as error:
+        raise Failure(f'{what} {path}: {error.strerror or error}')
+
+
 # netlist text
 
 def read_text(path, origin):

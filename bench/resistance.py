@@ -5,18 +5,10 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from oxide import Failure  # noqa: E402
+from oxide import Failure, read  # noqa: E402
 
 LINE = re.compile(r'^(\w+) = (\S+)\s*$')
 CODE = re.compile(r'^r_code(\d+)_ohm$')
-
-
-def read(path, what):
-    try:
-        with open(path, errors='replace') as handle:
-            return handle.read()
-    except OSError as error:
-        raise Failure(f'{what} {path}: {error.strerror or error}')
 
 
 def number(text, where):

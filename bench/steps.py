@@ -9,6 +9,9 @@ import sys
 import tomllib
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+from oxide import Failure, read  # noqa: E402
+
 REFERENCE = '0.05n'
 SHARE = 1e-3
 # rows 4 and 5 of the specification and the margins of the trim span, in
@@ -28,18 +31,6 @@ FAILED = re.compile(r'\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+)
 SUMMARY = re.compile(r'^\w+=\S+(?:, \w+=\S+)*(?: and \d+ more)?$')
 ERROR = re.compile(r'^\s*(?:error\b|fatal\b)|simulation interrupted|timestep too small', re.IGNORECASE | re.MULTILINE)
 WORD = re.compile(r"\{[^}]*\}|'[^']*'|\S+")
-
-
-class Failure(Exception):
-    pass
-
-
-def read(path, what):
-    try:
-        with open(path, errors='replace') as handle:
-            return handle.read()
-    except OSError as error:
-        raise Failure(f'{what} {path}: {error.strerror}')
 
 
 def write(path, text):
