@@ -129,12 +129,12 @@ These findings come with the second attempt at row 6, the lvt pfet whose gate G 
      - A restart with G at VREFP and PHI2B low pushes G to about 2.85 V.
      - oxide overstress and injection on every restart
      - The clock stops, resets and powers up only with PHI2 low (doc/lpscdac.rst, port rules). The clamp of the driver turns on before Cb pushes G up, so a restart that breaks the rule still holds G to about 0.2 V above VREFP.
-     - The row s2_oxide on bench/tgate_stress.sch, which includes a restart with G at VREFP and PHI2B low, at all nine corners: 1.876 V at worst against 1.98 V. The stretch row s2_junction prints the forward bias of the clamp's drain at the restart, 0.21 V at worst.
+     - The row s2_oxide on bench/tgate_stress.sch, which includes a restart with G at VREFP and PHI2B low, at all nine corners: 1.885 V at worst against 1.98 V (doc/tgate_ratio.rst). The stretch row s2_junction prints the forward bias of the clamp's drain at the restart, 0.21 V at worst.
    * - 15
      - A DC deck cannot see the boost: Cb is open and G sits at VREFP.
      - row 6 and tg_pfet_third unjudgeable
      - bench/tgate.sch is a transient with the drawn driver clocked, sampling late in phase 2 of the second period. No source stands in for G.
-     - Row 6 at all nine corners, 0.882 to 1.144. G's level is compared with VREFP − VDD · Cb / (Cb + C_G) from the extracted netlist by bench/gate_level.py, row s2_gate_hand at tt (tests/gate_level.test holds the script to a stand-in netlist). The fault tg_pfet_third is caught at all nine corners.
+     - Row 6 at all nine corners, 0.881 to 1.143. G's level is compared with VREFP − VDD · Cb / (Cb + C_G) from the extracted netlist by bench/gate_level.py, row s2_gate_hand at tt (tests/gate_level.test holds the script to a stand-in netlist). The fault tg_pfet_third is caught at all nine corners.
    * - 16
      - If VCM is driven before VREFP is up, FB forward-biases the drains of S2's pfets into their n-well on VREFP.
      - injection at power-up

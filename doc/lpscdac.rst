@@ -249,4 +249,6 @@ fault cs_grown                                  share at 9 corners and a faulted
 fault trim_segment_short                        trim at 9 corners and a faulted rebuild        12.1        12
 ==============================================  =============================================  ==========  ===========
 
-The share bench is counted as two one-bit pairs of two copies for β after runs of 0s and of 1s, three periods each, the four worst steps of row 5 from .ic in two periods each, and four periods of the worst pattern for iref. A mismatch sample is one one-bit pair, two runs of three periods in one process. A faulted rebuild and its extraction are counted at 1.5 CPU-minutes, from the faults of the run named below. With the rest of signoff as measured, these parts bring signoff to about the 90 CPU-minutes that it may take, and the trim runs at the scaled corners are not in the plan's budget. The levers left are a longer step for the fitted figures where a study allows it, fewer periods in the one-bit pairs, and the benches of this issue that the trim bench will supersede (lpscdac_tau and its margins, 0.8 CPU-minutes).
+The share bench is counted as two one-bit pairs of two copies for β after runs of 0s and of 1s, three periods each, the four worst steps of row 5 from .ic in two periods each, and four periods of the worst pattern for iref. A mismatch sample is one one-bit pair, two runs of three periods in one process. A faulted rebuild and its extraction are counted at 1.5 CPU-minutes.
+
+As it stands, ``signoff run signoff/lpscdac.toml`` with its three faults took 21.4 CPU-minutes (1282 s, 310 s wall on 8 cores) in ``.ci/run`` on a clean clone of commit 8349b4a, and the whole of .ci/run 28.1 CPU-minutes (install 1 s, build 17 s, tests 381 s, layout check 5 s). By the studies above, tgate, tgate_off and tgate_stress take 10.9 CPU-minutes over their nine corners and the smoke, power-up and time constant benches 1.7, and the fault tg_pfet_third runs tgate again at nine corners. With the parts above, signoff comes to about 89 CPU-minutes against the 90 it may take, and the trim runs at the scaled corners, 9.4 of them, are not in the plan's budget. The levers left are a longer step for the fitted figures where a study allows it, fewer periods in the one-bit pairs, and the benches of this issue that the trim bench will supersede (lpscdac_tau and its margins, 0.8 CPU-minutes).
