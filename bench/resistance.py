@@ -103,7 +103,7 @@ def main():
         step, at = worst(steps)
         print(f'string_error_pct = {error:.6g}')
         print(f'step_error_pct = {step:.6g}')
-        print(f'half {half}: R({0}) {table[0] / 1e3:.5g}, R({middle}) {table[middle] / 1e3:.5g}, '
+        print(f'half {half}: R(0) {table[0] / 1e3:.5g}, R({middle}) {table[middle] / 1e3:.5g}, '
               f'R({last}) {table[last] / 1e3:.5g} kohm against {hand[0] / 1e3:.5g}, '
               f'{hand[middle] / 1e3:.5g} and {hand[last] / 1e3:.5g} by hand; worst error at code {code}; '
               f'steps {min(t - u for t, u in zip(table, table[1:])) / 1e3:.4g} to '

@@ -9,8 +9,9 @@ from gate_level import parameter  # noqa: E402
 from oxide import Failure, expand  # noqa: E402
 from resistance import figures, hand_values  # noqa: E402
 
-# Ts/tau = a/R - return: the decay through R and the share of the FB
-# difference that S2 gives back when it opens, which does not scale with R
+
+# Ts/tau = a/R - back: the decay through R, and the share of the FB
+# difference that S2 gives back at its edges, which does not scale with R
 def fit(points):
     count = len(points)
     xs = [1 / r for r, _ in points]
