@@ -1,5 +1,9 @@
 import csv
+import os
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "bench"))
+from steps import rest  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf_cold", "sf_hot", "fs_cold", "fs_hot"]
 COLD = ["ss_cold", "sf_cold", "fs_cold"]
@@ -21,12 +25,7 @@ def read(path):
 
 
 def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)) for row in rows]
-    lines.append(rule)
-    return "\n".join(line.rstrip() for line in lines)
+    return "\n".join(rest(header, rows))
 
 
 def main():
