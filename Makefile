@@ -9,7 +9,7 @@ SIGNOFF = signoff
 
 CELLS = aqu_tgate aqu_mimarray aqu_resarray aqu_resarray_lengths aqu_guardring aqu_pair aqu_pair_centroid aqu_mirror lpscdac_s2 lpscdac_s2_attempt1 lpscdac_s2_attempt1_vdd lpscdac
 BENCHES = tgate tgate_off tgate_stress tgate_attempt1 tgate_attempt1_vdd tgate_attempt1_off mimarray_coupling \
-	lpscdac_smoke lpscdac_powerup lpscdac_string lpscdac_tau
+	lpscdac_smoke lpscdac_powerup lpscdac_string lpscdac_tau share share_mc
 AQU = $(wildcard aqu/*.tcl)
 
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
@@ -51,7 +51,7 @@ build/bench/tgate_attempt1.spice build/bench/tgate_attempt1_off.spice: build/xsc
 build/bench/tgate_attempt1_vdd.spice: build/xschem/lpscdac_s2_attempt1_vdd.sym
 build/bench/mimarray_coupling.spice: build/xschem/aqu_mimarray.sym
 build/bench/lpscdac_smoke.spice build/bench/lpscdac_powerup.spice build/bench/lpscdac_string.spice \
-	build/bench/lpscdac_tau.spice: build/xschem/lpscdac.sym
+	build/bench/lpscdac_tau.spice build/bench/share.spice build/bench/share_mc.spice: build/xschem/lpscdac.sym
 
 build/bench/%.spice: bench/%.sch bench/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem

@@ -1,0 +1,415 @@
+import argparse
+import bisect
+import math
+import os
+import re
+import subprocess
+import sys
+
+from oxide import Failure, read, read_raw
+
+HALVES = ('p', 'n')
+RUNS = ('0s', '1s')
+
+# X is read before the edge, and each decay is fitted where the sharing has
+# long settled and clear of the clock edges
+X_BEFORE = 0.5e-9
+PHASE2_START = 0.2
+PHASE1_START = 0.05
+EDGE_CLEAR = 1e-9
+AFTER_FALL = 4e-9
+SAMPLES = 40
+
+ERROR = re.compile(r'^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|'
+                   r'interrupted due to error|Timestep too small|no such command|'
+                   r'^Undefined parameter|Unable to open input file', re.MULTILINE)
+MIM = 'sky130_fd_pr__cap_mim_m3_1'
+NUMBER = r'[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?'
+
+
+# waveforms
+
+class Wave:
+    def __init__(self, plot, path):
+        variables, points, values = plot
+        width = len(variables)
+        self.path = path
+        self.columns = {name: values[index::width] for index, (name, _) in enumerate(variables)}
+        self.time = self.columns['time']
+        if points < 2 or any(b < a for a, b in zip(self.time, self.time[1:])):
+            raise Failure(f'{path}: the time points run backwards')
+
+    def column(self, name):
+        if name not in self.columns:
+            raise Failure(f'{self.path} holds no {name}')
+        return self.columns[name]
+
+    def at(self, name, time):
+        values = self.column(name)
+        if not self.time[0] <= time <= self.time[-1]:
+            raise Failure(f'{self.path} ends at {self.time[-1] * 1e9:.4g} ns, before {time * 1e9:.4g} ns')
+        right = min(max(bisect.bisect_right(self.time, time), 1), len(self.time) - 1)
+        left = right - 1
+        span = self.time[right] - self.time[left]
+        if span <= 0:
+            return values[right]
+        return values[left] + (time - self.time[left]) / span * (values[right] - values[left])
+
+    # the 50 % points of a clock, rising, falling or both
+    def edges(self, name, rising=None):
+        values = self.column(name)
+        level = (max(values) + min(values)) / 2
+        found = []
+        for k in range(1, len(values)):
+            before, after = values[k - 1] - level, values[k] - level
+            up, down = before < 0 <= after, before > 0 >= after
+            if (up or down) if rising is None else (up if rising else down):
+                found.append(self.time[k - 1] + (self.time[k] - self.time[k - 1]) * before / (before - after))
+        return found
+
+
+# one half of two circuits that differ in one bit: two copies in one run,
+# or one copy in two runs
+class Pair:
+    def __init__(self, changed, unchanged, names):
+        self.changed, self.unchanged, self.names = changed, unchanged, names
+        self.rising, self.falling = changed.edges('v(phi2)', True), changed.edges('v(phi2)', False)
+        self.bit = changed.edges('v(d)')
+
+    def difference(self, node, time):
+        changed, unchanged = self.names[node]
+        return self.changed.at(changed, time) - self.unchanged.at(unchanged, time)
+
+    def level(self, node, time):
+        return self.unchanged.at(self.names[node][1], time)
+
+    # exp fitted to the FB difference; its value at any time and its decay
+    def fit(self, start, stop):
+        if stop <= start:
+            raise Failure(f'no time to fit a decay between {start * 1e9:.4g} and {stop * 1e9:.4g} ns')
+        times = [start + (stop - start) * k / (SAMPLES - 1) for k in range(SAMPLES)]
+        values = [self.difference('fb', time) for time in times]
+        if not (all(value > 0 for value in values) or all(value < 0 for value in values)):
+            raise Failure(f'the FB difference changes sign or is zero between {start * 1e9:.4g} and '
+                          f'{stop * 1e9:.4g} ns, so it has no decay to fit')
+        sign = 1 if values[0] > 0 else -1
+        logs = [math.log(abs(value)) for value in values]
+        middle = sum(times) / SAMPLES
+        mean = sum(logs) / SAMPLES
+        slope = sum((t - middle) * (y - mean) for t, y in zip(times, logs)) / sum((t - middle) ** 2 for t in times)
+        if slope >= 0:
+            raise Failure(f'the FB difference grows between {start * 1e9:.4g} and {stop * 1e9:.4g} ns')
+        worst = max(abs(y - mean - slope * (t - middle)) for t, y in zip(times, logs))
+        return (lambda time: sign * math.exp(mean + slope * (time - middle))), -1 / slope, worst
+
+
+def falling_after(pair, time):
+    found = [edge for edge in pair.falling if edge > time]
+    if not found:
+        raise Failure(f'{pair.changed.path} ends before PHI2 falls after {time * 1e9:.4g} ns')
+    return found[0]
+
+
+# beta at the edge that shares the changed bit, and the loss of FB's
+# charge across the next period's edges
+def share(pair, edge=1, whole=True):
+    if len(pair.rising) < edge + 1 + whole:
+        raise Failure(f'{pair.changed.path} holds {len(pair.rising)} rising PHI2 edges, '
+                      f'and {edge + 1 + whole} are needed')
+    first = pair.rising[edge]
+    ts = pair.rising[1] - pair.rising[0]
+    end = falling_after(pair, first)
+    step = pair.difference('x', first - X_BEFORE)
+    if abs(step) < 0.1:
+        raise Failure(f'X differs by {step * 1e3:.4g} mV before the edge at {first * 1e9:.4g} ns, '
+                      'so the copies do not differ in its bit')
+
+    # the selector's swing as D changes couples into X and FB, so FB may
+    # differ a little before the edge, and the fit stops ahead of D
+    before = pair.difference('fb', first - X_BEFORE)
+    stop = min([end] + [time for time in pair.bit if time > first]) - EDGE_CLEAR
+    phase2, decay2, residual = pair.fit(first + PHASE2_START * ts, stop)
+    found = {'beta': (phase2(first) - before) / (step - before), 'step': step, 'before': before,
+             'level': pair.level('fb', first - X_BEFORE), 'decay2': decay2, 'residual': residual}
+    if not whole:
+        return found
+
+    # the next period: X alike in both, so FB alone holds the difference
+    second = pair.rising[edge + 1]
+    close = falling_after(pair, second)
+    phase1, decay1, residual1 = pair.fit(end + PHASE1_START * ts, second - EDGE_CLEAR)
+    next2, _, residual2 = pair.fit(second + PHASE2_START * ts, close - EDGE_CLEAR)
+    after = pair.difference('fb', close + AFTER_FALL) * math.exp(AFTER_FALL / decay1)
+    rising = next2(second) / phase1(second)
+    falling = after / next2(close)
+    found |= {'decay1': decay1, 'rising': rising, 'falling': falling,
+              'retained': rising * falling / (1 - found['beta']),
+              'tau': -(second - first) / math.log(phase1(second) / phase2(first)),
+              'residual': max(residual, residual1, residual2)}
+    return found
+
+
+def mismatch_pct(positive, negative):
+    return 100 * (positive - negative) / ((positive + negative) / 2)
+
+
+# capacitance on X and FB from the netlist: the MIM units by the kit's model
+# and every capacitor of the extraction, less those between X and FB, whose
+# charge leaves as S2 joins them
+
+def kit_lines(path, section=None, depth=0):
+    if depth > 20:
+        raise Failure(f'{path}: includes nest too deep')
+    text = read(path, 'model file')
+    if section is not None:
+        found = re.search(rf'(?ims)^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl', text)
+        if not found:
+            raise Failure(f'{path} has no section {section}')
+        text = found[1]
+    for line in text.split('\n'):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == '.include':
+            yield from kit_lines(os.path.join(os.path.dirname(path), words[1].strip('"\'')), None, depth + 1)
+        elif len(words) >= 3 and words[0].lower() == '.lib':
+            yield from kit_lines(os.path.join(os.path.dirname(path), words[1].strip('"\'')), words[2], depth + 1)
+        else:
+            yield line
+
+
+def mim_model(header):
+    lines = []
+    for line in read(header, 'header').split('\n'):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == '.include':
+            lines += kit_lines(words[1].strip('"\''))
+        elif len(words) >= 3 and words[0].lower() == '.lib':
+            lines += kit_lines(words[1].strip('"\''), words[2])
+    text = '\n'.join(lines)
+    values = {}
+    for name in ('sw_cap_mim_ca', 'sw_cap_mim_dw'):
+        found = re.findall(rf'(?im)^\.param\s+{name}\s*=\s*\{{\s*({NUMBER})\s*\+\s*corner_factor\s*\*\s*0(?:\.0*)?\s*\}}', text)
+        if not found:
+            raise Failure(f'the models of {header} set no {name} that can be read')
+        values[name] = float(found[-1])
+    model = re.search(rf'(?ims)^\.subckt\s+{MIM}\b(.*?)^\.ends', text)
+    if not model or not re.search(r'wc\s*=\s*\{w\+sw_cap_mim_dw\*1e6\}', model[1]) \
+            or not re.search(r'carea\s*=\s*\{sw_cap_mim_ca\*wc\*lc\b', model[1]):
+        raise Failure(f'the models of {header} do not give {MIM} as area times sw_cap_mim_ca')
+    return values['sw_cap_mim_ca'], values['sw_cap_mim_dw'] * 1e6
+
+
+def netlist_lines(path):
+    lines = []
+    for line in read(path, 'netlist').split('\n'):
+        if line.startswith('+') and lines:
+            lines[-1] += ' ' + line[1:]
+        elif line.strip() and not line.lstrip().startswith('*'):
+            lines.append(line.strip())
+    return lines
+
+
+def capacitance(path, cell, area, grow):
+    inside = False
+    found = []
+    for line in netlist_lines(path):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == '.subckt':
+            inside = len(words) > 1 and words[1].lower() == cell
+            continue
+        if keyword == '.ends':
+            inside = False
+            continue
+        if not inside:
+            continue
+        if keyword[0] == 'c':
+            if len(words) < 4:
+                raise Failure(f'{path}: capacitor "{line[:60]}" has no value')
+            try:
+                value = float(words[3])
+            except ValueError:
+                raise Failure(f'{path}: capacitor "{line[:60]}" has no plain value')
+            found.append((words[1], words[2], value))
+        elif keyword[0] == 'x' and any('cap_mim' in word.lower() for word in words):
+            if words[3].lower() != MIM:
+                raise Failure(f'{path}: "{line[:60]}" is not a {MIM}')
+            size = {key.lower(): value for key, _, value in (word.partition('=') for word in words[4:])}
+            try:
+                count = float(size.get('mult', 1)) * float(size.get('m', 1))
+                value = area * (float(size['w']) + grow) * (float(size['l']) + grow) * count
+            except (KeyError, ValueError):
+                raise Failure(f'{path}: "{line[:60]}" has no plain w and l')
+            found.append((words[1], words[2], value))
+    if not found:
+        raise Failure(f'{path} holds no capacitor in a subcircuit {cell}')
+    return found
+
+
+def net_of(node):
+    return node.split('__')[0].lower()
+
+
+def beta_by_hand(capacitors, half):
+    x, fb = f'x{half}', f'fb{half}'
+    sums = {x: 0.0, fb: 0.0}
+    for one, two, value in capacitors:
+        nets = {net_of(one), net_of(two)}
+        if len(nets) == 2 and nets != {x, fb}:
+            for net in nets & {x, fb}:
+                sums[net] += value
+    if not sums[x] or not sums[fb]:
+        raise Failure(f'no capacitor on {x.upper() if not sums[x] else fb.upper()} in the netlist')
+    return sums[x] / (sums[x] + sums[fb]), sums[x], sums[fb]
+
+
+# deck and run
+
+def body(path):
+    lines = read(path, 'deck').split('\n')
+    ends = [k for k, line in enumerate(lines) if line.strip().lower() == '**.ends']
+    if not ends or not any(line.strip().lower() == '.control' for line in lines[:ends[0]]):
+        raise Failure(f'{path} is not a deck of xschem with a .control block before "**.ends"')
+    return [line for line in lines[1:ends[0]] if not line.lower().startswith('**.subckt')]
+
+
+def compose(deck, header, netlist, folder, title):
+    text = read(header, 'header')
+    parameters = [line for line in text.split('\n') if line.lower().startswith('.param')]
+    include = 'cells.spice' if os.path.dirname(os.path.abspath(netlist)) == os.path.abspath(folder) \
+        else os.path.abspath(netlist)
+    lines = [f'* {title}', text.rstrip('\n'), f'.include {include}', *body(deck), *parameters, '.end']
+    with open(os.path.join(folder, 'run.sp'), 'w') as handle:
+        handle.write('\n'.join(lines) + '\n')
+
+
+def simulate(folder):
+    with open(os.path.join(folder, 'run.log'), 'w') as log:
+        try:
+            status = subprocess.run(['ngspice', '-b', 'run.sp'], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT).returncode
+        except OSError as error:
+            raise Failure(f'ngspice did not start: {error.strerror}')
+    text = read(os.path.join(folder, 'run.log'), 'log')
+    found = ERROR.search(text)
+    if status or found:
+        raise Failure(f'ngspice failed in {folder}: ' + (found[0].strip() if found else f'exit status {status}'))
+
+
+def names(changed, unchanged):
+    return {half: {'x': (f'v({changed}.x{half})', f'v({unchanged}.x{half})'),
+                   'fb': (f'v({changed}.fb{half})', f'v({unchanged}.fb{half})')} for half in HALVES}
+
+
+def parameter(folder, name):
+    text = read(os.path.join(folder, 'run.sp'), 'deck')
+    found = re.findall(rf'(?im)^\.param\b.*\b{name}\s*=\s*({NUMBER})\s*$', text)
+    if not found:
+        raise Failure(f'{folder}/run.sp sets no {name}')
+    return float(found[-1])
+
+
+# each half meets the other's operating point after the other run: FB low
+# and X stepping up for FBP after 0s and FBN after 1s, FB high for the rest
+LEVELS = (('low', ('p', '0s'), ('n', '1s')), ('high', ('p', '1s'), ('n', '0s')))
+
+
+def corner_run(folder, capacitors):
+    references = [parameter(folder, 'vrefp'), parameter(folder, 'vrefn')]
+    results = {}
+    for index, run in enumerate(RUNS):
+        wave = Wave(read_raw(os.path.join(folder, f'share_{index}.raw'))[0], f'share_{index}.raw')
+        nodes = names('xdac', 'xref')
+        for half in HALVES:
+            results[(half, run)] = share(Pair(wave, wave, nodes[half]))
+
+        # X at its reference as S1 opens, before S1's own charge lands on it
+        sharing = Pair(wave, wave, nodes['p']).rising[1]
+        opening = max(time for time in wave.edges('v(phi1)', False) if time < sharing) - X_BEFORE
+        errors = [(min(abs(wave.at(f'v({copy}.x{half})', opening) - level) for level in references), copy, half)
+                  for copy in ('xdac', 'xref') for half in HALVES]
+        worst, copy, half = max(errors)
+        print(f'x_settle_mv = {worst * 1e3:.6g}')
+        print(f'after a run of {run}: X of {copy} {half} furthest from its reference as S1 opens')
+
+    for half in HALVES:
+        hand, cx, cfb = beta_by_hand(capacitors, half)
+        for run in RUNS:
+            found = results[(half, run)]
+            found |= {'hand': hand, 'cx': cx, 'cfb': cfb, 'take': (1 - found['retained']) * cfb}
+    for (half, run), found in results.items():
+        print(f'beta = {found["beta"]:.8g}')
+        print(f'beta_hand_error_pct = {100 * (found["beta"] / found["hand"] - 1):.6g}')
+        print(f's2_take_ff = {found["take"] * 1e15:.6g}')
+        print(f'half {half} after a run of {run}: beta {found["beta"]:.6f} against {found["hand"]:.6f} by hand '
+              f'({found["cx"] * 1e15:.1f} fF on X, {found["cfb"] * 1e15:.1f} fF on FB), '
+              f'X step {found["step"]:.5f} V, FB {found["level"]:.4f} V and {found["before"] * 1e6:.3g} uV apart before the edge, '
+              f'decay {found["decay2"] * 1e6:.5g} us in phase 2 and {found["decay1"] * 1e6:.5g} us in phase 1; '
+              f'the next edge keeps {found["rising"]:.5f} of the FB difference, its end gives back '
+              f'{100 * (found["falling"] - 1):.4g} %, so FB keeps {found["retained"]:.5f} of 1 - beta a period; '
+              f'tau {found["tau"] * 1e6:.5g} us; fit within {found["residual"] * 1e6:.3g} ppm')
+    for level, positive, negative in LEVELS:
+        value = mismatch_pct(results[positive]['beta'], results[negative]['beta'])
+        print(f'beta_mismatch_pct = {value:.6g}')
+        print(f'FB {level}: beta of FBP after a run of {positive[1]} against FBN after a run of {negative[1]} '
+              f'{value:+.4f} %')
+
+
+def mismatch_run(folder, seed):
+    waves = {}
+    for base in (0, 1):
+        for flip in (0, 1):
+            name = f'share_mc_{base}{flip}.raw'
+            waves[(base, flip)] = Wave(read_raw(os.path.join(folder, name))[0], name)
+    nodes = names('xdac', 'xdac')
+    found = {half: share(Pair(waves[(base, 1)], waves[(base, 0)], nodes[half]), whole=False)
+             for half, base in (('p', 0), ('n', 1))}
+    for half, run in (('p', '0s'), ('n', '1s')):
+        print(f'beta = {found[half]["beta"]:.8g}')
+        print(f'half {half} after a run of {run}: beta {found[half]["beta"]:.6f}, X step {found[half]["step"]:.5f} V, '
+              f'FB {found[half]["level"]:.4f} V, decay {found[half]["decay2"] * 1e6:.5g} us in phase 2')
+    value = mismatch_pct(found['p']['beta'], found['n']['beta'])
+    print(f'beta_mismatch_pct = {value:.6g}')
+    print(f'sample {seed}: beta of FBP after a run of 0s against FBN after a run of 1s {value:+.4f} %')
+
+
+def main():
+    parser = argparse.ArgumentParser(
+        description='charge-sharing ratio of each half of the DAC; a run with a seed is one mismatch sample')
+    parser.add_argument('deck', help='deck of two copies, from bench/share.sch')
+    parser.add_argument('mismatch', help='deck of one copy in two runs, from bench/share_mc.sch')
+    parser.add_argument('--dir', default=os.environ.get('SIGNOFF_DIR'))
+    parser.add_argument('--header', default=os.environ.get('SIGNOFF_HEADER'))
+    parser.add_argument('--netlist', default=os.environ.get('SIGNOFF_NETLIST'))
+    parser.add_argument('--seed', default=os.environ.get('SIGNOFF_SEED', ''))
+    arguments = parser.parse_args()
+    try:
+        for option in ('dir', 'header', 'netlist'):
+            if not getattr(arguments, option):
+                raise Failure(f'no --{option}, and no SIGNOFF_{option.upper()} from signoff')
+        if not os.path.isdir(arguments.dir):
+            raise Failure(f'no folder {arguments.dir}')
+        seed = arguments.seed.strip()
+        if seed and not seed.isdigit():
+            raise Failure(f'the seed "{seed}" is not a whole number')
+        if seed:
+            print(f'mismatch sample {seed}: one copy, four runs in one process, the bit of period 1 kept and flipped '
+                  'after a run of 0s and of 1s')
+            compose(arguments.mismatch, arguments.header, arguments.netlist, arguments.dir,
+                    f'share bench, mismatch sample {seed}')
+            simulate(arguments.dir)
+            mismatch_run(arguments.dir, seed)
+        else:
+            print('corner run: two copies that differ in the bit of period 1, after a run of 0s and of 1s')
+            area, grow = mim_model(arguments.header)
+            capacitors = capacitance(arguments.netlist, 'lpscdac', area, grow)
+            compose(arguments.deck, arguments.header, arguments.netlist, arguments.dir, 'share bench, corner run')
+            simulate(arguments.dir)
+            corner_run(arguments.dir, capacitors)
+    except Failure as failure:
+        print(f'share: {failure}', file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == '__main__':
+    sys.exit(main())
