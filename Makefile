@@ -35,6 +35,9 @@ build/gds/%.gds: cells/%.tcl $(AQU) cells/make.tcl
 
 build/xschem/%.sch build/xschem/%.sym: build/gds/%.gds ;
 
+# a parallel make would delete them as intermediates
+.PRECIOUS: build/xschem/%.sch build/xschem/%.sym
+
 # the DAC draws S2 again under the same name, so the two runs must not
 # write its views at the same time
 build/gds/lpscdac.gds: build/gds/lpscdac_s2.gds

@@ -198,6 +198,16 @@ def mim_model(header):
     return values['sw_cap_mim_ca'], values['sw_cap_mim_dw'] * 1e6
 
 
+SCALE = {'f': 1e-15, 'p': 1e-12, 'n': 1e-9, 'u': 1e-6, 'm': 1e-3, 'k': 1e3, 'meg': 1e6, 'g': 1e9, 't': 1e12}
+
+
+def spice_number(text):
+    found = re.fullmatch(rf'({NUMBER})(meg|[fpnumkgt])?[a-z]*', text.lower())
+    if not found:
+        raise ValueError(text)
+    return float(found[1]) * SCALE.get(found[2], 1)
+
+
 def netlist_lines(path):
     lines = []
     for line in read(path, 'netlist').split('\n'):
@@ -226,7 +236,7 @@ def capacitance(path, cell, area, grow):
             if len(words) < 4:
                 raise Failure(f'{path}: capacitor "{line[:60]}" has no value')
             try:
-                value = float(words[3])
+                value = spice_number(words[3])
             except ValueError:
                 raise Failure(f'{path}: capacitor "{line[:60]}" has no plain value')
             found.append((words[1], words[2], value))
@@ -235,8 +245,8 @@ def capacitance(path, cell, area, grow):
                 raise Failure(f'{path}: "{line[:60]}" is not a {MIM}')
             size = {key.lower(): value for key, _, value in (word.partition('=') for word in words[4:])}
             try:
-                count = float(size.get('mult', 1)) * float(size.get('m', 1))
-                value = area * (float(size['w']) + grow) * (float(size['l']) + grow) * count
+                count = spice_number(size.get('mult', '1')) * spice_number(size.get('m', '1'))
+                value = area * (spice_number(size['w']) + grow) * (spice_number(size['l']) + grow) * count
             except (KeyError, ValueError):
                 raise Failure(f'{path}: "{line[:60]}" has no plain w and l')
             found.append((words[1], words[2], value))
@@ -275,7 +285,7 @@ def body(path):
 def compose(deck, header, netlist, folder, title):
     text = read(header, 'header')
     parameters = [line for line in text.split('\n') if line.lower().startswith('.param')]
-    include = 'cells.spice' if os.path.dirname(os.path.abspath(netlist)) == os.path.abspath(folder) \
+    include = os.path.basename(netlist) if os.path.dirname(os.path.abspath(netlist)) == os.path.abspath(folder) \
         else os.path.abspath(netlist)
     lines = [f'* {title}', text.rstrip('\n'), f'.include {include}', *body(deck), *parameters, '.end']
     with open(os.path.join(folder, 'run.sp'), 'w') as handle:
@@ -381,6 +391,7 @@ def main():
     parser.add_argument('--header', default=os.environ.get('SIGNOFF_HEADER'))
     parser.add_argument('--netlist', default=os.environ.get('SIGNOFF_NETLIST'))
     parser.add_argument('--seed', default=os.environ.get('SIGNOFF_SEED', ''))
+    parser.add_argument('--analyse', action='store_true', help='read the waveforms of a finished run in --dir')
     arguments = parser.parse_args()
     try:
         for option in ('dir', 'header', 'netlist'):
@@ -394,16 +405,18 @@ def main():
         if seed:
             print(f'mismatch sample {seed}: one copy, four runs in one process, the bit of period 1 kept and flipped '
                   'after a run of 0s and of 1s')
-            compose(arguments.mismatch, arguments.header, arguments.netlist, arguments.dir,
-                    f'share bench, mismatch sample {seed}')
-            simulate(arguments.dir)
+            if not arguments.analyse:
+                compose(arguments.mismatch, arguments.header, arguments.netlist, arguments.dir,
+                        f'share bench, mismatch sample {seed}')
+                simulate(arguments.dir)
             mismatch_run(arguments.dir, seed)
         else:
             print('corner run: two copies that differ in the bit of period 1, after a run of 0s and of 1s')
             area, grow = mim_model(arguments.header)
             capacitors = capacitance(arguments.netlist, 'lpscdac', area, grow)
-            compose(arguments.deck, arguments.header, arguments.netlist, arguments.dir, 'share bench, corner run')
-            simulate(arguments.dir)
+            if not arguments.analyse:
+                compose(arguments.deck, arguments.header, arguments.netlist, arguments.dir, 'share bench, corner run')
+                simulate(arguments.dir)
             corner_run(arguments.dir, capacitors)
     except Failure as failure:
         print(f'share: {failure}', file=sys.stderr)

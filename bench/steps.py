@@ -1,4 +1,5 @@
 import argparse
+import fnmatch
 import json
 import math
 import os
@@ -91,6 +92,22 @@ def load(path, seen=()):
     return config
 
 
+# rows of signoff's pending list beside the config, NAME:spec:ROW
+def pending_rows(path, config):
+    listed = os.path.join(os.path.dirname(path), 'pending')
+    if not os.path.exists(listed):
+        return set()
+    name = os.path.splitext(os.path.basename(path))[0]
+    patterns = []
+    for line in read(listed, 'pending list').split('\n'):
+        key = line.split()[0] if line.split() else ''
+        parts = key.split(':')
+        if len(parts) == 3 and parts[1] == 'spec' and fnmatch.fnmatchcase(name, parts[0]):
+            patterns.append(parts[2])
+    return {row['name'] for row in config.get('spec', [])
+            if any(fnmatch.fnmatchcase(row.get('name', ''), pattern) for pattern in patterns)}
+
+
 def bench_entry(config, path, bench):
     for entry in config.get('bench', []):
         if entry.get('name') == bench:
@@ -154,9 +171,19 @@ def logical(text):
 
 
 def check_deck(entry, bench):
+    if 'command' in entry:
+        paths = [word for word in entry['command'].split() if word.endswith('.spice')]
+        if not paths:
+            raise Failure(f'the command of bench {bench} names no deck (a word ending in .spice)')
+        for path in paths:
+            check_one(path, bench)
+        return
     if 'deck' not in entry:
         raise Failure(f'bench {bench} has no deck')
-    path = entry['deck']
+    check_one(entry['deck'], bench)
+
+
+def check_one(path, bench):
     if not os.path.isfile(path):
         raise Failure(f'deck of bench {bench}: there is no file {path}')
     lines = logical(read(path, 'deck'))
@@ -172,9 +199,10 @@ def check_deck(entry, bench):
 
 # runs
 
-def figures(folder):
+# a command bench prints its figures itself, and its run.log is ngspice's
+def figures(folder, command=False):
     values = {}
-    for name in ('run.log', 'post.log'):
+    for name in ('command.log',) if command else ('run.log', 'post.log'):
         path = os.path.join(folder, name)
         if name == 'post.log' and not os.path.exists(path):
             continue
@@ -325,15 +353,16 @@ def setup_decks(run, folder):
 
 # judgement
 
-def judge(config, bench, keys, runs, steps):
+def judge(config, bench, keys, runs, steps, pending=()):
     rows = judging(config, bench)
+    command = 'command' in bench_entry(config, '', bench)
     results = []
     for key in keys:
         corner = key.split()[0]
-        reference = figures(runs[(key, REFERENCE)])
+        reference = figures(runs[(key, REFERENCE)], command)
         if not reference:
             raise Failure(f'{bench} at {key} tstep={REFERENCE} printed no figure')
-        at_step = {step: figures(runs[(key, step)]) for step in steps}
+        at_step = {step: figures(runs[(key, step)], command) for step in steps}
         for figure, values in reference.items():
             chosen = [row for row in rows.get(figure, []) if applies(row, corner)]
             for index, (value, text) in enumerate(values):
@@ -356,7 +385,8 @@ def judge(config, bench, keys, runs, steps):
                                             'why': '' if change is not None else f'"{shown}" is not a number'}
                 results.append(entry)
         for figure, chosen in rows.items():
-            if any(applies(row, corner) for row in chosen) and figure not in reference:
+            waiting = all(row['name'] in pending for row in chosen)
+            if any(applies(row, corner) for row in chosen) and figure not in reference and not waiting:
                 raise Failure(f'{bench} at {key} tstep={REFERENCE} did not print {figure}, '
                               f'which row {chosen[0]["name"]} judges')
     return results
@@ -404,6 +434,8 @@ def report(summary):
     lines = [f'{summary["bench"]}: maximum step {REFERENCE} (reference) and {" ".join(steps)} '
              f'at {len(summary["keys"])} corner' + 's' * (len(summary['keys']) != 1) + f'; runs in {summary["runs"]}', '']
     rows = judging(summary['config'], summary['bench'])
+    if summary.get('waiting'):
+        lines += [f'not judged, pending and not printed: {", ".join(summary["waiting"])}', '']
     for figure in dict.fromkeys(entry['figure'] for entry in summary['results']):
         entries = [entry for entry in summary['results'] if entry['figure'] == figure]
         if figure in rows:
@@ -491,7 +523,12 @@ def study(arguments):
             os.remove(os.path.join(folder, name))
 
     keys, runs, signoff_cpu, missed, out = simulate(arguments, corners, steps, folder)
-    results = judge(config, arguments.bench, keys, runs, steps)
+    pending = pending_rows(arguments.config, config)
+    results = judge(config, arguments.bench, keys, runs, steps, pending)
+    waiting = sorted({row['name'] for found in judging(config, arguments.bench).values() for row in found
+                      if row['name'] in pending and not any(entry['figure'] in judging(config, arguments.bench)
+                                                            and row in judging(config, arguments.bench)[entry['figure']]
+                                                            for entry in results)})
     holds, chosen = verdicts(results, steps)
     cpu = {key: {step: cpu_seconds(runs[(key, step)]) for step in [REFERENCE] + steps} for key in keys}
 
@@ -508,7 +545,7 @@ def study(arguments):
         'results': results, 'holds': holds, 'chosen': chosen, 'cpu': cpu,
         'setup': {key: seconds[decks[key]['deck']] for key in keys},
         'models': {key: seconds[decks[key]['models']] for key in keys},
-        'signoff_cpu': signoff_cpu, 'missed': missed,
+        'signoff_cpu': signoff_cpu, 'missed': missed, 'waiting': waiting,
     }
     text = report(summary)
     write(os.path.join(folder, 'steps.txt'), text)

@@ -121,6 +121,7 @@ foreach {name bench arguments pattern} {
     twice          near      {0.1n 100p}     {steps: a step is given twice}
     fixed-step     fixed     {0.1n}          {steps: the .tran of bench fixed does not take its maximum step from tstep: *}
     no-transient   dc        {0.1n}          {steps: bench dc runs no transient, so it has no maximum step}
+    command-deck   nodeck    {0.1n}          {steps: the command of bench nodeck names no deck (a word ending in .spice)}
     no-row         unjudged  {0.1n}          {steps: no row of * judges a figure of bench unjudged}
     no-bench       nobench   {0.1n}          {steps: there is no bench nobench in *}
     no-corner      near      {0.1n --corner tt,nocorner} {steps: no corner nocorner in *}
@@ -140,3 +141,14 @@ test steps-fails-no-study "a table of a bench that was not studied" -body {
     }
     list $status [string match {steps: study */near/steps.json: No such file or directory*} $output]
 } -result {1 1}
+
+test steps-command "a command bench: its deck, the step of run.sp and its figures from command.log" -body {
+    lassign [study commanded 0.1n 0.2n] status output
+    list $status [chosen $output] \
+        [regexp -all -line {^\S+ +5 +0\.01 +5\.0099 \+0\.0099 pass +4\.9899 -0\.0101 FAIL$} $output]
+} -result {0 0.1n 3}
+
+test steps-pending "a row on the pending list whose figure is not printed is named and left out" -body {
+    lassign [study waiting 0.1n] status output
+    list $status [chosen $output] [regexp -line {^not judged, pending and not printed: waiting_later$} $output]
+} -result {0 0.1n 1}

@@ -105,3 +105,28 @@ min = 0
 max = 10
 corners = ["ss_cold"]
 reason = "a case of the step study"
+
+[[spec]]
+name = "commanded_gain"
+figure = "commanded.gain"
+min = 0
+max = 10
+
+# a row on the pending list whose figure the bench does not print yet
+[[spec]]
+name = "waiting_gain"
+figure = "waiting.gain"
+min = 0
+max = 10
+
+[[spec]]
+name = "waiting_later"
+figure = "waiting.later"
+min = 0
+max = 10
+
+[[spec]]
+name = "nodeck_gain"
+figure = "nodeck.gain"
+min = 0
+max = 10

@@ -55,3 +55,17 @@ deck = "tests/cases/steps/absent.spice"
 [[bench]]
 name = "lone"
 deck = "tests/cases/steps/near.spice"
+
+[[bench]]
+name = "commanded"
+command = "python3 tests/cases/steps/command.py tests/cases/steps/near.spice"
+cell = "steps_cell"
+
+[[bench]]
+name = "waiting"
+deck = "tests/cases/steps/near.spice"
+
+[[bench]]
+name = "nodeck"
+command = "python3 tests/cases/steps/command.py"
+cell = "steps_cell"
