@@ -313,14 +313,14 @@ proc aqu::dacswitch {command name s2 balance} {
         {VDD inout} {VSS inout} {VREFP inout} {VREFN inout}}
     set index [portindex $ports]
     set devices {
-        {instance xps device pfet_01v8 w 4 nf 1 l 0.15 pads bottom inner A outer VREFP gate SEL
-            body VDD join none gap 0}
+        {instance xps device pfet_01v8 w 4 nf 4 l 0.15 pads bottom inner A outer VREFP gate SEL
+            body VDD join inner gap 0}
         {instance xns device nfet_01v8 w 2 nf 1 l 0.15 pads bottom inner A outer VREFN gate SEL
             body VSS join none gap 1.0}
         {instance xn1 device nfet_01v8 w 1 nf 1 l 0.15 pads bottom inner X outer A gate PHI1
             body VSS join none gap 0}
-        {instance xp1 device pfet_01v8 w 2 nf 1 l 0.15 pads bottom inner X outer A gate PHI1B
-            body VDD join none gap 1.0}
+        {instance xp1 device pfet_01v8 w 4 nf 2 l 0.15 pads bottom inner X outer A gate PHI1B
+            body VDD join inner gap 1.0}
     }
 
     set side [mimside $balance]
