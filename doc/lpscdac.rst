@@ -56,20 +56,20 @@ The supply, reference, clock, data and trim ports are horizontal metal3 rails ac
 Elements
 --------
 
-=======================  =====================================  =====================================================
-Element                  Devices, W / L in um                   Connects
-=======================  =====================================  =====================================================
-reference selector       pfet_01v8 4 / 0.15, nfet_01v8 2/0.15   VREFP and VREFN to node A, gates on DB (positive half) or D
-S1                       nfet_01v8 1 / 0.15, pfet_01v8 2/0.15   A to X, gates PHI1 and PHI1B, n-well on VDD
-Cs                       one MIM unit of 22.21 um               X to VSS, top plate on X
-S2 and its driver        the cell lpscdac_s2                    X to FB (doc/tgate_ratio.rst)
-C_lp,fb                  ten MIM units of 22.21 um              FB to VSS, top plates on FB
-balancing MIM            one MIM of 12.1 um, 0.30 pF            FB to VSS
-R                        7 segments res_xhigh_po 0.69 wide      FB to OUT, fixed part from FB, trim segments at OUT
-trim switches            nfet_01v8 4 / 0.15, one a bit          across the segments of 1, 2, 4 and 8 units
-=======================  =====================================  =====================================================
+=======================  ===========================================  =====================================================
+Element                  Devices, W / L in um                         Connects
+=======================  ===========================================  =====================================================
+reference selector       pfet_01v8 4 × 4 / 0.15, nfet_01v8 2 / 0.15   VREFP and VREFN to node A, gates on DB (positive half) or D
+S1                       nfet_01v8 1 / 0.15, pfet_01v8 2 × 4 / 0.15   A to X, gates PHI1 and PHI1B, n-well on VDD
+Cs                       one MIM unit of 22.21 um                     X to VSS, top plate on X
+S2 and its driver        the cell lpscdac_s2                          X to FB (doc/tgate_ratio.rst)
+C_lp,fb                  ten MIM units of 22.21 um                    FB to VSS, top plates on FB
+balancing MIM            one MIM of 12.1 um, 0.30 pF                  FB to VSS
+R                        7 segments res_xhigh_po 0.69 wide            FB to OUT, fixed part from FB, trim segments at OUT
+trim switches            nfet_01v8 4 / 0.15, one a bit                across the segments of 1, 2, 4 and 8 units
+=======================  ===========================================  =====================================================
 
-The selector's pfet sees only 1.2 V of gate drive at VREFP, so it is twice the nfet's width. Their sizes come from an estimate of the on-resistance of the path from VREFP, which gives a time constant of about 6 ns with Cs against the 59 ns of phase 1. S1 is kept small because its junction on X adds to Cs. The settling of X is not yet measured on the extracted DAC.
+A width written n × w is n fingers of w um. At VREFP the pfets of the selector and of S1 have only 1.2 V of gate drive, and their n-wells on VDD raise their threshold, so at ss and sf at −40 °C they are barely on. Each has fingers of 4 um, in the middle of the kit's model bin of 3 to 5 um: four on the selector, whose width adds nothing to X, and two on S1, which share one inner strip on X. On the extracted DAC, X is within 0.44 mV of its reference just before PHI1 falls at seven of the nine corners, the most at ss_hot, and within 6.3 mV at ff_hot and 10.4 mV at fs_hot (x_settle_mv of ``signoff sim signoff/lpscdac.toml share --samples 0`` at commit fdea34f). One finger of 4 um in the selector and of 2 um in S1 left X 1.6 mV short at tt and 157 mV at sf_cold. At ff_hot and fs_hot the shortfall is not a matter of settling. The lvt pfets of S2 on X leak about 4 and 7.6 uA into its midpoint, which the reset holds at VREFN in phase 1, and that current drops across the selector and S1 (a probe of XN, not kept). The wider pfets add about 2.3 fF to X, 1.1 fF of it wiring, and raise β by 0.2 % at every corner.
 
 The balancing MIM stands against the fixed part of the capacitance on X (S1, S2 and the wiring of X), which adds to Cs and raises β by about 0.09 % a femtofarad. A MIM of ten times that capacitance on FB restores the ratio. Its value of 0.30 pF is a first estimate of 30 fF on X, and the share bench of row 3 sets it from the extracted DAC.
 
