@@ -385,7 +385,7 @@ def judge(config, bench, keys, runs, steps, pending=()):
                                             'why': '' if change is not None else f'"{shown}" is not a number'}
                 results.append(entry)
         for figure, chosen in rows.items():
-            waiting = all(row['name'] in pending for row in chosen)
+            waiting = all(row['name'] in pending or row.get('stretch') for row in chosen)
             if any(applies(row, corner) for row in chosen) and figure not in reference and not waiting:
                 raise Failure(f'{bench} at {key} tstep={REFERENCE} did not print {figure}, '
                               f'which row {chosen[0]["name"]} judges')
@@ -435,7 +435,7 @@ def report(summary):
              f'at {len(summary["keys"])} corner' + 's' * (len(summary['keys']) != 1) + f'; runs in {summary["runs"]}', '']
     rows = judging(summary['config'], summary['bench'])
     if summary.get('waiting'):
-        lines += [f'not judged, pending and not printed: {", ".join(summary["waiting"])}', '']
+        lines += [f'not judged, pending or stretch and not printed: {", ".join(summary["waiting"])}', '']
     for figure in dict.fromkeys(entry['figure'] for entry in summary['results']):
         entries = [entry for entry in summary['results'] if entry['figure'] == figure]
         if figure in rows:
@@ -526,7 +526,7 @@ def study(arguments):
     pending = pending_rows(arguments.config, config)
     results = judge(config, arguments.bench, keys, runs, steps, pending)
     waiting = sorted({row['name'] for found in judging(config, arguments.bench).values() for row in found
-                      if row['name'] in pending and not any(entry['figure'] in judging(config, arguments.bench)
+                      if (row['name'] in pending or row.get('stretch')) and not any(entry['figure'] in judging(config, arguments.bench)
                                                             and row in judging(config, arguments.bench)[entry['figure']]
                                                             for entry in results)})
     holds, chosen = verdicts(results, steps)

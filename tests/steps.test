@@ -148,7 +148,7 @@ test steps-command "a command bench: its deck, the step of run.sp and its figure
         [regexp -all -line {^\S+ +5 +0\.01 +5\.0099 \+0\.0099 pass +4\.9899 -0\.0101 FAIL$} $output]
 } -result {0 0.1n 3}
 
-test steps-pending "a row on the pending list whose figure is not printed is named and left out" -body {
+test steps-pending "rows on the pending list or stretch whose figures are not printed are named and left out" -body {
     lassign [study waiting 0.1n] status output
-    list $status [chosen $output] [regexp -line {^not judged, pending and not printed: waiting_later$} $output]
+    list $status [chosen $output] [regexp -line {^not judged, pending or stretch and not printed: waiting_later, waiting_stretch$} $output]
 } -result {0 0.1n 1}

@@ -130,3 +130,9 @@ name = "nodeck_gain"
 figure = "nodeck.gain"
 min = 0
 max = 10
+
+[[spec]]
+name = "waiting_stretch"
+figure = "waiting.extra"
+min = 0
+stretch = true
