@@ -634,7 +634,8 @@ proc aqu::lpscdac {args} {
         }
         set units [dict get $values units]
         mimarray -name lpscdac_caps -unit ${-cs} -plan $plan \
-            -groups [list XP 1 XN 1 FBP $units FBN $units] -edge top -dummies 1
+            -groups [list XP 1 XN 1 FBP $units FBN $units] -edge top -dummies 1 \
+            -mirror {XP XN FBP FBN}
         resarray -name lpscdac_string -type xhigh_po -w [dict get $values w] \
             -lengths [dict get $values lengths] -taps [dict get $values taps] -dummies 2 -strings 2
         dacswitch $command lpscdac_switch lpscdac_s2 ${-balance}
@@ -749,8 +750,7 @@ proc aqu::dactop {command name values} {
         dict set levels $net [list [expr {$y + $width / 2.0}] $width]
         set y [expr {$y + $width + 0.6}]
     }
-    set fbplevel [expr {$y + 1.0}]
-    set fbnlevel [expr {$y + 2.2}]
+    set fblevel [expr {$y + 2.2}]
     set base [expr {$y + 3.4}]
 
     # the top row across the array's centre
@@ -967,11 +967,21 @@ proc aqu::dactop {command name values} {
         # heads, so that it crosses none of the tap routes under the string
         set top [expr {$dys + $sy2 + 1.5}]
         set sides [list [expr {($dxp + $hx2 + $dxs + $sx1) / 2.0}] [expr {($dxn - $hx2 + $dxs + $sx2) / 2.0}]]
-        foreach net {FBP FBN} pad {PA PB} level [list $fbplevel $fbnlevel] side $sides {
+        # both strings start at their left end, so FBN runs further over them
+        # than FBP; FBP crosses higher by half the difference, which makes the
+        # two wires equally long
+        set runs {}
+        foreach pad {PA PB} side $sides {
+            lassign [centre [placed [lindex [dict get $stringpins $pad] 1] $dxs $dys]] px
+            lappend runs [expr {abs($px - $side)}]
+        }
+        set longest [tcl::mathfunc::max {*}$runs]
+        foreach net {FBP FBN} pad {PA PB} side $sides run $runs {
             set x [dict get $fbx $net]
             lassign [dict get $stringpins $pad] layer box
             lassign [centre [placed $box $dxs $dys]] px py
-            route metal4 0.6 [list $x $level $side $level $side $top $px $top $px $py]
+            set cross [snap [expr {$top + ($longest - $run) / 2.0}]]
+            route metal4 0.6 [list $x $fblevel $side $fblevel $side $cross $px $cross $px $py]
             stack $px $py $layer metal4
         }
 

@@ -127,8 +127,10 @@ proc aqu::arrange {pattern rows cols groups} {
 }
 
 # a group for each channel between columns, so that every unit has its
-# own group's channel on one side and no channel carries two groups
-proc aqu::channels {plan rows cols} {
+# own group's channel on one side and no channel carries two groups. With
+# images, a dict of each mirrored group's partner, every channel holds the
+# image of the group in its mirror channel.
+proc aqu::channels {plan rows cols {images {}}} {
     set needs {}
     for {set c 0} {$c < $cols} {incr c} {
         set present {}
@@ -143,21 +145,42 @@ proc aqu::channels {plan rows cols} {
         lappend needs $present
     }
 
-    set found [channelsearch $needs {}]
+    set found [channelsearch $needs {} $images]
+    if {$found eq "" && $images ne {}} {
+        error "groups in columns whose channels cannot mirror each other"
+    }
     if {$found eq ""} {
         error "groups in columns that no choice of one group a channel serves"
     }
     return $found
 }
 
-# depth first over the channels, left to right
-proc aqu::channelsearch {needs chosen} {
+proc aqu::imageof {images group} {
+    if {[dict exists $images $group]} {
+        return [dict get $images $group]
+    }
+    return $group
+}
+
+# depth first over the channels, left to right; a mirrored channel right of
+# the middle takes the image of its partner, and the middle one stays empty
+proc aqu::channelsearch {needs chosen {images {}}} {
     set j [llength $chosen]
     if {$j > [llength $needs]} {
         return $chosen
     }
     set candidates [lsort -unique [concat [lindex $needs [expr {$j - 1}]] [lindex $needs $j]]]
     if {$candidates eq {}} {set candidates [list ""]}
+    if {$images ne {}} {
+        set partner [expr {[llength $needs] - $j}]
+        if {$partner < $j} {
+            set candidates [list [imageof $images [lindex $chosen $partner]]]
+        } elseif {$partner == $j} {
+            set candidates [list ""]
+        } elseif {"" ni $candidates} {
+            lappend candidates ""
+        }
+    }
     foreach group $candidates {
         if {$j > 0} {
             set left [lindex $chosen end]
@@ -167,7 +190,7 @@ proc aqu::channelsearch {needs chosen} {
             }
             if {!$ok} continue
         }
-        set found [channelsearch $needs [concat $chosen [list $group]]]
+        set found [channelsearch $needs [concat $chosen [list $group]] $images]
         if {$found ne ""} {return $found}
     }
     return ""
@@ -186,6 +209,7 @@ proc aqu::mimarray {args} {
         {-groups list {}}
         {-plan list {}}
         {-edge choice both {both top}}
+        {-mirror list {}}
     } $args]
     dict with o {}
     set name ${-name}
@@ -289,10 +313,30 @@ proc aqu::mimarray {args} {
             }
         }
     }
+    # pairs of groups whose channels are mirror images about the middle
+    set images [dict create]
+    if {${-mirror} ne {} && $cols % 2} {
+        fail $command -mirror "needs an even number of columns, not $cols"
+    }
+    if {[llength ${-mirror}] % 2} {
+        fail $command -mirror "'${-mirror}' is not a list of pairs of groups"
+    }
+    foreach {first second} ${-mirror} {
+        foreach group [list $first $second] {
+            if {![dict exists $groups $group] || [dict exists $images $group]} {
+                fail $command -mirror "'$group' is not a group or is paired twice"
+            }
+        }
+        dict set images $first $second
+        dict set images $second $first
+    }
     fresh $command $name
 
     if {[catch {channels $plan $rows $cols} channels]} {
         fail $command -groups "the ${-pattern} pattern puts $channels"
+    }
+    if {$images ne {} && [catch {channels $plan $rows $cols $images} channels]} {
+        fail $command -mirror "the plan puts $channels"
     }
     set pitchx [snap [expr {$side + 4.8}]]
     set pitchy [snap [expr {$side + 0.4 + 1.2}]]
@@ -300,26 +344,43 @@ proc aqu::mimarray {args} {
     set allcols [expr {$cols + 2 * $ring}]
     set units {}
 
+    # the kit's unit has its bottom contact on its right, so a mirrored
+    # array turns the units of its right half over
+    set flipped {}
+    for {set c 0} {$c < $allcols} {incr c} {
+        lappend flipped [expr {$images ne {} && 2 * $c >= $allcols}]
+    }
+
     build $name {
         set half [expr {$side / 2.0 + 0.2}]
         set index 0
+        set saved [units]
+        units microns
         for {set r 0} {$r < $allrows} {incr r} {
             for {set c 0} {$c < $allcols} {incr c} {
                 set cx [expr {$c * $pitchx}]
                 set cy [expr {$r * $pitchy}]
                 box position [fmt [expr {$cx - $half}]]um [fmt [expr {$cy - $half}]]um
                 magic::gencell sky130::sky130_fd_pr__${-type} c[incr index] w $side l $side
+                if {[lindex $flipped $c]} {
+                    # turned about its bbox, then back onto the plate's centre
+                    select cell c$index
+                    lassign [box values] bx1 - bx2
+                    sideways
+                    move e [fmt [expr {2 * $cx - $bx1 - $bx2}]]um
+                }
                 set key [expr {$r - $ring}],[expr {$c - $ring}]
                 set group [expr {[dict exists $plan $key] ? [dict get $plan $key] : ""}]
                 lappend units [list $cx $cy $group]
             }
         }
         select clear
+        units {*}[lindex $saved 0]
 
         # bottom plates: one metal3 sheet under the whole array
         set x1 [expr {-$half}]
         set y1 [expr {-$half}]
-        set x2 [expr {($allcols - 1) * $pitchx + $half + 1.46}]
+        set x2 [expr {($allcols - 1) * $pitchx + $half + ([lindex $flipped end] ? 0 : 1.46)}]
         set y2 [expr {($allrows - 1) * $pitchy + $half}]
         rect metal3 $x1 $y1 $x2 $y2
         pin BOT metal3 $x1 $y1 [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] 1
@@ -328,8 +389,10 @@ proc aqu::mimarray {args} {
         foreach unit $units {
             lassign $unit cx cy group
             if {$group eq ""} {
-                rect metal4 [expr {$cx + $side / 2.0 - 0.6}] [expr {$cy - 1.0}] \
-                    [expr {$cx + $side / 2.0 + 1.5}] [expr {$cy + 1.0}]
+                set sense [expr {[lindex $flipped [expr {round($cx / $pitchx)}]] ? -1 : 1}]
+                set a [expr {$cx + $sense * ($side / 2.0 - 0.6)}]
+                set b [expr {$cx + $sense * ($side / 2.0 + 1.5)}]
+                rect metal4 [expr {min($a, $b)}] [expr {$cy - 1.0}] [expr {max($a, $b)}] [expr {$cy + 1.0}]
             }
         }
 
@@ -340,11 +403,20 @@ proc aqu::mimarray {args} {
         set strip [expr {$side / 2.0 + 1.64}]
         set trunk [expr {$side / 2.0 + 2.84}]
         set outer [expr {$side / 2.0 + 4.04}]
+        # a turned column has its contact on its left, and the channel
+        # between the halves of a mirrored array holds two contacts and no trunk
         for {set c 0} {$c < $allcols} {incr c} {
             set cx [expr {$c * $pitchx}]
-            rect metal4 [expr {$cx + $inner}] $y1 [expr {$cx + $strip}] $y2
-            if {$c < $allcols - 1} {
-                rect metal4 [expr {$cx + $outer}] $y1 [expr {$cx + $outer + 0.5}] $y2
+            if {[lindex $flipped $c]} {
+                rect metal4 [expr {$cx - $strip}] $y1 [expr {$cx - $inner}] $y2
+                if {$c > 0 && [lindex $flipped $c-1]} {
+                    rect metal4 [expr {$cx - $outer - 0.5}] $y1 [expr {$cx - $outer}] $y2
+                }
+            } else {
+                rect metal4 [expr {$cx + $inner}] $y1 [expr {$cx + $strip}] $y2
+                if {$c < $allcols - 1 && ![lindex $flipped $c+1]} {
+                    rect metal4 [expr {$cx + $outer}] $y1 [expr {$cx + $outer + 0.5}] $y2
+                }
             }
         }
         for {set r 1} {$r < $allrows} {incr r} {
@@ -352,22 +424,31 @@ proc aqu::mimarray {args} {
             set high [expr {$r * $pitchy - $inner}]
             for {set c 0} {$c < $allcols} {incr c} {
                 set cx [expr {$c * $pitchx}]
-                set left [expr {$c == 0 ? $x1 : $cx - $pitchx + $outer}]
-                rect metal4 $left $low [expr {$cx + $strip}] $high
+                if {[lindex $flipped $c]} {
+                    set right [expr {$c == $allcols - 1 ? $x2 : $cx + $pitchx - $outer}]
+                    rect metal4 [expr {$cx - $strip}] $low $right $high
+                } else {
+                    set left [expr {$c == 0 ? $x1 : $cx - $pitchx + $outer}]
+                    rect metal4 $left $low [expr {$cx + $strip}] $high
+                }
+            }
+        }
+
+        # x of the trunk in each channel, beside the contact of its left
+        # column or, where that column is turned, of its right one
+        set trunkx {}
+        for {set j 0} {$j <= $cols} {incr j} {
+            set c [expr {$j + $ring - 1}]
+            if {$c >= 0 && [lindex $flipped $c]} {
+                lappend trunkx [expr {($c + 1) * $pitchx - $trunk}]
+            } else {
+                lappend trunkx [expr {$c * $pitchx + $trunk}]
             }
         }
 
         # top plates: a metal5 stub from each plate to the trunk of its group
         # on one side, and a bus above or below the array for each group
         set names [dict keys [dict create {*}$groups]]
-        set edges [dict create]
-        set count {top 0 bottom 0}
-        foreach group $names {
-            set edge [expr {[dict get $count top] > [dict get $count bottom] ? "bottom" : "top"}]
-            if {${-edge} eq "top"} {set edge top}
-            dict set edges $group [list $edge [dict get $count $edge]]
-            dict incr count $edge
-        }
         set reach [expr {$side / 2.0 - 1.6}]
         set trunks [dict create]
         foreach unit $units {
@@ -375,13 +456,39 @@ proc aqu::mimarray {args} {
             if {$group eq ""} continue
             set c [expr {round($cx / $pitchx) - $ring}]
             set j [expr {[lindex $channels $c] eq $group ? $c : $c + 1}]
-            set tx [expr {($j + $ring - 1) * $pitchx + $trunk}]
+            set tx [lindex $trunkx $j]
             set vx [expr {$tx < $cx ? $cx - $reach : $cx + $reach}]
             foreach x [list $vx $tx] {
                 rect via4 [expr {$x - 0.8}] [expr {$cy - 0.8}] [expr {$x + 0.8}] [expr {$cy + 0.8}]
             }
             rect metal5 [expr {min($vx, $tx) - 0.8}] [expr {$cy - 0.8}] [expr {max($vx, $tx) + 0.8}] [expr {$cy + 0.8}]
             dict lappend trunks $group,$j $cy
+        }
+
+        # bus levels, a group on its image's level where the trunks of the
+        # two lie apart
+        set spans [dict create]
+        foreach key [dict keys $trunks] {
+            lassign [split $key ,] owner j
+            dict lappend spans $owner $j
+        }
+        set edges [dict create]
+        set count {top 0 bottom 0}
+        foreach group $names {
+            set image [imageof $images $group]
+            if {$image ne $group && [dict exists $edges $image]} {
+                set own [dict get $spans $group]
+                set other [dict get $spans $image]
+                if {[tcl::mathfunc::max {*}$own] < [tcl::mathfunc::min {*}$other]
+                        || [tcl::mathfunc::min {*}$own] > [tcl::mathfunc::max {*}$other]} {
+                    dict set edges $group [dict get $edges $image]
+                    continue
+                }
+            }
+            set edge [expr {[dict get $count top] > [dict get $count bottom] ? "bottom" : "top"}]
+            if {${-edge} eq "top"} {set edge top}
+            dict set edges $group [list $edge [dict get $count $edge]]
+            dict incr count $edge
         }
         set k 1
         foreach group $names {
@@ -395,7 +502,7 @@ proc aqu::mimarray {args} {
             dict for {key ys} $trunks {
                 lassign [split $key ,] owner j
                 if {$owner ne $group} continue
-                set tx [expr {($j + $ring - 1) * $pitchx + $trunk}]
+                set tx [lindex $trunkx $j]
                 lappend xs $tx
                 set far [expr {$edge eq "top" ? [tcl::mathfunc::min {*}$ys] : [tcl::mathfunc::max {*}$ys]}]
                 rect metal4 [expr {$tx - 0.8}] [expr {min($far, $busy) - 0.8}] [expr {$tx + 0.8}] [expr {max($far, $busy) + 0.8}]

@@ -178,6 +178,14 @@ test lpscdac-parts "caps, two halves, the string and the trim switches" -body {
     lmap device [dict get [schematic $sch] devices] {dict get $device symbol}
 } -result {lpscdac_caps.sym lpscdac_half.sym lpscdac_half.sym lpscdac_string.sym lpscdac_trim.sym}
 
+# the halves of the cap array mirror each other, down to the levels of their buses
+test lpscdac-caps-levels "the buses of XP and XN, and of FBP and FBN, each at one level" -body {
+    set pins [aqu::cellpins test lpscdac_caps]
+    lmap {first second} {XP XN FBP FBN} {
+        expr {[lindex [dict get $pins $first] 1 1] == [lindex [dict get $pins $second] 1 1]}
+    }
+} -result {1 1}
+
 test lpscdac-labels "FBP, XP, FBN and XN are labelled in the top cell" -body {
     load lpscdac
     select top cell

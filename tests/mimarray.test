@@ -101,6 +101,17 @@ test mimarray-channels-conflict "the middle column takes the channels that its n
     aqu::channels {0,0 A 1,0 B 0,1 A 1,1 C 0,2 A 1,2 B} 2 3
 } -returnCodes error -match glob -result {groups in columns*}
 
+# mirrored groups: each channel right of the middle takes the image of its
+# partner's group, and the middle one stays empty
+test mimarray-channels-mirror "the search from the left, and the mirrored search" -body {
+    set plan {0,0 A 0,1 B 0,2 A 0,3 D 0,4 C 0,5 D 1,0 A 1,1 A 1,2 A 1,3 D 1,4 D 1,5 D}
+    list [aqu::channels $plan 2 6] [aqu::channels $plan 2 6 {A D D A B C C B}]
+} -result {{A A B A D C D} {A B A {} D C D}}
+
+test mimarray-channels-mirror-middle "a column of two groups beside the middle cannot be mirrored" -body {
+    aqu::channels {0,0 A 0,1 A 0,2 B 0,3 B 1,0 A 1,1 C 1,2 B 1,3 B} 2 4 {A B B A}
+} -returnCodes error -match glob -result {groups in columns whose channels cannot mirror*}
+
 test mimarray-refuses-unroutable "refused: a pattern that puts three groups in a column" -body {
     refusal {aqu::mimarray -name aqu_mim_three -rows 3 -cols 1 -dummies 0 -pattern interleave -groups {A 1 B 1 C 1}}
 } -match glob -result {*option -groups:*A, B, C in column 0*}
@@ -115,6 +126,10 @@ foreach {name call pattern} {
     plan-counts   {aqu::mimarray -plan {{A B} {A B}} -groups {A 3 B 1}}    {*option -plan:*A has 2*}
     plan-sum      {aqu::mimarray -plan {{A B} {A -}} -groups {A 2 B 2}}    {*option -groups:*}
     edge-garbled  {aqu::mimarray -edge left}                               {*option -edge:*}
+    mirror-odd    {aqu::mimarray -plan {{A B A}} -mirror {A B}}            {*option -mirror:*even*}
+    mirror-stray  {aqu::mimarray -plan {{A B}} -mirror {A Q}}              {*option -mirror:*'Q'*}
+    mirror-single {aqu::mimarray -plan {{A B}} -mirror {A}}                {*option -mirror:*pairs*}
+    mirror-middle {aqu::mimarray -plan {{A C B B} {A A B B}} -mirror {A B}} {*option -mirror:*cannot mirror*}
 } {
     test mimarray-refuses-$name "refused: $call" \
         -body [list refusal $call] -match glob -result $pattern
@@ -148,3 +163,13 @@ test mimarray-edge-both "one bus above and one below by default" -body {
     set pins [aqu::cellpins test aqu_mim_plan_both]
     lmap group {A B} {expr {[lindex [dict get $pins $group] 1 1] > 0}}
 } -result {1 0}
+
+# a mirrored array turns the units of its right half over, so that its box
+# is centred between its middle columns, and mirrored groups share a bus level
+test mimarray-mirror "a mirrored array is centred on its middle, with one level for both buses" -body {
+    aqu::mimarray -name aqu_mim_mirror -plan {{A B} {A B}} -edge top -mirror {A B}
+    lassign [aqu::cellbox aqu_mim_mirror] x1 - x2
+    set pins [aqu::cellpins test aqu_mim_mirror]
+    list [expr {abs(($x1 + $x2) / 2.0 - 1.5 * 27.01) < 0.001}] \
+        [expr {[lindex [dict get $pins A] 1 1] == [lindex [dict get $pins B] 1 1]}]
+} -result {1 1}
