@@ -80,7 +80,7 @@ aqu::mimarray
 
     aqu::mimarray ?-name aqu_mimarray? ?-type cap_mim_m3_1? ?-unit 1p? ?-rows 4? ?-cols 4?
                   ?-pattern centroid|interleave? ?-dummies 1? ?-groups {name count ...}?
-                  ?-plan {row ...}? ?-edge both|top?
+                  ?-plan {row ...}? ?-edge both|top? ?-mirror {group image ...}?
 
 An array of equal MIM units on a common pitch with ``-dummies`` complete rings of dummy units around ``-rows`` by ``-cols`` active units. The unit is square, with its side set from the kit's model, C = 2 fF/um² · (w + 0.15 um)², so that it simulates at ``-unit``. A 1 pF unit is 22.21 um square and the pitch is 27.01 um across and 23.81 um up.
 
@@ -97,6 +97,8 @@ No wire of one group passes over a unit of another group. Each channel between t
 
 ``-plan`` gives the array row by row instead, the top row first, each row a list of group names with ``-`` for a spare place. A spare place is drawn as a dummy, tied like those of the ring. The plan sets the rows and columns, so ``-rows``, ``-cols`` and ``-pattern`` are refused beside it, and the count of each group in ``-groups`` must match the plan. Without ``-groups`` the groups are taken from the plan in the order of their first appearance. ``-edge top`` puts the buses of all groups above the array, in the order of ``-groups`` from the array outward. A trunk then passes the buses of the groups before its own, which is safe where those buses do not reach its channel, as with a group of one trunk.
 
+``-mirror`` pairs each group with its image, the group that takes its place in the other half of a mirrored plan, as the two halves of a differential circuit. The channels are then chosen as mirror images too: a channel right of the middle holds the image of the group in its partner on the left, and the channel between the halves holds no trunk. The kit's unit has its bottom contact on its right, so the units of the right half are turned over, with their contacts, shields and trunks on the other side, and the box of the array is centred between its middle columns. A group's bus shares the level of its image's where the trunks of the two lie apart. The right half is then the mirror image of the left, wiring and all. Channels found from the left alone can give a group one trunk more than its image, as they gave FBP in the DAC (doc/lpscdac.rst, Matching). ``-mirror`` needs an even number of columns, and refuses a plan whose channels cannot be mirrored, such as one with a column of two groups beside the middle, which would need the middle channel.
+
 =========  ================================================  =================================
 Option     Range                                             Note
 =========  ================================================  =================================
@@ -107,12 +109,13 @@ Option     Range                                             Note
 -groups    names that are not BOT or VSS, counts of 1 up      at most two groups a column
 -plan      rows of equal length, names or -                  sets rows and columns
 -edge      both or top                                       default both
+-mirror    pairs of groups of the array                      an even number of columns
 =========  ================================================  =================================
 
 Parasitics of the array
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The extracted aqu_mimarray (4 by 4 units of 1 pF, one ring of dummies, groups A and B) has 0.21 fF between A and B at every corner (``signoff run`` at commit 9a61c42), against the project row mim_group_coupling of at most 1 fF, which the testbench bench/mimarray_coupling.sch measures as the current into B with 1 V at 1 MHz on A. Its wiring adds about 0.5 pF from each group to BOT. Most of that is the metal4 to metal3 overlap under each plate, about 44 fF for a 1 pF unit (0.093 fF/um²), which Magic's extraction adds to every unit of the kit's generator although the plate shields it. It moves all units by the same 4.4 %, so β of the DAC does not change, but an extracted time constant R·C does. Group A has about 27 fF more than B to BOT because its trunks are longer, so groups that must match to better than that need trunks of equal length.
+The extracted aqu_mimarray (4 by 4 units of 1 pF, one ring of dummies, groups A and B) has 0.21 fF between A and B at every corner (``signoff run`` at commit 9a61c42), against the project row mim_group_coupling of at most 1 fF, which the testbench bench/mimarray_coupling.sch measures as the current into B with 1 V at 1 MHz on A. Its wiring adds about 0.5 pF from each group to BOT. Most of that is the metal4 to metal3 overlap under each plate, about 44 fF for a 1 pF unit (0.093 fF/um²), which Magic's extraction adds to every unit of the kit's generator although the plate shields it. It moves all units by the same 4.4 %, so β of the DAC does not change, but an extracted time constant R·C does. Group A has about 27 fF more than B to BOT because its trunks are longer, so groups that must match to better than that need trunks of equal length, as ``-mirror`` gives each pair.
 
 Before the channels, a metal5 strap of each group ran over every column and the array had 123 fF between A and B (signoff run at commit 3222672).
 

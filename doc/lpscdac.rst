@@ -76,13 +76,13 @@ The balancing MIM stands against the fixed part of the capacitance on X (S1, S2 
 Floorplan
 ---------
 
-The DAC is 226 um wide and 247 um high, 55838 um² in ``signoff run`` at commit cb69603, which misses the stretch row of 50000 um². The cap array with its buses takes 32750 um² on its pitch of 27.01 by 23.81 um, against about 28000 um² in the plan's estimate, and the switch blocks, as tall as the 2.5 pF of S2's driver, set the height of the top row. The cap array takes the lower two thirds. Above it the port rails run across the whole width, and above them sit the positive half on the left, the negative half mirrored on the right, and the two resistor strings between them over their trim switches.
+The DAC is 215.7 um wide and 240.6 um high, 51901 um² in ``signoff run`` at commit 8fe70ac, which misses the stretch row of 50000 um². The cap array with its buses takes 31170 um² on its pitch of 27.01 by 23.81 um, against about 28000 um² in the plan's estimate, and the switch blocks, as tall as the 2.5 pF of S2's driver, set the height of the top row. The cap array takes the lower two thirds. Above it the port rails run across the whole width, and above them sit the positive half on the left, the negative half mirrored on the right, and the two resistor strings between them over their trim switches.
 
 Each half (lpscdac_half) is one guard ring of p+ tap around the selector, S1, S2 with its driver and the balancing MIM. Every port of the half ends on metal2 at its lower edge and drops to its rail. X leaves between S1 and S2, where a metal5 riser from the array lands.
 
-The cap array (lpscdac_caps) holds the 22 active units in 4 rows by 6 columns inside one ring of dummies, 6 by 8 places. Two inner places are spares, drawn and tied as dummies. All four buses run above the array, XP and XN nearest to it, so X reaches S2 over the shortest path and FB leaves the array beside it. Each metal4 trunk serves one group in its own channel between shields on VSS, so no wire of X passes over a unit of FB or the reverse. X rises from its bus to the half on metal5 and crosses the bus of FB of its half there, an overlap of 1.6 by 1.6 um.
+The cap array (lpscdac_caps) holds the 22 active units in 4 rows by 6 columns inside one ring of dummies, 6 by 8 places. Two inner places are spares, drawn and tied as dummies. The four buses run above the array on two levels, XP and XN on the nearer one, so X reaches S2 over the shortest path and FB leaves the array beside it. The array is drawn with ``-mirror`` (doc/aqu.rst), so the negative half, its units turned over, is the mirror image of the positive half down to its trunks, shields and buses, and the channel between the halves holds no trunk. Each metal4 trunk serves one group in its own channel between shields on VSS, so no wire of X passes over a unit of FB or the reverse. X rises from its bus to the half on metal5 and crosses the bus of FB of its half there, an overlap of 1.6 by 1.6 um.
 
-The strings (lpscdac_string) are one resistor array of 14 segments, the two strings interleaved column by column between two dummies at each end, inside their own p+ ring, 22.61 by 15.54 um. Every segment is centred on one line, the fixed segments first and the trim segments of 1, 2, 4 and 8 units last, and the dummies take the length of their neighbours. The trim switches of both halves (lpscdac_trim) are one row of eight nfets in a guard ring between the strings and the rails. Their gates share the TRIM rails, so both halves take the same code. Each tap of the strings drops on metal3 to a level of its own between the strings and the switches, crosses on metal4 and drops again to its switch. The levels are ordered so that no tap's drop meets another route's drop to a switch, and a route whose two drops lie within 1 um crosses on metal3. FB rises on metal4 beside its half and crosses over the strings to their first heads, clear of the tap routes.
+The strings (lpscdac_string) are one resistor array of 14 segments, the two strings interleaved column by column between two dummies at each end, inside their own p+ ring, 22.61 by 15.54 um. Every segment is centred on one line, the fixed segments first and the trim segments of 1, 2, 4 and 8 units last, and the dummies take the length of their neighbours. The trim switches of both halves (lpscdac_trim) are one row of eight nfets in a guard ring between the strings and the rails. Their gates share the TRIM rails, so both halves take the same code. Each tap of the strings drops on metal3 to a level of its own between the strings and the switches, crosses on metal4 and drops again to its switch. The levels are ordered so that no tap's drop meets another route's drop to a switch, and a route whose two drops lie within 1 um crosses on metal3. FB rises on metal4 beside its half and crosses over the strings to their first heads, clear of the tap routes, FBP 7.0 um higher than FBN (see Matching).
 
 Matching
 --------
@@ -96,9 +96,22 @@ Each half takes three adjacent columns of the array. Cs is in the middle column,
     FBP XP  FBP   FBN XN  FBN
     FBP FBP FBP   FBN FBN FBN
 
-Cs sits at the centroid of its own C_lp,fb across the array, so a gradient along the rows does not change β. Along the columns the centroid of C_lp,fb is half a row above Cs in both halves alike, so a gradient there moves both β by the same amount and leaves their difference. The negative half is the mirror image of the positive half, so every gradient that is even about the array's middle also moves both alike, and X of both halves has trunks of equal length between the same shields. XN's bus lies 3.2 um further from the array than XP's, which adds about 0.5 fF of metal4 to XN.
+Cs sits at the centroid of its own C_lp,fb across the array, so a gradient along the rows does not change β. Along the columns the centroid of C_lp,fb is half a row above Cs in both halves alike, so a gradient there moves both β by the same amount and leaves their difference. The negative half is the mirror image of the positive half, so every gradient that is even about the array's middle also moves both alike, and X of both halves has trunks of equal length between the same shields. The bus of XN lies at the level of XP's, and that of FBN at the level of FBP's.
 
-Segment k of both strings are neighbours, so a gradient along the strings moves R_fix and each trim segment of both halves alike. Both strings start at their left end, so FBN crosses over the strings to the first head of its string on a metal4 wire about 13 um longer than that of FBP. The difference adds to C_lp,fb of the negative half only, and 10 fF there would move its β by 0.09 %.
+Segment k of both strings are neighbours, so a gradient along the strings moves R_fix and each trim segment of both halves alike. Both strings start at their left end, so the run of FBN over the strings to the first head of its string is 14.0 um longer than that of FBP, and the strings cannot be mirrored without giving up that order. FBP crosses 7.0 um higher instead, so that the two metal4 wires are equally long. The difference would add to C_lp,fb of the negative half only, and 10 fF there moves its β by 0.09 %.
+
+The extraction with resistance (``signoff extract signoff/lpscdac.toml lpscdac``) lumps the wiring of each net to VSS, besides its MIM units, in capacitors from VSS to its pieces:
+
+=====  ===============  ===============
+Net    commit 16d62c5   commit 8fe70ac
+=====  ===============  ===============
+FBP    670.7 fF         625.9 fF
+FBN    628.6 fF         625.8 fF
+XP     91.0 fF          88.0 fF
+XN     88.8 fF          88.0 fF
+=====  ===============  ===============
+
+At commit 16d62c5 the channels of the array were found from the left alone. The positive half took three FBP trunks, on both sides of its left column and between the halves, and the negative half two, so the bus of FBP also ran one pitch longer. XP's trunk lay right of its column, as XN's did, so the metal5 riser of XP ran 26 um further to its half. By the sensitivities above, the two put β of FBP about 0.2 % below that of FBN. Mirrored, the halves differ only at the heads of the strings, and the 0.1 fF left on FBP moves β by about 0.001 %.
 
 The string and its span
 -----------------------
