@@ -71,7 +71,7 @@ C {code_shown.sym} -720 700 0 0 {name=control only_toplevel=true value="
 * one copy in four runs, the bit of period 1 kept and flipped after a run of
 * 0s and of 1s: a run keeps its mismatch across reset, and a second copy in
 * the deck would get a draw of its own
-.param vcm=0.45 tstep=0.5n dlate=5n base=0 flip=0 code=9
+.param vcm=0.45 tstep=2n dlate=5n base=0 flip=0 code=9
 .param low=\{vcm*11/21\} high=\{vcm+((10*vcm+11*vrefp)/21-vcm)*10/11\}
 .param fbp0=\{low+base*(high-low)\} fbn0=\{high+base*(low-high)\}
 .param bit0=\{floor(code/1)-2*floor(code/2)\} bit1=\{floor(code/2)-2*floor(code/4)\}
