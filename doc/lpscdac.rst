@@ -64,14 +64,14 @@ S1                       nfet_01v8 1 / 0.15, pfet_01v8 2 × 4 / 0.15   A to X, g
 Cs                       one MIM unit of 22.21 um                     X to VSS, top plate on X
 S2 and its driver        the cell lpscdac_s2                          X to FB (doc/tgate_ratio.rst)
 C_lp,fb                  ten MIM units of 22.21 um                    FB to VSS, top plates on FB
-balancing MIM            one MIM of 12.1 um, 0.30 pF                  FB to VSS
+balancing MIM            one MIM of 11.83 um, 0.287 pF                FB to VSS
 R                        7 segments res_xhigh_po 0.69 wide            FB to OUT, fixed part from FB, trim segments at OUT
 trim switches            nfet_01v8 4 / 0.15, one a bit                across the segments of 1, 2, 4 and 8 units
 =======================  ===========================================  =====================================================
 
 A width written n × w is n fingers of w um. At VREFP the pfets of the selector and of S1 have only 1.2 V of gate drive, and their n-wells on VDD raise their threshold, so at ss and sf at −40 °C they are barely on. Each has fingers of 4 um, in the middle of the kit's model bin of 3 to 5 um: four on the selector, whose width adds nothing to X, and two on S1, which share one inner strip on X. On the extracted DAC, X is within 0.44 mV of its reference just before PHI1 falls at seven of the nine corners, the most at ss_hot, and within 6.3 mV at ff_hot and 10.4 mV at fs_hot (x_settle_mv of ``signoff sim signoff/lpscdac.toml share --samples 0`` at commit fdea34f). One finger of 4 um in the selector and of 2 um in S1 left X 1.6 mV short at tt and 157 mV at sf_cold. At ff_hot and fs_hot the shortfall is not a matter of settling. The lvt pfets of S2 on X leak about 4 and 7.6 uA into its midpoint, which the reset holds at VREFN in phase 1, and that current drops across the selector and S1 (a probe of XN, not kept). The wider pfets add about 2.3 fF to X, 1.1 fF of it wiring, and raise β by 0.2 % at every corner.
 
-The balancing MIM stands against the fixed part of the capacitance on X (S1, S2 and the wiring of X), which adds to Cs and raises β by about 0.09 % a femtofarad. A MIM of ten times that capacitance on FB restores the ratio. Its value of 0.30 pF is a first estimate of 30 fF on X, and the share bench of row 3 sets it from the extracted DAC.
+The balancing MIM centres β in the window of row 3. Every femtofarad on X raises β by about 0.09 % and every femtofarad on FB lowers it by about 0.008 %, and S2's midpoint and channel take charge at every sharing edge. The MIM was first sized at 0.30 pF for an estimated 30 fF on X. The share bench then measured β at the nine corners, both halves and both operating points, from 0.090494 to 0.091145 on the extracted DAC at commit 057feeb, whose middle lay 0.10 % below 1/11. The MIM was made 13 fF smaller, 0.287 pF (11.83 um), which puts the middle of the spread 0.013 % above 1/11 (see The charge-sharing bench).
 
 Floorplan
 ---------
@@ -111,7 +111,7 @@ XP     91.0 fF          88.0 fF
 XN     88.8 fF          88.0 fF
 =====  ===============  ===============
 
-At commit 16d62c5 the channels of the array were found from the left alone. The positive half took three FBP trunks, on both sides of its left column and between the halves, and the negative half two, so the bus of FBP also ran one pitch longer. XP's trunk lay right of its column, as XN's did, so the metal5 riser of XP ran 26 um further to its half. By the sensitivities above, the two put β of FBP about 0.2 % below that of FBN. Mirrored, the halves differ only at the heads of the strings, and the 0.1 fF left on FBP moves β by about 0.001 %.
+At commit 16d62c5 the channels of the array were found from the left alone. The positive half took three FBP trunks, on both sides of its left column and between the halves, and the negative half two, so the bus of FBP also ran one pitch longer. XP's trunk lay right of its column, as XN's did, so the metal5 riser of XP ran 26 um further to its half. The share bench read β of FBP 0.144 % below that of FBN at both levels of FB (``signoff sim signoff/lpscdac.toml share`` at commit c3eaf2f), as the sensitivities above give for 42 fF on FBP and 2.2 fF on XP. Mirrored, the halves differ only at the heads of the strings, and the 0.1 fF left on FBP moves β by about 0.001 %.
 
 The string and its span
 -----------------------
@@ -223,6 +223,74 @@ junction_max_na, VCM 7 us ahead of VREFP        four at 125 °C                 
 ==============================================  ======================  ===========  ===========  ==============
 
 On the DAC the jump of FBN is 10.5 % larger than its hand figure, where the decay accounts for about 3 %, and the jump of FBP 2 % smaller than the decay alone gives. Both halves take an extra step of about −6.5 mV per volt of FB at the edge, −1.7 mV on FBP and −4.9 mV on FBN. That fits charge of about 70 fF at VREFN joining FB, as the midpoint of S2 and the channels of its pfets bring when S2 turns on, and row 3 must hold it. In the forbidden order FB settles at 0.49 V instead of 0.6 V (a probe of FBP at ff_hot, not kept), as the junctions of FB, X and the midpoint of each half carry about 0.87 uA from R into the n-well on VREFP, 0.73 uA of it through the midpoint. The junctions on FB alone carry 71 nA, and the largest single junction on FB 17.7 nA.
+
+The charge-sharing bench
+------------------------
+
+bench/share.py measures β of each half on the extracted DAC, as ``signoff run`` calls it with the corner's models (a command bench, as its mismatch sample needs a deck of its own). At a corner it runs the deck of bench/share.sch, two copies of the DAC, xdac and xref, that differ only in the bit of period 1. The copies start from the hand steady state of a run of equal bits set with .ic on FB, and the runs of 0s and of 1s follow in one ngspice process with alterparam and reset, 3.05 periods each. The first PHI2 edge after the operating point is not a steady-state edge (β read there is 0.2 % low), so the copies differ from the second edge on. D changes 5 ns before PHI2 falls, where the charge that the selector's swing couples into X and FB stays clear of the fitted window.
+
+For each half β is read as charge conservation over the sharing edge gives it, with ΔV_X the difference of X between the copies 0.5 ns before the 50 % point of the edge, ΔV_FB,before the difference of FB at the same time, and ΔV_FB,after the difference of FB from 0.2 Ts after the edge to 1 ns before D changes, fitted with one exponential and carried back to the edge:
+
+    β = (ΔV_FB,after − ΔV_FB,before) / (ΔV_X − ΔV_FB,before)
+
+ΔV_FB,before is the charge that D's edge in the period before coupled into FB, 150 to 250 uV. The fit carries the decay through R back over the sharing itself, so β reads high by the time constant of the sharing over that of the decay, about 0.08 % at tt, where S2's 1.1 kohm and Cs in series with C_FB share in 1.1 ns against a decay of 1.32 us. That is the β that H_lp(z) sees for the rest of the period. Without the carry-back β reads about 4.5 % low.
+
+The halves are compared where they meet the same operating point: FB low and X stepping up for FBP after a run of 0s and for FBN after a run of 1s, FB high and X stepping down for the others. ``beta_mismatch_pct`` is 100 (β_P − β_N) / mean at each of the two levels. Compared within one run, the halves would differ by the dependence of β on the level of FB, which is the same in both halves and up to 0.65 % at sf_cold.
+
+The next period measures the loss of finding 17 of the third review. Both copies share the same bit there, so FB alone holds the difference. The rising edge keeps a share of it (fitted before and after the edge), the falling edge gives some back (read 4 ns into phase 1 and carried back with the decay of phase 1), and ``s2_take_ff`` is the capacitance on FB that the net loss of a whole period amounts to, (1 − kept / (1 − β)) C_FB. The bench also prints the settling of X, the distance of X from its reference 0.5 ns before PHI1 falls, and τ at code 9 by eq. 3.3 of section 3.2 of Efficient Sigma-Delta modulators for ultra-deep sub-micron CMOS.
+
+``beta_hand_error_pct`` holds β against C_X/(C_X + C_FB), summed from the extracted netlist of the run. C_X and C_FB take every capacitor of the extraction on a piece of the net (NET and NET__*), with each MIM unit at 2 fF/um² over (w + 0.15 um)(l + 0.15 um), read from the kit's model in the run's header. Capacitors between X and FB are left out, as S2 joins them, and so is the capacitance of the devices. The window of ±1.5 % holds the device capacitance on X, S2's midpoint and channel, and the carry-back, up to −0.55 % at ff_cold, and a β without its carry-back (−4.5 %) or read after the edge (several hundred per cent) falls outside.
+
+In a mismatch sample (a run with a seed) the bench runs bench/share_mc.sch instead, one copy of the DAC in four runs in one process, the bit of period 1 kept and flipped after a run of 0s and after a run of 1s, 2.05 periods each. A run keeps its mismatch across reset, and a second copy in the deck would get mismatch of its own (finding 18). It prints β of FBP after a run of 0s and of FBN after a run of 1s and their ``beta_mismatch_pct`` at the low level. The first line of the bench's output says which mode it ran.
+
+=========================  =========================================================================
+Figure                     Row
+=========================  =========================================================================
+beta                       beta_value (row 3), 0.090000 to 0.091818, each half after runs of 0s and 1s
+beta_mismatch_pct          beta_offset (row 4), ±0.5 %, at each level; beta_mismatch, 3σ of 30 samples
+beta_hand_error_pct        beta_hand, ±1.5 %, at tt
+x_settle_mv                x_settling, at most 1.2 mV, stretch
+s2_take_ff                 s2_take, printed
+=========================  =========================================================================
+
+tests/share.test holds the bench to waveforms with a known β, decay and loss written by tests/cases/share/make_cases.py, to a missing, cut or garbled raw file, netlist or model, and to an ideal stand-in of the DAC run by ngspice, whose β is C_X/(C_X + C_FB) times the carry-back of 1.35e-4 and whose 5 fF between X and FB is the charge it takes.
+
+β of the DAC at commit 82c5203 (``signoff sim signoff/lpscdac.toml share --samples 0``):
+
+=========  ================  ================  ================  ================
+Corner     FBP after 0s      FBN after 1s      FBP after 1s      FBN after 0s
+           (FB 0.24 V)       (FB 0.24 V)       (FB 0.79 V)       (FB 0.79 V)
+=========  ================  ================  ================  ================
+tt         0.090819          0.090814          0.090650          0.090645
+ss_cold    0.091193          0.091188          0.090682          0.090677
+ss_hot     0.090863          0.090858          0.090719          0.090714
+ff_cold    0.090762          0.090757          0.090599          0.090594
+ff_hot     0.090929          0.090924          0.090856          0.090851
+sf_cold    0.091247          0.091242          0.090655          0.090650
+sf_hot     0.090865          0.090860          0.090676          0.090671
+fs_cold    0.090733          0.090728          0.090630          0.090625
+fs_hot     0.091084          0.091078          0.091025          0.091020
+=========  ================  ================  ================  ================
+
+β spans 0.090594 to 0.091247, whose middle lies 0.013 % above 1/11, and the halves differ by 0.0053 % to 0.0067 % at the same level. By hand β is 0.091099 for FBP and 0.091096 for FBN (C_X 1094.4 fF, C_FB 10919.0 and 10919.5 fF).
+
+The β budget at tt, from the netlist and the same run:
+
+==================================  =========================  ===========================================
+Part                                Value                      Moves β
+==================================  =========================  ===========================================
+Cs, one MIM unit                    999.9 fF on X
+wiring of X                         94.5 fF                    +8.6 %, fixed
+C_lp,fb, ten MIM units              9999.4 fF on FB
+balancing MIM                       287.0 fF                   −2.4 %, fixed
+wiring of FB                        632.6 fF                   −5.3 %, fixed
+devices on X (S1, S2)               about 4.6 fF               +0.38 %, the rest of the sum
+S2's midpoint and channel           93 fF (FB low), 117 fF     −0.77 %, −0.97 %; 35 to 117 fF over the
+at the rising edge                  (FB high)                  corners, least at the cold corners
+carry-back over the sharing         1.1 ns of 1.32 us          +0.08 %
+==================================  =========================  ===========================================
+
+The midpoint and the channel are read at the edge after the changed bit, where X is alike in both copies, as the share of the FB difference that the edge does not keep beyond 1 − β: C_tot (1 − β − kept). The falling edge gives 0.25 % (FB low) and 0.51 % (FB high) of C_FB back, so the net take of a period is 61 to 66 fF at tt and 34 to 67 fF over the corners (s2_take_ff). At −40 °C and FB at 0.24 V the boosted lvt pfet of S2 barely forms its channel, so the take falls to 35 fF and β rises by 0.55 %, the widest part of the spread. The devices on X are what is left of β against the hand figure after the midpoint and the carry-back, and it is the same at both levels within 0.1 fF. The Moves column gives β with each part against β without it.
 
 Simulation cost
 ---------------
