@@ -98,8 +98,10 @@ steps: all
 steps-doc:
 	python3 bench/steps.py table --folder $(STEPS_FOLDER) $(S2_BENCHES) > doc/steps_s2.rst.tmp || (rm -f doc/steps_s2.rst.tmp; exit 1)
 	python3 bench/steps.py table --folder $(STEPS_FOLDER) $(DAC_BENCHES) > doc/steps_dac.rst.tmp || (rm -f doc/steps_*.rst.tmp; exit 1)
+	python3 bench/steps.py table --folder $(STEPS_FOLDER) share > doc/steps_share.rst.tmp || (rm -f doc/steps_*.rst.tmp; exit 1)
 	mv doc/steps_s2.rst.tmp doc/steps_s2.rst
 	mv doc/steps_dac.rst.tmp doc/steps_dac.rst
+	mv doc/steps_share.rst.tmp doc/steps_share.rst
 
 # the smoke bench of the extracted DAC at tt, twelve periods at 0.05, 0.2,
 # 0.5, 1 and 2 ns; about 20 CPU-minutes

@@ -159,12 +159,12 @@ The first layout of the DAC showed the benches of rows 1 to 5 far over the CI bu
      - S2's midpoint is reset to VREFN in phase 1, so FB loses part of its charge at each phase 2 edge, and γ taken as r/(1 − β) reads τ several per cent low.
      - rows 1 and 2 fail at the hot corners, a fault not caught
      - γ is the decay of FB between two sharing edges (eq. 3.3 of section 3.2 of Efficient Sigma-Delta modulators for ultra-deep sub-micron CMOS), measured on the FB difference of two copies. r, r/γ and 1 − β are printed beside it, and the share bench measures the net charge that S2 takes from FB.
-     - bench/lpscdac_tau.sch takes γ so, with the phase 2 and phase 1 decays of the difference fitted on their own samples to carry them to the edges (doc/lpscdac.rst). tests/bench.test holds it to the hand calculation of an ideal DAC, where swapping the two decays would read τ 1 % off. Later: r, r/γ and 1 − β in the trim bench at nine corners, and the net charge in the share bench (order of work 6 and 8).
+     - bench/lpscdac_tau.sch takes γ so, with the phase 2 and phase 1 decays of the difference fitted on their own samples to carry them to the edges (doc/lpscdac.rst). tests/bench.test holds it to the hand calculation of an ideal DAC, where swapping the two decays would read τ 1 % off. bench/share.py prints the net charge that S2 takes from FB over a period as a capacitance on FB (s2_take_ff, 34 to 67 fF over the nine corners), with the shares of the FB difference that the rising edge keeps and the falling edge gives back, tested on written waveforms with a known loss and on an ideal stand-in whose 5 fF between X and FB it reads (tests/share.test). Later: r, r/γ and 1 − β in the trim bench at nine corners (order of work 8).
    * - 18
      - Row 4's 30 samples would run the whole share bench each, and two copies in one deck get independent mismatch draws.
      - breaks CI time, wrong row 4
      - In a mismatch sample the share bench runs one one-bit pair as two runs in one ngspice process separated by reset.
-     - Later: the share bench's mismatch mode (order of work 7). The cost table of doc/lpscdac.rst projects its cost from the measured CPU time of a period.
+     - bench/share.py runs bench/share_mc.sch in a run with a seed: one copy of the DAC in four runs in one process, two one-bit pairs, as the halves meet the same operating point only after runs of 0s and of 1s (doc/lpscdac.rst). Row beta_mismatch runs its 30 samples in ``signoff run``. Later: a test that two copies in one sample differ, the hand estimate and make mc (order of work 7).
    * - 19
      - The budget left out the reading of the models, the faulted rebuilds and extractions, and the trim fault re-running every code at nine corners.
      - breaks CI time

@@ -158,7 +158,7 @@ D high samples VREFP in the positive half and VREFN in the negative half, so tha
 Settling of row 5
 -----------------
 
-Besides the fitted error of the plan, the share bench prints ``|V_X − V_FB|`` at 10 % of Ts after the PHI2 edge as a share of its value just before the edge. Charge sharing that has not finished shows there directly, where a fit of the settled part can take a slow tail for the settled value.
+Besides the fitted error of the plan, the share bench will print ``|V_X − V_FB|`` at 10 % of Ts after the PHI2 edge as a share of its value just before the edge. Charge sharing that has not finished shows there directly, where a fit of the settled part can take a slow tail for the settled value.
 
 Bodies of S2
 ------------

@@ -7,7 +7,7 @@ On a fresh machine two commands do everything:
     make            # every layout (.mag and GDS), xschem view, LVS netlist and bench deck
     make check      # the project's own tests and layout check, then signoff run on what make built
 
-`make test` runs the tests alone (it builds the bench decks first, as the benches are tested on stand-in cells). Its last line is `N passed, N failed`, and it exits non-zero on any failure. `make check-layout` runs the layout check on every built cell, and `make check` runs it between the tests and signoff. `make steps BENCH=tgate` finds the largest maximum step of a bench whose figures stay within their tolerances of the same bench at 0.05 ns at every corner (about 75 CPU-minutes for tgate, three runs at a time), `python3 bench/steps.py tolerances tgate` lists those tolerances, and `make steps-doc` writes doc/steps_s2.rst and doc/steps_dac.rst from the studies in build/steps. `make cost` runs the same study on the DAC's smoke bench at tt only, twelve periods at 0.05, 0.2, 0.5, 1 and 2 ns, which gives the CPU time of a clock period of the extracted DAC (about 20 CPU-minutes), `make doc` rewrites the generated tables of doc/tgate_ratio.rst from the last signoff run, `make review` runs the decks of the second review of the plan, and `make study` runs the schematic study of the structures for S2 at the nine corners (about 24 CPU-minutes; `make -j4 study` shares them out). `.ci/run` installs what is missing, builds from a clean tree, prints `signoff/pending` and runs `make check`. Each stage, in .ci/run and in `make check`, ends with a line of its wall time and of the CPU time of its processes and their children (.ci/stage).
+`make test` runs the tests alone (it builds the bench decks first, as the benches are tested on stand-in cells). Its last line is `N passed, N failed`, and it exits non-zero on any failure. `make check-layout` runs the layout check on every built cell, and `make check` runs it between the tests and signoff. `make steps BENCH=tgate` finds the largest maximum step of a bench whose figures stay within their tolerances of the same bench at 0.05 ns at every corner (about 75 CPU-minutes for tgate, three runs at a time), `python3 bench/steps.py tolerances tgate` lists those tolerances, and `make steps-doc` writes doc/steps_s2.rst, doc/steps_dac.rst and doc/steps_share.rst from the studies in build/steps. `make cost` runs the same study on the DAC's smoke bench at tt only, twelve periods at 0.05, 0.2, 0.5, 1 and 2 ns, which gives the CPU time of a clock period of the extracted DAC (about 20 CPU-minutes), `make doc` rewrites the generated tables of doc/tgate_ratio.rst from the last signoff run, `make review` runs the decks of the second review of the plan, and `make study` runs the schematic study of the structures for S2 at the nine corners (about 24 CPU-minutes; `make -j4 study` shares them out). `.ci/run` installs what is missing, builds from a clean tree, prints `signoff/pending` and runs `make check`. Each stage, in .ci/run and in `make check`, ends with a line of its wall time and of the CPU time of its processes and their children (.ci/stage).
 
 ## Tools
 
@@ -16,7 +16,7 @@ On a fresh machine two commands do everything:
 | Magic 8.3 with the kit's startup file | draws the cells through the kit's device generators |
 | xschem with the kit's xschemrc | netlists the cell schematics (the schematics for LVS) and the benches |
 | ngspice, netgen, KLayout | simulation, LVS and DRC, run by signoff |
-| python3 | the post scripts of the benches (bench/oxide.py, bench/gate_level.py, bench/junction.py, bench/resistance.py, bench/span.py), the step study (bench/steps.py with bench/timed.py) and the table generator |
+| python3 | the post scripts of the benches (bench/oxide.py, bench/gate_level.py, bench/junction.py, bench/resistance.py, bench/span.py), the charge-sharing bench (bench/share.py, which signoff runs as a command), the step study (bench/steps.py with bench/timed.py) and the table generator |
 | `$PYTHON_EXE` with the klayout module | the layout check, check/layout.py (`make check-layout`) |
 | `signoff` | the project's sign-off command |
 
