@@ -371,6 +371,7 @@ def judge(config, bench, keys, runs, steps, pending=()):
                 limit = min(tolerance(row, value)[0] for row in chosen) if chosen else None
                 entry = {'key': key, 'figure': figure, 'index': index, 'count': len(values),
                          'reference': text, 'tolerance': limit, 'rows': [row['name'] for row in chosen], 'steps': {},
+                         'binding': any(not row.get('stretch') for row in chosen),
                          'coarse': limit is not None and resolution(value, text) > limit / 10}
                 for step in steps:
                     printed = at_step[step].get(figure, [])
@@ -392,10 +393,12 @@ def judge(config, bench, keys, runs, steps, pending=()):
     return results
 
 
+# a stretch row gates nothing, so its figures are shown but do not set the step
 def verdicts(results, steps):
     holds = {}
     for step in steps:
-        holds[step] = all(entry['steps'][step]['ok'] for entry in results if entry['tolerance'] is not None)
+        holds[step] = all(entry['steps'][step]['ok'] for entry in results
+                          if entry['tolerance'] is not None and entry.get('binding', True))
     chosen = REFERENCE
     for step in steps:
         if not holds[step]:
@@ -404,10 +407,10 @@ def verdicts(results, steps):
     return holds, chosen
 
 
-def worst(results, step):
+def worst(results, step, binding=None):
     found = {}
     for entry in results:
-        if entry['tolerance'] is None:
+        if entry['tolerance'] is None or binding is not None and entry.get('binding', True) != binding:
             continue
         result = entry['steps'][step]
         share = math.inf if result['change'] is None else (
@@ -419,6 +422,12 @@ def worst(results, step):
 
 
 # report
+
+def moves(results, step, binding):
+    failing = [(figure, found) for figure, found in worst(results, step, binding).items() if found['share'] > 1]
+    return '; '.join(f'{figure} at {found["key"]} ' + (found['why'] if found['change'] is None else
+                     f'changes by {found["change"]:+.3g} against {found["tolerance"]:.3g}') for figure, found in failing)
+
 
 def number(value, digits=3):
     return '-' if value is None else f'{value:+.{digits}g}'
@@ -466,10 +475,11 @@ def report(summary):
             if not summary['holds'][steps[0]] or steps.index(step) > steps.index(summary['chosen']):
                 lines.append(f'{step} holds, but a shorter step does not, so it is not taken')
             continue
-        failing = [(figure, found) for figure, found in worst(summary['results'], step).items() if found['share'] > 1]
-        words = [f'{figure} at {found["key"]} ' + (found['why'] if found['change'] is None else
-                 f'changes by {found["change"]:+.3g} against {found["tolerance"]:.3g}') for figure, found in failing]
-        lines.append(f'{step} does not hold: ' + '; '.join(words))
+        lines.append(f'{step} does not hold: ' + moves(summary['results'], step, True))
+    for step in steps:
+        if moves(summary['results'], step, False):
+            lines.append(f'{step} moves a figure of a stretch row past its tolerance, which sets no step: '
+                         + moves(summary['results'], step, False))
     lines.append('')
 
     lines.append('CPU seconds of each run, ngspice with one thread; set-up is the deck with a single step of 1 ps, '
@@ -595,6 +605,11 @@ def table(arguments):
             continue
         path = os.path.join(arguments.folder, bench, 'steps.json')
         summary = json.loads(read(path, 'study'))
+        # the step by the rule as it stands, for a study written before it changed
+        stretch = {row['name'] for row in summary['config'].get('spec', []) if row.get('stretch')}
+        for entry in summary['results']:
+            entry.setdefault('binding', any(name not in stretch for name in entry['rows']))
+        summary['holds'], summary['chosen'] = verdicts(summary['results'], summary['steps'])
         if summary['bench'] != bench:
             raise Failure(f'{path} is a study of {summary["bench"]}, not {bench}')
         summaries.append(summary)
@@ -618,7 +633,7 @@ def table(arguments):
         larger = [step for step in steps if chosen == REFERENCE or steps.index(step) > steps.index(chosen)]
         following = '-'
         if larger:
-            failing = sorted(worst(summary['results'], larger[0]).items(), key=lambda item: -item[1]['share'])
+            failing = sorted(worst(summary['results'], larger[0], True).items(), key=lambda item: -item[1]['share'])
             following = nanoseconds_text(larger[0]) + (' holds' if summary['holds'][larger[0]] else f' fails on {failing[0][0]}')
         rows.append([summary['bench'], nanoseconds_text(chosen), len(keys), f'{total[REFERENCE] / len(keys):.1f}',
                      f'{total[chosen] / len(keys):.1f}', f'{total[REFERENCE]:.0f}', f'{total[chosen]:.0f}',
@@ -633,10 +648,12 @@ def table(arguments):
     for summary in summaries:
         step = summary['chosen'] if summary['chosen'] != REFERENCE else summary['steps'][0]
         units = {figure: chosen[0].get('unit', '-') for figure, chosen in judging(summary['config'], summary['bench']).items()}
+        binding = worst(summary['results'], step, True)
         for figure, found in worst(summary['results'], step).items():
             change = found['why'] if found['change'] is None else f'{found["change"]:+.3g}'
             share = '-' if math.isinf(found['share']) else f'{100 * found["share"]:.0f} %'
-            rows.append([summary['bench'], figure, units[figure], f'{found["tolerance"]:.3g}', nanoseconds_text(step),
+            name = figure if figure in binding else f'{figure} (stretch)'
+            rows.append([summary['bench'], name, units[figure], f'{found["tolerance"]:.3g}', nanoseconds_text(step),
                          change, share, found['key']])
     lines += rest(header, rows)
     sys.stdout.write('\n'.join(lines) + '\n')

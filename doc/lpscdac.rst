@@ -233,13 +233,13 @@ For each half β is read as charge conservation over the sharing edge gives it, 
 
     β = (ΔV_FB,after − ΔV_FB,before) / (ΔV_X − ΔV_FB,before)
 
-ΔV_FB,before is the charge that D's edge in the period before coupled into FB, 150 to 250 uV. The fit carries the decay through R back over the sharing itself, so β reads high by the time constant of the sharing over that of the decay, about 0.08 % at tt, where S2's 1.1 kohm and Cs in series with C_FB share in 1.1 ns against a decay of 1.32 us. That is the β that H_lp(z) sees for the rest of the period. Without the carry-back β reads about 4.5 % low.
+ΔV_FB,before is the charge that D's edge in the period before coupled into FB, 150 to 250 uV. The fit carries the decay through R back over the sharing itself, so β reads high by the time constant of the sharing over that of the decay, about 0.08 % at tt, where S2's 1.1 kohm and Cs in series with C_FB share in 1.1 ns against a decay of 1.32 us. That is the β that H_lp(z) sees for the rest of the period. Without the carry-back, FB read at the end of phase 2 gives β 4.3 % low (a probe of the bench at commit 16d62c5, not kept).
 
 The halves are compared where they meet the same operating point: FB low and X stepping up for FBP after a run of 0s and for FBN after a run of 1s, FB high and X stepping down for the others. ``beta_mismatch_pct`` is 100 (β_P − β_N) / mean at each of the two levels. Compared within one run, the halves would differ by the dependence of β on the level of FB, which is the same in both halves and up to 0.65 % at sf_cold.
 
 The next period measures the loss of finding 17 of the third review. Both copies share the same bit there, so FB alone holds the difference. The rising edge keeps a share of it (fitted before and after the edge), the falling edge gives some back (read 4 ns into phase 1 and carried back with the decay of phase 1), and ``s2_take_ff`` is the capacitance on FB that the net loss of a whole period amounts to, (1 − kept / (1 − β)) C_FB. The bench also prints the settling of X, the distance of X from its reference 0.5 ns before PHI1 falls, and τ at code 9 by eq. 3.3 of section 3.2 of Efficient Sigma-Delta modulators for ultra-deep sub-micron CMOS.
 
-``beta_hand_error_pct`` holds β against C_X/(C_X + C_FB), summed from the extracted netlist of the run. C_X and C_FB take every capacitor of the extraction on a piece of the net (NET and NET__*), with each MIM unit at 2 fF/um² over (w + 0.15 um)(l + 0.15 um), read from the kit's model in the run's header. Capacitors between X and FB are left out, as S2 joins them, and so is the capacitance of the devices. The window of ±1.5 % holds the device capacitance on X, S2's midpoint and channel, and the carry-back, up to −0.55 % at ff_cold, and a β without its carry-back (−4.5 %) or read after the edge (several hundred per cent) falls outside.
+``beta_hand_error_pct`` holds β against C_X/(C_X + C_FB), summed from the extracted netlist of the run. C_X and C_FB take every capacitor of the extraction on a piece of the net (NET and NET__*), with each MIM unit at 2 fF/um² over (w + 0.15 um)(l + 0.15 um), read from the kit's model in the run's header. Capacitors between X and FB are left out, as S2 joins them, and so is the capacitance of the devices. The window of ±1.5 % holds the device capacitance on X, S2's midpoint and channel, and the carry-back, up to −0.55 % at ff_cold, and a β without its carry-back (−4.3 %) or with X read after the edge (near 1, +1000 %) falls outside.
 
 In a mismatch sample (a run with a seed) the bench runs bench/share_mc.sch instead, one copy of the DAC in four runs in one process, the bit of period 1 kept and flipped after a run of 0s and after a run of 1s, 2.05 periods each. A run keeps its mismatch across reset, and a second copy in the deck would get mismatch of its own (finding 18). It prints β of FBP after a run of 0s and of FBN after a run of 1s and their ``beta_mismatch_pct`` at the low level. The first line of the bench's output says which mode it ran.
 
@@ -317,19 +317,25 @@ The redrawn string is from the study above (``python3 bench/steps.py study lpscd
 
 signoff reads only the kit's model files that a corner needs, in 0.3 to 0.4 CPU seconds a process, and the set-up of a deck of the DAC (netlist, models and operating point) takes 1.1 s with one copy and 3.7 s with two. The 8 to 10 CPU seconds of the plan are the reading of the kit's whole library file, which only the tests' stand-in runs do.
 
-The benches of rows 1 to 5 are not built yet. Their cost is projected from the cost of a period at the step that a bench of their kind needs, 3.22 s at 0.5 ns for the fitted figures of the trim, share and mismatch benches, and from the set-up.
+The share bench was studied at all nine corners (``python3 bench/steps.py study share 1n 2n 5n --folder build/steps/share --jobs 8`` at commit a64c04e):
+
+.. include:: steps_share.rst
+
+Every binding figure of the corner run holds at 5 ns, where a corner costs 28.6 CPU seconds, 3.05 periods of two copies in two runs. Only the stretch row x_settling moves further, by up to 65 uV at sf_cold against its 1.2 uV, as the last microvolts of X's approach to VREFP at −40 °C are not resolved at the longer steps. The mismatch sample is not part of that study, which runs no samples. Run by hand at tt with seed 7, its beta_mismatch_pct read 0.0441 % at 0.05 ns, 0.0451 % at 2 ns and 0.0049 % at 5 ns, and β of FBP moved by 7e-7 at 2 ns and 3.6e-5 at 5 ns. Its two pairs are separate runs, whose time steps differ after the changed bit, so the mismatch deck keeps 2 ns. A sample then takes about 15 CPU seconds (``signoff sim signoff/lpscdac.toml share --corner tt`` at commit 82c5203: 506 CPU seconds for the 30 samples, one corner run and the extraction).
+
+The trim bench of rows 1 and 2 is not built yet. Its cost is projected from the cost of a period at the step that a bench of its kind needs, 3.22 s at 0.5 ns for the fitted figures, and from the set-up.
 
 ==============================================  =============================================  ==========  ===========
-Part of signoff                                 Runs                                           Projected   Budget
+Part of signoff                                 Runs                                           CPU-min     Budget
 ==============================================  =============================================  ==========  ===========
-share: rows 3, 4 (offset), 5, iref              9 corners, 24 periods each                     11.9        12
-mismatch: row 4                                 30 samples, 6 periods each                     10.4        12.5
-trim: rows 1 and 2                              9 corners, 4 codes of 2 copies, 2.6 periods    10.6        12
-trim at the scaled corners (finding 22)         8 corners, as above                            9.4
-fault cs_grown                                  share at 9 corners and a faulted rebuild       13.4        12
-fault trim_segment_short                        trim at 9 corners and a faulted rebuild        12.1        12
+share: rows 3, 4 (offset)                       9 corners, 2 runs of 3.05 periods, 2 copies    4.3         12
+mismatch: row 4                                 30 samples, 4 runs of 2.05 periods, 1 copy     7.5         12.5
+fault cs_grown                                  share at 9 corners and a faulted rebuild       5.8         12
+trim: rows 1 and 2, projected                   9 corners, 4 codes of 2 copies, 2.6 periods    10.6        12
+trim at the scaled corners, projected           8 corners, as above                            9.4
+fault trim_segment_short, projected             trim at 9 corners and a faulted rebuild        12.1        12
 ==============================================  =============================================  ==========  ===========
 
-The share bench is counted as two one-bit pairs of two copies for β after runs of 0s and of 1s, three periods each, the four worst steps of row 5 from .ic in two periods each, and four periods of the worst pattern for iref. A mismatch sample is one one-bit pair, two runs of three periods in one process. A faulted rebuild and its extraction are counted at 1.5 CPU-minutes.
+The settling of row 5 and the reference current (stretch row iref) will add their own runs to the share bench. A faulted rebuild and its extraction are counted at 1.5 CPU-minutes.
 
 As it stands, ``signoff run signoff/lpscdac.toml`` with its three faults took 21.4 CPU-minutes (1282 s, 310 s wall on 8 cores) in ``.ci/run`` on a clean clone of commit 8349b4a, and the whole of .ci/run 28.1 CPU-minutes (install 1 s, build 17 s, tests 381 s, layout check 5 s). By the studies above, tgate, tgate_off and tgate_stress take 10.9 CPU-minutes over their nine corners and the smoke, power-up and time constant benches 1.7, and the fault tg_pfet_third runs tgate again at nine corners. With the parts above, signoff comes to about 89 CPU-minutes against the 90 it may take, and the trim runs at the scaled corners, 9.4 of them, are not in the plan's budget. The levers left are a longer step for the fitted figures where a study allows it, fewer periods in the one-bit pairs, and the benches of this issue that the trim bench will supersede (lpscdac_tau and its margins, 0.8 CPU-minutes).

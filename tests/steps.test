@@ -57,7 +57,7 @@ test steps-lone-limits "tolerances of a lone limit of 0 and of 2, against hand v
     set lead [regexp -all -line {^\S+ +5 +(\S+) +5\.0049 \+0\.0049 pass +5\.0051 \+0\.0051 FAIL} $output]
     regexp -line {^tt +5 +(\S+) } $output -> tolerance
     list $status [chosen $output] $lead [expr {abs($tolerance - 0.001 * 5) < 1e-12}] \
-        [regexp -line {^0\.5n does not hold: level at tt changes by \+0\.0021 against 0\.002$} $output]
+        [regexp -line {^0\.5n moves a figure of a stretch row past its tolerance, which sets no step: level at tt changes by \+0\.0021 against 0\.002$} $output]
 } -result {0 0.1n 3 1 1}
 
 test steps-vanish "a figure that a step no longer prints fails that step" -body {
@@ -152,3 +152,10 @@ test steps-pending "rows on the pending list or stretch whose figures are not pr
     lassign [study waiting 0.1n] status output
     list $status [chosen $output] [regexp -line {^not judged, pending or stretch and not printed: waiting_later, waiting_stretch$} $output]
 } -result {0 0.1n 1}
+
+test steps-stretch "a stretch row shows its change and sets no step" -body {
+    lassign [study stretchy 0.1n 0.2n] status output
+    list $status [chosen $output] [regexp -line \
+        {^0\.2n moves a figure of a stretch row past its tolerance, which sets no step: spread at tt changes by \+0\.02 against 0\.01$} \
+        $output]
+} -result {0 0.2n 1}

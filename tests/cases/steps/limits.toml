@@ -136,3 +136,17 @@ name = "waiting_stretch"
 figure = "waiting.extra"
 min = 0
 stretch = true
+
+[[spec]]
+name = "stretchy_gain"
+figure = "stretchy.gain"
+min = 0
+max = 10
+
+# a tolerance of 0.01, which 0.2n exceeds
+[[spec]]
+name = "stretchy_spread"
+figure = "stretchy.spread"
+min = 0
+max = 10
+stretch = true

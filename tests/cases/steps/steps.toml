@@ -69,3 +69,7 @@ deck = "tests/cases/steps/near.spice"
 name = "nodeck"
 command = "python3 tests/cases/steps/command.py"
 cell = "steps_cell"
+
+[[bench]]
+name = "stretchy"
+deck = "tests/cases/steps/stretchy.spice"
