@@ -62,6 +62,17 @@ def read_text(path, origin):
         raise Failure(f'{origin}: cannot read {path}: {error.strerror}')
 
 
+# a deck's lines with continuations joined, blank lines and comments left out
+def logical(text):
+    lines = []
+    for line in text.split('\n'):
+        if line.startswith('+') and lines:
+            lines[-1] += ' ' + line[1:]
+        elif line.strip() and not line.lstrip().startswith('*'):
+            lines.append(line.strip())
+    return lines
+
+
 def logical_lines(path, lines, first):
     joined = []
     for number, line in enumerate(lines[first:], first + 1):

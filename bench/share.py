@@ -6,7 +6,7 @@ import re
 import subprocess
 import sys
 
-from oxide import Failure, read, read_raw
+from oxide import NUMBER as NUMBER_REGEX, Failure, logical, read, read_raw
 
 HALVES = ('p', 'n')
 RUNS = ('0s', '1s')
@@ -24,7 +24,7 @@ ERROR = re.compile(r'^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
                    r'interrupted due to error|Timestep too small|no such command|'
                    r'^Undefined parameter|Unable to open input file', re.MULTILINE)
 MIM = 'sky130_fd_pr__cap_mim_m3_1'
-NUMBER = r'[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?'
+NUMBER = NUMBER_REGEX.pattern
 
 
 # waveforms
@@ -208,20 +208,10 @@ def spice_number(text):
     return float(found[1]) * SCALE.get(found[2], 1)
 
 
-def netlist_lines(path):
-    lines = []
-    for line in read(path, 'netlist').split('\n'):
-        if line.startswith('+') and lines:
-            lines[-1] += ' ' + line[1:]
-        elif line.strip() and not line.lstrip().startswith('*'):
-            lines.append(line.strip())
-    return lines
-
-
 def capacitance(path, cell, area, grow):
     inside = False
     found = []
-    for line in netlist_lines(path):
+    for line in logical(read(path, 'netlist')):
         words = line.split()
         keyword = words[0].lower()
         if keyword == '.subckt':

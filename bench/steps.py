@@ -11,7 +11,7 @@ import tomllib
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-from oxide import Failure, read  # noqa: E402
+from oxide import NUMBER as NUMBER_REGEX, Failure, logical, read  # noqa: E402
 
 REFERENCE = '0.05n'
 SHARE = 1e-3
@@ -25,7 +25,7 @@ FIXED = {'beta_mismatch': 0.01, 'beta_offset': 0.01, 'settling': 0.01, 'trim_ran
 
 STEP = re.compile(r'^(\d+\.?\d*|\.\d+)(?:[eE]([-+]?\d+))?([fpnu]?)s?$', re.IGNORECASE)
 NANOSECONDS = {'f': 1e-6, 'p': 1e-3, 'n': 1.0, 'u': 1e3, '': 1e9}
-NUMBER = r'[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?'
+NUMBER = NUMBER_REGEX.pattern
 # the lines "name = number" that signoff takes for figures, and its failed measures
 VALUE = re.compile(r'\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S*)(.*)')
 FAILED = re.compile(r'\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)', re.IGNORECASE)
@@ -159,16 +159,6 @@ def applies(row, corner):
 
 
 # the deck
-
-def logical(text):
-    lines = []
-    for line in text.split('\n'):
-        if line.startswith('+') and lines:
-            lines[-1] += ' ' + line[1:]
-        elif line.strip() and not line.lstrip().startswith('*'):
-            lines.append(line.strip())
-    return lines
-
 
 def check_deck(entry, bench):
     if 'command' in entry:

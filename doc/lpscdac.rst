@@ -227,7 +227,7 @@ On the DAC the jump of FBN is 10.5 % larger than its hand figure, where the deca
 The charge-sharing bench
 ------------------------
 
-bench/share.py measures β of each half on the extracted DAC, as ``signoff run`` calls it with the corner's models (a command bench, as its mismatch sample needs a deck of its own). At a corner it runs the deck of bench/share.sch, two copies of the DAC, xdac and xref, that differ only in the bit of period 1. The copies start from the hand steady state of a run of equal bits set with .ic on FB, and the runs of 0s and of 1s follow in one ngspice process with alterparam and reset, 3.05 periods each. The first PHI2 edge after the operating point is not a steady-state edge (β read there is 0.2 % low), so the copies differ from the second edge on. D changes 5 ns before PHI2 falls, where the charge that the selector's swing couples into X and FB stays clear of the fitted window.
+bench/share.py measures β of each half on the extracted DAC, as ``signoff run`` calls it with the corner's models (a command bench, as its mismatch sample needs a deck of its own). At a corner it runs the deck of bench/share.sch, two copies of the DAC, xdac and xref, that differ only in the bit of period 1. The copies start from the hand steady state of a run of equal bits set with .ic on FB, and the runs of 0s and of 1s follow in one ngspice process with alterparam and reset, 3.05 periods each. The first PHI2 edge after the operating point is not a steady-state edge (β read there is 0.2 % low), so the copies differ from the second edge on. D changes 5 ns before the end of the period, late in phase 2, where the charge that the selector's swing couples into X and FB stays clear of the fitted window. The corner runs take a maximum step of 5 ns and a mismatch sample 2 ns (see Simulation cost).
 
 For each half β is read as charge conservation over the sharing edge gives it, with ΔV_X the difference of X between the copies 0.5 ns before the 50 % point of the edge, ΔV_FB,before the difference of FB at the same time, and ΔV_FB,after the difference of FB from 0.2 Ts after the edge to 1 ns before D changes, fitted with one exponential and carried back to the edge:
 
@@ -321,7 +321,7 @@ The share bench was studied at all nine corners (``python3 bench/steps.py study 
 
 .. include:: steps_share.rst
 
-Every binding figure of the corner run holds at 5 ns, where a corner costs 28.6 CPU seconds, 3.05 periods of two copies in two runs. Only the stretch row x_settling moves further, by up to 65 uV at sf_cold against its 1.2 uV, as the last microvolts of X's approach to VREFP at −40 °C are not resolved at the longer steps. The mismatch sample is not part of that study, which runs no samples. Run by hand at tt with seed 7, its beta_mismatch_pct read 0.0441 % at 0.05 ns, 0.0451 % at 2 ns and 0.0049 % at 5 ns, and β of FBP moved by 7e-7 at 2 ns and 3.6e-5 at 5 ns. Its two pairs are separate runs, whose time steps differ after the changed bit, so the mismatch deck keeps 2 ns. A sample then takes about 15 CPU seconds (``signoff sim signoff/lpscdac.toml share --corner tt`` at commit 82c5203: 506 CPU seconds for the 30 samples, one corner run and the extraction).
+Every binding figure of the corner run holds at 5 ns, where a corner costs 28.6 CPU seconds, 3.05 periods of two copies in two runs. Only the stretch row x_settling moves further, by up to 65 uV at sf_cold against its 1.2 uV, as the last microvolts of X's approach to VREFP at −40 °C are not resolved at the longer steps. The mismatch sample is not part of that study, which runs no samples. bench/share.py, run outside signoff on the extracted DAC of commit 82c5203 with the mismatch models of tt and seed 7 (runs not kept), read beta_mismatch_pct 0.0441 % at 0.05 ns, 0.0451 % at 2 ns and 0.0049 % at 5 ns, and β of FBP moved by 7e-7 at 2 ns and 3.6e-5 at 5 ns. Its two pairs are separate runs, whose time steps differ after the changed bit, so the mismatch deck keeps 2 ns. A sample then takes about 15 CPU seconds (``signoff sim signoff/lpscdac.toml share --corner tt`` at commit 82c5203: 506 CPU seconds for the 30 samples, one corner run and the extraction).
 
 The trim bench of rows 1 and 2 is not built yet. Its cost is projected from the cost of a period at the step that a bench of its kind needs, 3.22 s at 0.5 ns for the fitted figures, and from the set-up.
 
