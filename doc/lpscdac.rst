@@ -150,6 +150,8 @@ margin at −40 °C, at 125 °C     4.54 %, 2.02 %                   2.02 %, 4.5
 
 The hand values leave out the contacts and the li1 of the heads, about 45 ohm a segment on the first layout, and the DC run reads 0.3 % above them at every code. A segment left out of the string would read at least 2.5 % off at every code where it is in the string, which row string_hand catches. The steps are held within 10 % of R_u by the row trim_step, and the largest error is the step from code 3 to code 4, where the on-resistance of three switches is swapped for that of one. C and ε of the redrawn DAC are those of the first layout within 0.2 % and 0.02 percentage points, so the span keeps its 2 % at both ends.
 
+The mirrored cap array, the balancing MIM of 0.287 pF and the wider selector and S1 took 58 fF from FBP and 16 fF from FBN. In ``.ci/run`` at commit abd15dd the time constant bench read τ at code 9 1.2592 us on FBP and 1.2958 us on FBN, and the margins at −40 °C and 125 °C 6.40 % and 0.23 % on FBP, 3.49 % and 3.05 % on FBN. Both the phase 2 samples of that bench and the period over which it takes γ include the edge where D returns to 0, and the selector's swing couples about 110 uV into FB there, 0.1 % of the difference of the copies. τ read across that edge is about 1.1 % low (1.2658 against 1.2800 us on FBP at tt, from the share bench's waveforms of the same run with the step taken out). The trim bench of rows 1 and 2 is to take γ clear of D's edges and re-centre the span on what it measures.
+
 Sense of the data
 -----------------
 
@@ -338,4 +340,4 @@ fault trim_segment_short, projected             trim at 9 corners and a faulted 
 
 The settling of row 5 and the reference current (stretch row iref) will add their own runs to the share bench. A faulted rebuild and its extraction are counted at 1.5 CPU-minutes.
 
-As it stands, ``signoff run signoff/lpscdac.toml`` with its three faults took 21.4 CPU-minutes (1282 s, 310 s wall on 8 cores) in ``.ci/run`` on a clean clone of commit 8349b4a, and the whole of .ci/run 28.1 CPU-minutes (install 1 s, build 17 s, tests 381 s, layout check 5 s). By the studies above, tgate, tgate_off and tgate_stress take 10.9 CPU-minutes over their nine corners and the smoke, power-up and time constant benches 1.7, and the fault tg_pfet_third runs tgate again at nine corners. With the parts above, signoff comes to about 89 CPU-minutes against the 90 it may take, and the trim runs at the scaled corners, 9.4 of them, are not in the plan's budget. The levers left are a longer step for the fitted figures where a study allows it, fewer periods in the one-bit pairs, and the benches of this issue that the trim bench will supersede (lpscdac_tau and its margins, 0.8 CPU-minutes).
+As it stands, ``signoff run signoff/lpscdac.toml`` with its four faults took 39.9 CPU-minutes (2392 s, 461 s wall on 8 cores) in ``.ci/run`` on a clean clone of commit abd15dd, and the whole of .ci/run 47.6 CPU-minutes (install 1 s, build 21 s, tests 376 s wall and 435 CPU seconds, layout check 5 s). The share bench, its 30 mismatch samples and the fault cs_grown are about 17.6 CPU-minutes of it. With the trim bench, its scaled corners and the fault trim_segment_short as projected above, 32.1 CPU-minutes, signoff would come to about 72 CPU-minutes against the 90 it may take, before the runs that row 5 and the reference current add to the share bench.
