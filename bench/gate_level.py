@@ -5,7 +5,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from oxide import Failure, expand, lookup, parse, tokens  # noqa: E402
+from oxide import Failure, expand, lookup, number, parse, tokens, values  # noqa: E402
 
 # the kit's nominal MIM, thin oxide and p+ junction in the n-well
 MIM_AREA_F = 2e-15
@@ -17,29 +17,6 @@ SIDEWALL_F = 0.09889e-15
 
 MIM = re.compile(r'sky130_fd_pr__cap_mim_m3_[12]$', re.IGNORECASE)
 MOS = re.compile(r'sky130_fd_pr__[np]fet', re.IGNORECASE)
-SCALE = {'f': 1e-15, 'p': 1e-12, 'n': 1e-9, 'u': 1e-6, 'm': 1e-3, 'k': 1e3, 'meg': 1e6, 'g': 1e9}
-NUMBER = re.compile(r'^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$', re.IGNORECASE)
-
-
-def number(text, where):
-    match = NUMBER.match(text.strip())
-    if not match:
-        raise Failure(f'{where}: "{text}" is not a number')
-    value = float(match.group(1)) * SCALE.get((match.group(2) or '').lower(), 1.0)
-    if not math.isfinite(value):
-        raise Failure(f'{where}: "{text}" is not a finite number')
-    return value
-
-
-def values(words, where):
-    result = {}
-    for word in words:
-        key, equal, value = word.partition('=')
-        if equal:
-            result[key.lower()] = number(value, where)
-    return result
-
-
 def figure(folder, name):
     path = os.path.join(folder, 'run.log')
     try:

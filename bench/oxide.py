@@ -40,6 +40,30 @@ class Device:
         self.model = model
 
 
+# a value of a deck with its scale, such as 20f or 1.2meg
+SCALE = {'f': 1e-15, 'p': 1e-12, 'n': 1e-9, 'u': 1e-6, 'm': 1e-3, 'k': 1e3, 'meg': 1e6, 'g': 1e9}
+SCALED = re.compile(r'^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$', re.IGNORECASE)
+
+
+def number(text, where):
+    match = SCALED.match(text.strip())
+    if not match:
+        raise Failure(f'{where}: "{text}" is not a number')
+    value = float(match.group(1)) * SCALE.get((match.group(2) or '').lower(), 1.0)
+    if not math.isfinite(value):
+        raise Failure(f'{where}: "{text}" is not a finite number')
+    return value
+
+
+def values(words, where):
+    result = {}
+    for word in words:
+        key, equal, value = word.partition('=')
+        if equal:
+            result[key.lower()] = number(value, where)
+    return result
+
+
 # text of a file whose absence or error fails the run
 
 def read(path, what):

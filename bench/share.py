@@ -6,7 +6,7 @@ import re
 import subprocess
 import sys
 
-from oxide import NUMBER as NUMBER_REGEX, Failure, logical, read, read_raw
+from oxide import NUMBER as NUMBER_REGEX, Failure, logical, number, read, read_raw, values
 
 HALVES = ('p', 'n')
 RUNS = ('0s', '1s')
@@ -198,16 +198,6 @@ def mim_model(header):
     return values['sw_cap_mim_ca'], values['sw_cap_mim_dw'] * 1e6
 
 
-SCALE = {'f': 1e-15, 'p': 1e-12, 'n': 1e-9, 'u': 1e-6, 'm': 1e-3, 'k': 1e3, 'meg': 1e6, 'g': 1e9, 't': 1e12}
-
-
-def spice_number(text):
-    found = re.fullmatch(rf'({NUMBER})(meg|[fpnumkgt])?[a-z]*', text.lower())
-    if not found:
-        raise ValueError(text)
-    return float(found[1]) * SCALE.get(found[2], 1)
-
-
 def capacitance(path, cell, area, grow):
     inside = False
     found = []
@@ -226,18 +216,18 @@ def capacitance(path, cell, area, grow):
             if len(words) < 4:
                 raise Failure(f'{path}: capacitor "{line[:60]}" has no value')
             try:
-                value = spice_number(words[3])
-            except ValueError:
+                value = number(words[3], path)
+            except Failure:
                 raise Failure(f'{path}: capacitor "{line[:60]}" has no plain value')
             found.append((words[1], words[2], value))
         elif keyword[0] == 'x' and any('cap_mim' in word.lower() for word in words):
             if words[3].lower() != MIM:
                 raise Failure(f'{path}: "{line[:60]}" is not a {MIM}')
-            size = {key.lower(): value for key, _, value in (word.partition('=') for word in words[4:])}
             try:
-                count = spice_number(size.get('mult', '1')) * spice_number(size.get('m', '1'))
-                value = area * (spice_number(size['w']) + grow) * (spice_number(size['l']) + grow) * count
-            except (KeyError, ValueError):
+                size = values(words[4:], path)
+                count = size.get('mult', 1.0) * size.get('m', 1.0)
+                value = area * (size['w'] + grow) * (size['l'] + grow) * count
+            except (KeyError, Failure):
                 raise Failure(f'{path}: "{line[:60]}" has no plain w and l')
             found.append((words[1], words[2], value))
     if not found:
@@ -315,15 +305,15 @@ LEVELS = (('low', ('p', '0s'), ('n', '1s')), ('high', ('p', '1s'), ('n', '0s')))
 
 def corner_run(folder, capacitors):
     references = [parameter(folder, 'vrefp'), parameter(folder, 'vrefn')]
+    nodes = names('xdac', 'xref')
     results = {}
     for index, run in enumerate(RUNS):
         wave = Wave(read_raw(os.path.join(folder, f'share_{index}.raw'))[0], f'share_{index}.raw')
-        nodes = names('xdac', 'xref')
         for half in HALVES:
             results[(half, run)] = share(Pair(wave, wave, nodes[half]))
 
         # X at its reference as S1 opens, before S1's own charge lands on it
-        sharing = Pair(wave, wave, nodes['p']).rising[1]
+        sharing = wave.edges('v(phi2)', True)[1]
         opening = max(time for time in wave.edges('v(phi1)', False) if time < sharing) - X_BEFORE
         errors = [(min(abs(wave.at(f'v({copy}.x{half})', opening) - level) for level in references), copy, half)
                   for copy in ('xdac', 'xref') for half in HALVES]
@@ -376,7 +366,7 @@ def main():
     parser = argparse.ArgumentParser(
         description='charge-sharing ratio of each half of the DAC; a run with a seed is one mismatch sample')
     parser.add_argument('deck', help='deck of two copies, from bench/share.sch')
-    parser.add_argument('mismatch', help='deck of one copy in two runs, from bench/share_mc.sch')
+    parser.add_argument('mismatch', help='deck of one copy in four runs, from bench/share_mc.sch')
     parser.add_argument('--dir', default=os.environ.get('SIGNOFF_DIR'))
     parser.add_argument('--header', default=os.environ.get('SIGNOFF_HEADER'))
     parser.add_argument('--netlist', default=os.environ.get('SIGNOFF_NETLIST'))
