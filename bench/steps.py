@@ -525,10 +525,9 @@ def study(arguments):
     keys, runs, signoff_cpu, missed, out = simulate(arguments, corners, steps, folder)
     pending = pending_rows(arguments.config, config)
     results = judge(config, arguments.bench, keys, runs, steps, pending)
-    waiting = sorted({row['name'] for found in judging(config, arguments.bench).values() for row in found
-                      if (row['name'] in pending or row.get('stretch')) and not any(entry['figure'] in judging(config, arguments.bench)
-                                                            and row in judging(config, arguments.bench)[entry['figure']]
-                                                            for entry in results)})
+    printed = {entry['figure'] for entry in results}
+    waiting = sorted({row['name'] for figure, found in judging(config, arguments.bench).items() for row in found
+                      if (row['name'] in pending or row.get('stretch')) and figure not in printed})
     holds, chosen = verdicts(results, steps)
     cpu = {key: {step: cpu_seconds(runs[(key, step)]) for step in [REFERENCE] + steps} for key in keys}
 
