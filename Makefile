@@ -9,7 +9,7 @@ SIGNOFF = signoff
 
 CELLS = aqu_tgate aqu_mimarray aqu_resarray aqu_resarray_lengths aqu_guardring aqu_pair aqu_pair_centroid aqu_mirror lpscdac_s2 lpscdac_s2_attempt1 lpscdac_s2_attempt1_vdd lpscdac
 BENCHES = tgate tgate_off tgate_stress tgate_attempt1 tgate_attempt1_vdd tgate_attempt1_off mimarray_coupling \
-	lpscdac_smoke lpscdac_powerup lpscdac_string lpscdac_tau share share_mc
+	lpscdac_smoke lpscdac_powerup lpscdac_string lpscdac_tau share share_mc share_iref
 AQU = $(wildcard aqu/*.tcl)
 
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
@@ -54,7 +54,7 @@ build/bench/tgate_attempt1.spice build/bench/tgate_attempt1_off.spice: build/xsc
 build/bench/tgate_attempt1_vdd.spice: build/xschem/lpscdac_s2_attempt1_vdd.sym
 build/bench/mimarray_coupling.spice: build/xschem/aqu_mimarray.sym
 build/bench/lpscdac_smoke.spice build/bench/lpscdac_powerup.spice build/bench/lpscdac_string.spice \
-	build/bench/lpscdac_tau.spice build/bench/share.spice build/bench/share_mc.spice: build/xschem/lpscdac.sym
+	build/bench/lpscdac_tau.spice build/bench/share.spice build/bench/share_mc.spice build/bench/share_iref.spice: build/xschem/lpscdac.sym
 
 build/bench/%.spice: bench/%.sch bench/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -69,11 +69,13 @@ test: decks
 check-layout: layouts
 	$(PYTHON_EXE) check/layout.py $(LAYOUTS)
 
-# times each stage; signoff's exit status is kept
+# times each stage; signoff's exit status is kept, and the hand checks read
+# the figures of its run
 check: all
 	@.ci/stage test $(MAKE) --no-print-directory test
 	@.ci/stage "layout check" $(MAKE) --no-print-directory check-layout
 	@.ci/stage signoff $(SIGNOFF) run signoff/lpscdac.toml
+	@.ci/stage "hand checks" python3 check/hand.py build/signoff/lpscdac/spec/values.csv
 
 # tables of the row 6 study from the last signoff run
 doc:

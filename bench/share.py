@@ -19,6 +19,9 @@ PHASE1_START = 0.05
 EDGE_CLEAR = 1e-9
 AFTER_FALL = 4e-9
 SAMPLES = 40
+SETTLE = 0.1
+SHARE_GRID = 0.01e-9
+SHARE_FROM, SHARE_TO = 0.3, 0.03
 
 ERROR = re.compile(r'^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|'
                    r'interrupted due to error|Timestep too small|no such command|'
@@ -85,22 +88,32 @@ class Pair:
 
     # exp fitted to the FB difference; its value at any time and its decay
     def fit(self, start, stop):
-        if stop <= start:
-            raise Failure(f'no time to fit a decay between {start * 1e9:.4g} and {stop * 1e9:.4g} ns')
-        times = [start + (stop - start) * k / (SAMPLES - 1) for k in range(SAMPLES)]
-        values = [self.difference('fb', time) for time in times]
-        if not (all(value > 0 for value in values) or all(value < 0 for value in values)):
-            raise Failure(f'the FB difference changes sign or is zero between {start * 1e9:.4g} and '
-                          f'{stop * 1e9:.4g} ns, so it has no decay to fit')
-        sign = 1 if values[0] > 0 else -1
-        logs = [math.log(abs(value)) for value in values]
-        middle = sum(times) / SAMPLES
-        mean = sum(logs) / SAMPLES
-        slope = sum((t - middle) * (y - mean) for t, y in zip(times, logs)) / sum((t - middle) ** 2 for t in times)
-        if slope >= 0:
-            raise Failure(f'the FB difference grows between {start * 1e9:.4g} and {stop * 1e9:.4g} ns')
-        worst = max(abs(y - mean - slope * (t - middle)) for t, y in zip(times, logs))
-        return (lambda time: sign * math.exp(mean + slope * (time - middle))), -1 / slope, worst
+        times = window(start, stop)
+        return decay(times, [self.difference('fb', time) for time in times], 'the FB difference')
+
+
+def window(start, stop):
+    if stop <= start:
+        raise Failure(f'no time to fit a decay between {start * 1e9:.4g} and {stop * 1e9:.4g} ns')
+    return [start + (stop - start) * k / (SAMPLES - 1) for k in range(SAMPLES)]
+
+
+# one exponential through values of one sign, by a straight line through
+# their logarithms; its value at any time, its decay and its worst residual
+def decay(times, values, what):
+    start, stop = times[0], times[-1]
+    if not (all(value > 0 for value in values) or all(value < 0 for value in values)):
+        raise Failure(f'{what} changes sign or is zero between {start * 1e9:.4g} and '
+                      f'{stop * 1e9:.4g} ns, so it has no decay to fit')
+    sign = 1 if values[0] > 0 else -1
+    logs = [math.log(abs(value)) for value in values]
+    middle = sum(times) / len(times)
+    mean = sum(logs) / len(logs)
+    slope = sum((t - middle) * (y - mean) for t, y in zip(times, logs)) / sum((t - middle) ** 2 for t in times)
+    if slope >= 0:
+        raise Failure(f'{what} grows between {start * 1e9:.4g} and {stop * 1e9:.4g} ns')
+    worst = max(abs(y - mean - slope * (t - middle)) for t, y in zip(times, logs))
+    return (lambda time: sign * math.exp(mean + slope * (time - middle))), -1 / slope, worst
 
 
 def falling_after(pair, time):
@@ -149,6 +162,41 @@ def share(pair, edge=1, whole=True):
     return found
 
 
+# row 5 on one copy and half: FB against the exponential fitted to the settled
+# part of phase 2, and how much of X - FB is left, both at 0.1 Ts
+def settling(wave, copy, half, edge, stop, vcm, ts):
+    fb, x = f'v({copy}.fb{half})', f'v({copy}.x{half})'
+    late = edge + SETTLE * ts
+    before = wave.at(fb, edge - X_BEFORE)
+    gap = wave.at(x, edge - X_BEFORE) - before
+    if abs(gap) < 0.01:
+        raise Failure(f'X and FB of {copy} {half} are {gap * 1e3:.3g} mV apart before the edge at '
+                      f'{edge * 1e9:.4g} ns, so nothing is shared')
+    times = window(edge + PHASE2_START * ts, stop)
+    settled, decay2, residual = decay(times, [wave.at(fb, time) - vcm for time in times],
+                                      f'FB of {copy} {half} less VCM')
+    step = settled(edge) + vcm - before
+    if step * gap <= 0:
+        raise Failure(f'FB of {copy} {half} steps by {step * 1e3:+.3g} mV at {edge * 1e9:.4g} ns, '
+                      f'away from X, which is {gap * 1e3:+.4g} mV from it')
+    found = {'step': step, 'before': before, 'decay2': decay2, 'residual': residual,
+             'error': abs(wave.at(fb, late) - vcm - settled(late)) / abs(step),
+             'unfinished': abs(wave.at(x, late) - wave.at(fb, late)) / abs(gap)}
+
+    # the sharing's own time constant, where X - FB falls from 30 % to 3 %
+    grid = [edge + k * SHARE_GRID for k in range(int((late - edge) / SHARE_GRID) + 1)]
+    ratios = [(wave.at(x, time) - wave.at(fb, time)) / gap for time in grid]
+    start = next((k for k, ratio in enumerate(ratios) if ratio < SHARE_FROM), None)
+    stop = next((k for k, ratio in enumerate(ratios) if k > (start or 0) and ratio < SHARE_TO), len(grid) - 1)
+    if start is None or grid[stop] - grid[start] < 10 * SHARE_GRID:
+        raise Failure(f'X - FB of {copy} {half} does not fall from {SHARE_FROM:.0%} to {SHARE_TO:.0%} of '
+                      f'its gap within 0.1 Ts of the edge at {edge * 1e9:.4g} ns')
+    times = window(grid[start], grid[stop])
+    _, found['share_decay'], _ = decay(times, [(wave.at(x, time) - wave.at(fb, time)) / gap for time in times],
+                                       f'X - FB of {copy} {half}')
+    return found
+
+
 def mismatch_pct(positive, negative):
     return 100 * (positive - negative) / ((positive + negative) / 2)
 
@@ -185,6 +233,9 @@ def mim_model(header):
         elif len(words) >= 3 and words[0].lower() == '.lib':
             lines += kit_lines(words[1].strip('"\''), words[2])
     text = '\n'.join(lines)
+    spread = re.findall(rf'(?i)\bsw_mm_cmim\s*=\s*({NUMBER})', text)
+    if not spread:
+        raise Failure(f'the models of {header} set no sw_mm_cmim that can be read')
     values = {}
     for name in ('sw_cap_mim_ca', 'sw_cap_mim_dw'):
         found = re.findall(rf'(?im)^\.param\s+{name}\s*=\s*\{{\s*({NUMBER})\s*\+\s*corner_factor\s*\*\s*0(?:\.0*)?\s*\}}', text)
@@ -195,10 +246,13 @@ def mim_model(header):
     if not model or not re.search(r'wc\s*=\s*\{w\+sw_cap_mim_dw\*1e6\}', model[1]) \
             or not re.search(r'carea\s*=\s*\{sw_cap_mim_ca\*wc\*lc\b', model[1]):
         raise Failure(f'the models of {header} do not give {MIM} as area times sw_cap_mim_ca')
-    return values['sw_cap_mim_ca'], values['sw_cap_mim_dw'] * 1e6
+    if not re.search(r'AGAUSS\(0,\s*1(?:\.0*)?,\s*1\)\*sw_mm_cmim/sqrt\(wc\*lc\*mult\)', model[1]):
+        raise Failure(f'the models of {header} do not give the mismatch of {MIM} as sw_mm_cmim over the root of its area')
+    return values['sw_cap_mim_ca'], values['sw_cap_mim_dw'] * 1e6, float(spread[-1])
 
 
-def capacitance(path, cell, area, grow):
+# each capacitor's nets, value and sigma of its mismatch
+def capacitance(path, cell, area, grow, spread):
     inside = False
     found = []
     for line in logical(read(path, 'netlist')):
@@ -219,7 +273,7 @@ def capacitance(path, cell, area, grow):
                 value = number(words[3], path)
             except Failure:
                 raise Failure(f'{path}: capacitor "{line[:60]}" has no plain value')
-            found.append((words[1], words[2], value))
+            found.append((words[1], words[2], value, 0.0))
         elif keyword[0] == 'x' and any('cap_mim' in word.lower() for word in words):
             if words[3].lower() != MIM:
                 raise Failure(f'{path}: "{line[:60]}" is not a {MIM}')
@@ -227,9 +281,10 @@ def capacitance(path, cell, area, grow):
                 size = values(words[4:], path)
                 count = size.get('mult', 1.0) * size.get('m', 1.0)
                 value = area * (size['w'] + grow) * (size['l'] + grow) * count
+                sigma = value * spread / math.sqrt((size['w'] + grow) * (size['l'] + grow) * size.get('mult', 1.0))
             except (KeyError, Failure):
                 raise Failure(f'{path}: "{line[:60]}" has no plain w and l')
-            found.append((words[1], words[2], value))
+            found.append((words[1], words[2], value, sigma))
     if not found:
         raise Failure(f'{path} holds no capacitor in a subcircuit {cell}')
     return found
@@ -239,17 +294,21 @@ def net_of(node):
     return node.split('__')[0].lower()
 
 
+# beta, C_X and C_FB, and the relative sigma of beta from the MIM units' mismatch
 def beta_by_hand(capacitors, half):
     x, fb = f'x{half}', f'fb{half}'
-    sums = {x: 0.0, fb: 0.0}
-    for one, two, value in capacitors:
+    sums, variances = {x: 0.0, fb: 0.0}, {x: 0.0, fb: 0.0}
+    for one, two, value, sigma in capacitors:
         nets = {net_of(one), net_of(two)}
         if len(nets) == 2 and nets != {x, fb}:
             for net in nets & {x, fb}:
                 sums[net] += value
+                variances[net] += sigma ** 2
     if not sums[x] or not sums[fb]:
         raise Failure(f'no capacitor on {x.upper() if not sums[x] else fb.upper()} in the netlist')
-    return sums[x] / (sums[x] + sums[fb]), sums[x], sums[fb]
+    beta = sums[x] / (sums[x] + sums[fb])
+    spread = (1 - beta) * math.sqrt(variances[x] / sums[x] ** 2 + variances[fb] / sums[fb] ** 2)
+    return beta, sums[x], sums[fb], spread
 
 
 # deck and run
@@ -262,24 +321,24 @@ def body(path):
     return [line for line in lines[1:ends[0]] if not line.lower().startswith('**.subckt')]
 
 
-def compose(deck, header, netlist, folder, title):
+def compose(deck, header, netlist, folder, title, name='run'):
     text = read(header, 'header')
     parameters = [line for line in text.split('\n') if line.lower().startswith('.param')]
     include = os.path.basename(netlist) if os.path.dirname(os.path.abspath(netlist)) == os.path.abspath(folder) \
         else os.path.abspath(netlist)
     lines = [f'* {title}', text.rstrip('\n'), f'.include {include}', *body(deck), *parameters, '.end']
-    with open(os.path.join(folder, 'run.sp'), 'w') as handle:
+    with open(os.path.join(folder, f'{name}.sp'), 'w') as handle:
         handle.write('\n'.join(lines) + '\n')
 
 
-def simulate(folder):
-    with open(os.path.join(folder, 'run.log'), 'w') as log:
+def simulate(folder, name='run'):
+    with open(os.path.join(folder, f'{name}.log'), 'w') as log:
         try:
-            status = subprocess.run(['ngspice', '-b', 'run.sp'], cwd=folder, stdout=log,
+            status = subprocess.run(['ngspice', '-b', f'{name}.sp'], cwd=folder, stdout=log,
                                     stderr=subprocess.STDOUT).returncode
         except OSError as error:
             raise Failure(f'ngspice did not start: {error.strerror}')
-    text = read(os.path.join(folder, 'run.log'), 'log')
+    text = read(os.path.join(folder, f'{name}.log'), 'log')
     found = ERROR.search(text)
     if status or found:
         raise Failure(f'ngspice failed in {folder}: ' + (found[0].strip() if found else f'exit status {status}'))
@@ -292,7 +351,7 @@ def names(changed, unchanged):
 
 def parameter(folder, name):
     text = read(os.path.join(folder, 'run.sp'), 'deck')
-    found = re.findall(rf'(?im)^\.param\b.*\b{name}\s*=\s*({NUMBER})\s*$', text)
+    found = re.findall(rf'(?im)^\.param\b.*?\b{name}\s*=\s*({NUMBER})(?=\s|$)', text)
     if not found:
         raise Failure(f'{folder}/run.sp sets no {name}')
     return float(found[-1])
@@ -303,14 +362,25 @@ def parameter(folder, name):
 LEVELS = (('low', ('p', '0s'), ('n', '1s')), ('high', ('p', '1s'), ('n', '0s')))
 
 
-def corner_run(folder, capacitors):
+def corner_run(folder, capacitors, out):
     references = [parameter(folder, 'vrefp'), parameter(folder, 'vrefn')]
+    vcm = parameter(folder, 'vcm')
     nodes = names('xdac', 'xref')
     results = {}
+    steps = []
     for index, run in enumerate(RUNS):
         wave = Wave(read_raw(os.path.join(folder, f'share_{index}.raw'))[0], f'share_{index}.raw')
         for half in HALVES:
             results[(half, run)] = share(Pair(wave, wave, nodes[half]))
+
+        # row 5 at the edge that shares the changed bit, and the same edge of
+        # the copy that keeps its run
+        rising = wave.edges('v(phi2)', True)
+        edge, ts = rising[1], rising[1] - rising[0]
+        stop = min([time for time in wave.edges('v(phi2)', False) + wave.edges('v(d)') if time > edge]) - EDGE_CLEAR
+        for copy, bit in (('xdac', 1 - index), ('xref', index)):
+            for half in HALVES:
+                steps.append((f'a {bit} after a run of {run}', half, settling(wave, copy, half, edge, stop, vcm, ts)))
 
         # X at its reference as S1 opens, before S1's own charge lands on it
         sharing = wave.edges('v(phi2)', True)[1]
@@ -318,33 +388,107 @@ def corner_run(folder, capacitors):
         errors = [(min(abs(wave.at(f'v({copy}.x{half})', opening) - level) for level in references), copy, half)
                   for copy in ('xdac', 'xref') for half in HALVES]
         worst, copy, half = max(errors)
-        print(f'x_settle_mv = {worst * 1e3:.6g}')
-        print(f'after a run of {run}: X of {copy} {half} furthest from its reference as S1 opens')
+        out.append(f'x_settle_mv = {worst * 1e3:.6g}')
+        out.append(f'after a run of {run}: X of {copy} {half} furthest from its reference as S1 opens')
 
     for half in HALVES:
-        hand, cx, cfb = beta_by_hand(capacitors, half)
+        hand, cx, cfb, _ = beta_by_hand(capacitors, half)
         for run in RUNS:
             found = results[(half, run)]
             found |= {'hand': hand, 'cx': cx, 'cfb': cfb, 'take': (1 - found['retained']) * cfb}
     for (half, run), found in results.items():
-        print(f'beta = {found["beta"]:.8g}')
-        print(f'beta_hand_error_pct = {100 * (found["beta"] / found["hand"] - 1):.6g}')
-        print(f's2_take_ff = {found["take"] * 1e15:.6g}')
-        print(f'half {half} after a run of {run}: beta {found["beta"]:.6f} against {found["hand"]:.6f} by hand '
+        out.append(f'beta = {found["beta"]:.8g}')
+        out.append(f'beta_hand_error_pct = {100 * (found["beta"] / found["hand"] - 1):.6g}')
+        out.append(f's2_take_ff = {found["take"] * 1e15:.6g}')
+        out.append(f'half {half} after a run of {run}: beta {found["beta"]:.6f} against {found["hand"]:.6f} by hand '
               f'({found["cx"] * 1e15:.1f} fF on X, {found["cfb"] * 1e15:.1f} fF on FB), '
               f'X step {found["step"]:.5f} V, FB {found["level"]:.4f} V and {found["before"] * 1e6:.3g} uV apart before the edge, '
               f'decay {found["decay2"] * 1e6:.5g} us in phase 2 and {found["decay1"] * 1e6:.5g} us in phase 1; '
               f'the next edge keeps {found["rising"]:.5f} of the FB difference, its end gives back '
               f'{100 * (found["falling"] - 1):.4g} %, so FB keeps {found["retained"]:.5f} of 1 - beta a period; '
               f'tau {found["tau"] * 1e6:.5g} us; fit within {found["residual"] * 1e6:.3g} ppm')
+    for name, key in (('settle_err_pct', 'error'), ('unfinished_pct', 'unfinished')):
+        step, half, found = max(steps, key=lambda item: item[2][key])
+        out.append(f'{name} = {100 * found[key]:.6g}')
+        out.append(f'worst {key}: {step}, half {half}')
+    for step, half, found in steps:
+        out.append(f'{step}, half {half}: step {found["step"] * 1e3:+.4f} mV from FB {found["before"]:.4f} V, '
+              f'{100 * found["error"]:.4f} % from its settled value and {100 * found["unfinished"]:.4f} % of X - FB '
+              f'left at 0.1 Ts, sharing decay {found["share_decay"] * 1e9:.4g} ns, phase 2 decay '
+              f'{found["decay2"] * 1e6:.5g} us fitted within {found["residual"] * 1e6:.3g} ppm')
+    for step, half, found in steps:
+        if step == 'a 1 after a run of 1s' and half == 'p' or step == 'a 0 after a run of 0s' and half == 'n':
+            out.append(f'tau_share_ns = {found["share_decay"] * 1e9:.6g}')
+    spreads = [beta_by_hand(capacitors, half)[3] for half in HALVES]
+    out.append(f'beta_mismatch_hand_pct = {300 * math.hypot(*spreads):.6g}')
+    out.append(f'3 sigma of beta of FBP against FBN from the mismatch of the MIM units by the kit\'s model, '
+          f'{100 * spreads[0]:.4f} % and {100 * spreads[1]:.4f} % sigma in each half')
+    for half in HALVES:
+        _, cx, cfb, _ = beta_by_hand(capacitors, half)
+        out.append(f'c_series_ff = {cx * cfb / (cx + cfb) * 1e15:.6g}')
     for level, positive, negative in LEVELS:
         value = mismatch_pct(results[positive]['beta'], results[negative]['beta'])
-        print(f'beta_mismatch_pct = {value:.6g}')
-        print(f'FB {level}: beta of FBP after a run of {positive[1]} against FBN after a run of {negative[1]} '
+        out.append(f'beta_mismatch_pct = {value:.6g}')
+        out.append(f'FB {level}: beta of FBP after a run of {positive[1]} against FBN after a run of {negative[1]} '
               f'{value:+.4f} %')
 
 
-def mismatch_run(folder, seed):
+# the copies of the reference current deck: the half that draws, the
+# reference and the length of its pattern
+IREF = (('xpp', 'p', 'vrefp', '1110', 4), ('xnp', 'n', 'vrefp', '1110', 4),
+        ('xpn', 'p', 'vrefn', '100', 3), ('xnn', 'n', 'vrefn', '100', 3))
+QUIET = 0.25
+
+
+def mean(wave, name, start, stop):
+    times, values = wave.time, wave.column(name)
+    if not times[0] <= start < stop <= times[-1]:
+        raise Failure(f'{wave.path} runs from {times[0] * 1e9:.4g} to {times[-1] * 1e9:.4g} ns, '
+                      f'not over {start * 1e9:.4g} to {stop * 1e9:.4g} ns')
+    charge = 0.0
+    for k in range(1, len(times)):
+        left, right = max(times[k - 1], start), min(times[k], stop)
+        if right > left:
+            charge += (wave.at(name, left) + wave.at(name, right)) / 2 * (right - left)
+    return charge / (stop - start)
+
+
+# the mean over one whole pattern, from the quiet middle of a phase 2 to the
+# same point a pattern later, after period 0 has charged X from the
+# operating point; by hand, Cs times the steps of X towards the reference
+def iref_run(folder, capacitors, out):
+    wave = Wave(read_raw(os.path.join(folder, 'share_iref.raw'))[0], 'share_iref.raw')
+    references = {'vrefp': parameter(folder, 'vrefp'), 'vrefn': parameter(folder, 'vrefn')}
+    rising, falling = wave.edges('v(phi1)', True), wave.edges('v(phi1)', False)
+    if len(rising) < 5 or len(falling) < 5:
+        raise Failure(f'{wave.path} holds {len(rising)} rising PHI1 edges, and 5 are needed')
+    ts = rising[1] - rising[0]
+    for copy, half, reference, pattern, length in IREF:
+        start = rising[0] - QUIET * ts
+        current = mean(wave, f'i({reference}_{copy[1:]})', start, start + length * ts)
+        drawn = -current if reference == 'vrefp' else current
+        if drawn <= 0:
+            raise Failure(f'{reference.upper()} of {copy} takes {abs(current) * 1e6:.4g} uA back from half {half} '
+                          'over its pattern')
+        x, fb = f'v({copy}.x{half})', f'v({copy}.fb{half})'
+        steps = []
+        for period in range(length):
+            closing = rising[period]
+            opening = min(time for time in falling if time > closing)
+            before, after = wave.at(x, closing - X_BEFORE), wave.at(x, opening - X_BEFORE)
+            nearest = min(references, key=lambda name: abs(after - references[name]))
+            steps.append(abs(after - before) if nearest == reference else 0.0)
+        hand = beta_by_hand(capacitors, half)[1] * sum(steps) / (length * ts)
+        drift = wave.at(fb, start + length * ts) - wave.at(fb, start)
+        out.append(f'iref_ua = {drawn * 1e6:.6g}')
+        if copy == 'xpp':
+            out.append(f'iref_hand_error_pct = {100 * (drawn / hand - 1):.6g}')
+        out.append(f'half {half} from {reference.upper()} on the bits {pattern} repeated: {drawn * 1e6:.4f} uA against '
+              f'{hand * 1e6:.4f} uA from Cs and the steps of X ({", ".join(f"{step * 1e3:.1f}" for step in steps)} mV), '
+              f'FB {drift * 1e3:+.2f} mV from its start a pattern later')
+
+
+def mismatch_run(folder, seed, out):
     waves = {}
     for base in (0, 1):
         for flip in (0, 1):
@@ -354,12 +498,12 @@ def mismatch_run(folder, seed):
     found = {half: share(Pair(waves[(base, 1)], waves[(base, 0)], nodes[half]), whole=False)
              for half, base in (('p', 0), ('n', 1))}
     for half, run in (('p', '0s'), ('n', '1s')):
-        print(f'beta = {found[half]["beta"]:.8g}')
-        print(f'half {half} after a run of {run}: beta {found[half]["beta"]:.6f}, X step {found[half]["step"]:.5f} V, '
+        out.append(f'beta = {found[half]["beta"]:.8g}')
+        out.append(f'half {half} after a run of {run}: beta {found[half]["beta"]:.6f}, X step {found[half]["step"]:.5f} V, '
               f'FB {found[half]["level"]:.4f} V, decay {found[half]["decay2"] * 1e6:.5g} us in phase 2')
     value = mismatch_pct(found['p']['beta'], found['n']['beta'])
-    print(f'beta_mismatch_pct = {value:.6g}')
-    print(f'sample {seed}: beta of FBP after a run of 0s against FBN after a run of 1s {value:+.4f} %')
+    out.append(f'beta_mismatch_pct = {value:.6g}')
+    out.append(f'sample {seed}: beta of FBP after a run of 0s against FBN after a run of 1s {value:+.4f} %')
 
 
 def main():
@@ -367,12 +511,14 @@ def main():
         description='charge-sharing ratio of each half of the DAC; a run with a seed is one mismatch sample')
     parser.add_argument('deck', help='deck of two copies, from bench/share.sch')
     parser.add_argument('mismatch', help='deck of one copy in four runs, from bench/share_mc.sch')
+    parser.add_argument('iref', help='deck of four copies on their worst data patterns, from bench/share_iref.sch')
     parser.add_argument('--dir', default=os.environ.get('SIGNOFF_DIR'))
     parser.add_argument('--header', default=os.environ.get('SIGNOFF_HEADER'))
     parser.add_argument('--netlist', default=os.environ.get('SIGNOFF_NETLIST'))
     parser.add_argument('--seed', default=os.environ.get('SIGNOFF_SEED', ''))
     parser.add_argument('--analyse', action='store_true', help='read the waveforms of a finished run in --dir')
     arguments = parser.parse_args()
+    out = []
     try:
         for option in ('dir', 'header', 'netlist'):
             if not getattr(arguments, option):
@@ -389,18 +535,24 @@ def main():
                 compose(arguments.mismatch, arguments.header, arguments.netlist, arguments.dir,
                         f'share bench, mismatch sample {seed}')
                 simulate(arguments.dir)
-            mismatch_run(arguments.dir, seed)
+            mismatch_run(arguments.dir, seed, out)
         else:
             print('corner run: two copies that differ in the bit of period 1, after a run of 0s and of 1s')
-            area, grow = mim_model(arguments.header)
-            capacitors = capacitance(arguments.netlist, 'lpscdac', area, grow)
+            capacitors = capacitance(arguments.netlist, 'lpscdac', *mim_model(arguments.header))
             if not arguments.analyse:
                 compose(arguments.deck, arguments.header, arguments.netlist, arguments.dir, 'share bench, corner run')
                 simulate(arguments.dir)
-            corner_run(arguments.dir, capacitors)
+                compose(arguments.iref, arguments.header, arguments.netlist, arguments.dir,
+                        'share bench, reference current', 'iref')
+                simulate(arguments.dir, 'iref')
+            corner_run(arguments.dir, capacitors, out)
+            iref_run(arguments.dir, capacitors, out)
     except Failure as failure:
         print(f'share: {failure}', file=sys.stderr)
         return 1
+
+    # figures only once every part has been read
+    print('\n'.join(out))
     return 0
 
 

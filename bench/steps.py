@@ -15,11 +15,12 @@ from oxide import NUMBER as NUMBER_REGEX, Failure, logical, read  # noqa: E402
 
 REFERENCE = '0.05n'
 SHARE = 1e-3
-# rows 4 and 5 of the specification and the margins of the trim span, in
-# percentage points, and the leads of S2's clamp, in ns; the margins and the
+# rows 4 and 5 of the specification, the unfinished share that backs row 5
+# and the margins of the trim span, in percentage points, and the leads of
+# S2's clamp, in ns; the margins and the
 # leads have a lone limit of 0, which gives no window, and 1 ps is 0.5 % of
 # the clock edges whose order the leads measure
-FIXED = {'beta_mismatch': 0.01, 'beta_offset': 0.01, 'settling': 0.01, 'trim_range': 0.01,
+FIXED = {'beta_mismatch': 0.01, 'beta_offset': 0.01, 'settling': 0.01, 'share_unfinished': 0.01, 'trim_range': 0.01,
          'span_cold_margin': 0.01, 'span_hot_margin': 0.01,
          's2_clamp_off_lead': 0.001, 's2_clamp_on_lead': 0.001}
 
