@@ -9,7 +9,7 @@ proc sharecase {case settings} {
 
 # status, figures and output of bench/share.py on a folder
 proc shareread {folder args} {
-    set status [catch {exec python3 bench/share.py build/bench/share.spice build/bench/share_mc.spice \
+    set status [catch {exec python3 bench/share.py build/bench/share.spice build/bench/share_mc.spice build/bench/share_iref.spice \
         --dir $folder {*}$args 2>@1} output]
     set figures {}
     foreach {line name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
@@ -73,6 +73,53 @@ test share-synthetic "every figure of a known beta, decay, loss and X" -body {
         [within [dict get $figures x_settle_mv] [dict get $goal x_settle_mv] 1e-6] \
         [within [taus $output] $tau 2e-4]
 } -result {0 ok ok ok ok ok ok}
+
+test share-synthetic-settling "row 5, the unfinished share and the reference current of known waveforms" -body {
+    set folder [sharecase corner {}]
+    try {
+        lassign [shareread $folder --analyse --header [file join $folder header.spice] \
+            --netlist [file join $folder cells.spice]] status figures output
+        set goal [expected $folder]
+    } finally {
+        file delete -force $folder
+    }
+    set found [list $status]
+    foreach {name tolerance} {settle_err_pct 1e-4 unfinished_pct 1e-5 tau_share_ns 1e-3 beta_mismatch_hand_pct 1e-6
+        c_series_ff 1e-3 iref_ua 1e-4 iref_hand_error_pct 1e-4} {
+        lappend found [within [dict get $figures $name] [dict get $goal $name] $tolerance]
+    }
+    set found
+} -result {0 ok ok ok ok ok ok ok}
+
+# each pick of the worst step with unequal values in both orders
+test share-synthetic-settling-worst "the worst error of FB, in both orders" -body {
+    lassign [sharetry corner {error_dac_p_0s=0.008 error_ref_n_1s=0.006}] - one text1
+    lassign [sharetry corner {error_dac_p_0s=0.006 error_ref_n_1s=0.008}] - two text2
+    list [format %.3f [dict get $one settle_err_pct]] [regexp {worst error: a 1 after a run of 0s, half p} $text1] \
+        [format %.3f [dict get $two settle_err_pct]] [regexp {worst error: a 1 after a run of 1s, half n} $text2]
+} -result {0.800 1 0.800 1}
+
+test share-synthetic-unfinished-worst "the largest unfinished share, in both orders" -body {
+    lassign [sharetry corner {tau_dac_n_1s=2.5e-9 tau_ref_p_0s=2.2e-9}] - one text1
+    lassign [sharetry corner {tau_dac_n_1s=2.2e-9 tau_ref_p_0s=2.5e-9}] - two text2
+    set goal [expr {100 * exp(-0.1 / 8.2404e6 / 2.5e-9)}]
+    list [within [dict get $one unfinished_pct] $goal 1e-4] [regexp {worst unfinished: a 0 after a run of 1s, half n} $text1] \
+        [within [dict get $two unfinished_pct] $goal 1e-4] [regexp {worst unfinished: a 0 after a run of 0s, half p} $text2]
+} -result {ok 1 ok 1}
+
+# row 5 and the unfinished share hold at most 1 %, iref_hand 0 to 30 % and
+# iref at most 20 uA
+test share-synthetic-settling-limits "each figure just past its limit reads past it" -body {
+    set tau [expr {0.1 / 8.2404e6 / -log(0.010001)}]
+    set figures [lindex [sharetry corner [list error_ref_p_1s=0.010001 tau_ref_n_0s=$tau]] 1]
+    set over [lindex [sharetry corner {iref_extra=0.3001}] 1]
+    set under [lindex [sharetry corner {iref_extra=-0.0001}] 1]
+    set extra [expr {20.0001e-6 * 4 / (1.1e-12 * 1.62 * 8.2404e6) - 1}]
+    set current [lindex [sharetry corner [list iref_extra=$extra]] 1]
+    list [expr {[dict get $figures settle_err_pct] > 1}] [expr {[dict get $figures unfinished_pct] > 1}] \
+        [expr {[dict get $over iref_hand_error_pct] > 30}] [expr {[dict get $under iref_hand_error_pct] < 0}] \
+        [expr {[lindex [dict get $current iref_ua] 0] > 20}]
+} -result {1 1 1 1 1}
 
 # FBP below FBN at one level and above at the other, then the reverse
 test share-synthetic-orders "the halves compared at each level, in both orders" -body {
@@ -187,10 +234,42 @@ test share-seed-garbled "a seed that is not a whole number" -body {
     list $status $any [string match {*the seed "1e3" is not a whole number*} $message]
 } -result {1 0 1}
 
+test share-iref-missing "no raw file of the reference current deck" -body {
+    lassign [sharefails corner {} {file delete [file join $folder share_iref.raw]}] status any message
+    list $status $any [string match {share: no raw file*share_iref.raw*} $message]
+} -result {1 0 1}
+
+test share-iref-short "a reference current run shorter than its pattern" -body {
+    lassign [sharefails corner {iref_periods=4.05} {}] status any message
+    list $status $any [string match {*rising PHI1 edges, and 5 are needed*} $message]
+} -result {1 0 1}
+
+test share-iref-sense "a reference that takes charge back over its pattern" -body {
+    lassign [sharefails corner {iref_extra=-2.5} {}] status any message
+    list $status $any [string match {*VREFP of xpp takes * uA back from half p*} $message]
+} -result {1 0 1}
+
+test share-settling-away "FB that steps away from X" -body {
+    lassign [sharefails corner {beta_p_0s=-0.05} {}] status any message
+    list $status $any [string match {*steps by * away from X*} $message]
+} -result {1 0 1}
+
+test share-settling-slow "a sharing that never falls to 30 % within 0.1 Ts" -body {
+    lassign [sharefails corner {tau_ref_p_0s=20e-9} {}] status any message
+    list $status $any [string match {*X - FB of xref p does not fall from 30% to 3%*} $message]
+} -result {1 0 1}
+
+test share-model-matched "a MIM model without its mismatch" -body {
+    lassign [sharefails corner {} {
+        writefile [file join $folder header.spice] ".include [file join $folder matched.spice]\n"
+    }] status any message
+    list $status $any [string match {*do not give the mismatch of sky130_fd_pr__cap_mim_m3_1*} $message]
+} -result {1 0 1}
+
 test share-no-header "no header from the command line or signoff" -body {
     set folder [sharecase corner {}]
     try {
-        set status [catch {exec env -u SIGNOFF_HEADER python3 bench/share.py a b --dir $folder --analyse \
+        set status [catch {exec env -u SIGNOFF_HEADER python3 bench/share.py a b c --dir $folder --analyse \
             --netlist [file join $folder cells.spice] 2>@1} output]
     } finally {
         file delete -force $folder
@@ -235,6 +314,17 @@ test share-standin "beta, the hand figure and the charge taken on an ideal DAC" 
         [within [dict get $figures x_settle_mv] {0 0} 0.01]
 } -result {0 ok ok ok ok ok}
 
+# design review finding 1: with S2 near-ideal, row 5 reads below 0.1 %; the
+# sharing's time constant is 200 ohm with Cs in series with C_lp,fb, and the
+# reference current is Cs's, with the 5 fF between X and FB on top
+test share-standin-settling "row 5, the sharing and the reference current on an ideal DAC" -body {
+    lassign [standin {CSP 1 CSN 1}] status figures
+    set series [lindex [dict get $figures c_series_ff] 0]
+    list $status [expr {[dict get $figures settle_err_pct] < 0.1}] [expr {[dict get $figures unfinished_pct] < 0.1}] \
+        [within [dict get $figures tau_share_ns] [lrepeat 2 [expr {200 * $series * 1e-6}]] [expr {0.02 * 200 * $series * 1e-6}]] \
+        [within [dict get $figures iref_hand_error_pct] 0.5 0.5]
+} -result {0 1 1 ok ok}
+
 test share-standin-grown "Cs of two units in either half, in both orders" -body {
     lassign [standin {CSP 2 CSN 1}] - positive
     lassign [standin {CSP 1 CSN 2}] - negative
@@ -253,3 +343,18 @@ test share-standin-sample "a mismatch sample on the ideal DAC" -body {
     list $status [regexp {mismatch sample 5} $output] \
         [within [dict get $figures beta_mismatch_pct] [expr {100 * ($two - $one) / (($two + $one) / 2)}] 0.05]
 } -result {0 1 ok}
+
+# bench/iref_patterns.py: a run of 1s leaves FB at its steady state, so X
+# steps from FB after the sharing to VREFP every period
+test iref-patterns "the worst patterns, and a run of 1s against its closed form" -body {
+    set output [exec python3 bench/iref_patterns.py --bits 6]
+    set before [expr {0.45 + (10.0 / 121) * 0.75 / (21.0 / 121)}]
+    set step [expr {1.2 - ($before + (1.2 - $before) / 11)}]
+    list [regexp -line {^VREFP: worst (\d+) } $output -> worst] $worst \
+        [regexp -line {^VREFN: worst (\d+) } $output -> low] $low \
+        [regexp -line {^  1 +(\S+) V$} $output -> run] [expr {abs($run - $step) < 1e-4}]
+} -result {1 0111 1 001 1 1}
+
+test iref-patterns-bits "a pattern length out of range" -body {
+    list [catch {exec python3 bench/iref_patterns.py --bits 0 2>@1} output] $output
+} -result {1 {iref_patterns: --bits must be 1 to 16}}
