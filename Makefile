@@ -16,7 +16,7 @@ LAYOUTS = $(CELLS:%=build/gds/%.gds)
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 DECKS = $(BENCHES:%=build/bench/%.spice)
 
-.PHONY: all layouts netlists decks test check check-layout doc review study steps steps-doc cost clean
+.PHONY: all layouts netlists decks test check check-layout doc review study steps steps-doc cost sim clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists decks
@@ -113,6 +113,16 @@ cost: all
 # the schematic study of the structures for S2, nine corners each
 study:
 	$(MAKE) -C bench/study
+
+# every bench of the DAC and of S2 at the corners of one process; the
+# arguments are checked before anything is built
+CORNER ?=
+J ?= 2
+
+sim:
+	@python3 bench/sim.py --check --jobs '$(J)' '$(CORNER)'
+	@$(MAKE) --no-print-directory all
+	python3 bench/sim.py --jobs '$(J)' '$(CORNER)'
 
 clean:
 	rm -rf build
