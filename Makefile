@@ -16,7 +16,7 @@ LAYOUTS = $(CELLS:%=build/gds/%.gds)
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 DECKS = $(BENCHES:%=build/bench/%.spice)
 
-.PHONY: all layouts netlists decks test check check-layout doc review study steps steps-doc cost sim clean
+.PHONY: all layouts netlists decks test check check-layout doc review study steps steps-doc cost sim mc clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists decks
@@ -117,12 +117,19 @@ study:
 # every bench of the DAC and of S2 at the corners of one process; the
 # arguments are checked before anything is built
 CORNER ?=
+N ?=
 J ?= 2
 
 sim:
 	@python3 bench/sim.py --check --jobs '$(J)' '$(CORNER)'
 	@$(MAKE) --no-print-directory all
 	python3 bench/sim.py --jobs '$(J)' '$(CORNER)'
+
+# N mismatch samples of the share bench at tt
+mc:
+	@python3 bench/mc.py run --check --jobs '$(J)' '$(N)'
+	@$(MAKE) --no-print-directory all
+	python3 bench/mc.py run --jobs '$(J)' '$(N)'
 
 clean:
 	rm -rf build
