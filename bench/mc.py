@@ -224,7 +224,7 @@ def main():
         runs = os.path.join(arguments.folder, 'signoff')
         command = [signoff, 'sim', arguments.config, BENCH, '--corner', CORNER, '--samples', str(count),
                    '-j', str(jobs), '--out', runs]
-        print(' '.join(command[1:]), flush=True)
+        print('signoff', *command[1:], flush=True)
         code, lines, wall, cpu = run(command, os.path.join(runs, 'signoff.log'))
         if code not in (0, 1):
             raise Failure(f'signoff sim exited with {code}: {lines[-1] if lines else "no output"}')

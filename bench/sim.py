@@ -64,7 +64,7 @@ def run(command, log):
 # met; signoff exits with 1 for a missed row as well as for a failed run
 def judge(config, path, lines, code, benches, corners):
     last = lines[-1] if lines else 'no output'
-    if code not in (0, 1):
+    if code is not None and code not in (0, 1):
         raise Failure(f'signoff sim exited with {code}: {last}')
     problems = []
     for bench in benches:
@@ -101,6 +101,7 @@ def main():
     parser.add_argument('--jobs', default='2', help='ngspice runs at once (default: %(default)s)')
     parser.add_argument('--folder', default='build/sim', help='the runs go to FOLDER/PROCESS (default: %(default)s)')
     parser.add_argument('--check', action='store_true', help='check the arguments and run nothing')
+    parser.add_argument('--read', action='store_true', help='read a finished run in FOLDER/PROCESS')
     arguments = parser.parse_args()
     try:
         jobs = whole(arguments.jobs, 'the number of jobs')
@@ -109,15 +110,18 @@ def main():
         benches = benches_of(config, arguments.config)
         if arguments.check:
             return 0
-        signoff = shutil.which('signoff')
-        if not signoff:
-            raise Failure('signoff is not on PATH')
-
         out = os.path.join(arguments.folder, arguments.process)
-        command = [signoff, 'sim', arguments.config, *benches, '--corner', ','.join(corners),
-                   '--samples', '0', '-j', str(jobs), '--out', out]
-        print(' '.join(command[1:]), flush=True)
-        code, lines, wall, cpu = run(command, os.path.join(out, 'signoff.log'))
+        log = os.path.join(out, 'signoff.log')
+        if arguments.read:
+            code, lines = None, read(log, 'log of signoff sim').rstrip('\n').split('\n')
+        else:
+            signoff = shutil.which('signoff')
+            if not signoff:
+                raise Failure('signoff is not on PATH')
+            command = [signoff, 'sim', arguments.config, *benches, '--corner', ','.join(corners),
+                       '--samples', '0', '-j', str(jobs), '--out', out]
+            print('signoff', *command[1:], flush=True)
+            code, lines, wall, cpu = run(command, log)
         problems = judge(config, arguments.config, lines, code, benches, corners)
 
         table = os.path.join(out, 'spec', 'table.md')
@@ -127,8 +131,9 @@ def main():
         print()
         print(text.rstrip('\n'))
         print()
-        print(f'{len(benches)} benches at {", ".join(corners)} in {wall:.0f} s wall and {cpu:.0f} CPU seconds, '
-              f'runs in {out}')
+        if not arguments.read:
+            print(f'{len(benches)} benches at {", ".join(corners)} in {wall:.0f} s wall and {cpu:.0f} CPU seconds, '
+                  f'runs in {out}')
         if problems:
             raise Failure(f'{len(problems)} failed: ' + '; '.join(problems))
     except Failure as failure:

@@ -57,6 +57,64 @@ test sim-refused-jobs "a number of jobs that is not a whole number" -body {
     }
 } -result [lrepeat 5 [list 1 1 {*}$earlier]]
 
+# bench/sim.py on the output of a finished signoff sim in tests/cases/mc/sim;
+# the run at ss is the run at tt with each bench's line given for ss_cold
+# and ss_hot
+proc simread {process change} {
+    set folder [exec mktemp -d /tmp/aqu-mc.XXXXXX]
+    try {
+        file copy [file join $::cases mc sim tt] $folder/$process
+        set log $folder/$process/signoff.log
+        if {$process eq "ss"} {
+            writefile $log [regsub -all -line {^(\w+) tt: (.*)$} [readfile $log] "\\1 ss_cold: \\2\n\\1 ss_hot: \\2"]
+        }
+        eval $change
+        lassign [runpython bench/sim.py $process --folder $folder --read] status output
+    } finally {
+        file delete -force $folder
+    }
+    return [list $status [string match {*| Row | Limit |*} $output] \
+        [lindex [regexp -inline -line {^sim: .*$} $output] 0]]
+}
+
+proc setrow {log row status} {
+    writefile $log [regsub -line "^row $row, \[^:\]+:" [readfile $log] "row $row, $status:"]
+}
+
+test sim-read "every bench ran, the rows gate nothing but a pending and a stretch row not measured" -body {
+    list [simread tt {}] [simread ss {}]
+} -result {{0 1 {}} {0 1 {}}}
+
+test sim-run-failed "a run that stopped on an error" -body {
+    simread tt {
+        writefile $log [string map {{tgate_off tt: q=} {tgate_off tt: ngspice: Error: unknown parameter, q=}} \
+            [readfile $log]]
+    }
+} -result {1 1 {sim: 1 failed: tgate_off tt: ngspice: Error: unknown parameter, q=-7.9916e-20..-2.3903e-20, s2_off_leak_pct=4.1911e-06..1.4012e-05}}
+
+test sim-run-missing "a bench without its line at one corner" -body {
+    simread ss {writefile $log [regsub -line {^lpscdac_tau ss_hot: .*\n} [readfile $log] ""]}
+} -result {1 1 {sim: 1 failed: lpscdac_tau did not run at ss_hot}}
+
+test sim-row-missed "a row missed, and missed rows that gate nothing" -body {
+    list [simread tt {setrow $log s2_isolation missed}] [simread tt {setrow $log s2_junction missed}] \
+        [simread tt {setrow $log settling missed}]
+} -result {{1 1 {sim: 1 failed: row s2_isolation, missed}} {0 1 {}} {0 1 {}}}
+
+# string_hand is held at tt alone, powerup_junction at the hot corners
+test sim-row-own-corners "a row missed outside its own corners, and inside them" -body {
+    list [simread ss {setrow $log string_hand missed}] [simread tt {setrow $log string_hand missed}] \
+        [simread ss {setrow $log powerup_junction missed}] [simread tt {setrow $log powerup_junction missed}]
+} -result {{0 1 {}} {1 1 {sim: 1 failed: row string_hand, missed}} {1 1 {sim: 1 failed: row powerup_junction, missed}} {0 1 {}}}
+
+test sim-output-broken "no log, no rows, a row of another configuration, no table, a table that is not one" -body {
+    list [simread tt {file delete $log}] \
+        [simread tt {writefile $log [regsub -all -line {^row .*\n} [readfile $log] ""]}] \
+        [simread tt {writefile $log "row nokit_gain, met: 1\n[readfile $log]"}] \
+        [simread tt {file delete [file dirname $log]/spec/table.md}] \
+        [simread tt {writefile [file dirname $log]/spec/table.md "Row, Limit\n"}]
+} -match glob -result {{1 0 {sim: log of signoff sim */tt/signoff.log: No such file*}} {1 0 {sim: signoff sim judged no row: Not a sign-off.*}} {1 0 {sim: signoff sim judged a row nokit_gain that signoff/lpscdac.toml does not hold}} {1 0 {sim: table */tt/spec/table.md: No such file*}} {1 0 {sim: */tt/spec/table.md holds no table of rows}}}
+
 # the Makefile checks the arguments before it builds anything
 test make-refused "make sim and make mc with a wrong argument build and run nothing" -body {
     set before [glob -nocomplain build/sim/* build/mc/*]
