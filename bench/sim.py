@@ -9,7 +9,7 @@ import time
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 from oxide import Failure, read  # noqa: E402
-from steps import SUMMARY, load, pending_rows  # noqa: E402
+from steps import SUMMARY, load  # noqa: E402
 
 CELLS = ('lpscdac', 'lpscdac_s2')
 ROW = re.compile(r'^row (\S+), ([^:]+):')
@@ -60,8 +60,9 @@ def run(command, log):
     return code, lines, time.monotonic() - start, usage.ru_utime + usage.ru_stime
 
 
-# a run that failed, a run that is missing and a row that gates and is not
-# met; signoff exits with 1 for a missed row as well as for a failed run
+# a run that failed or is missing; the rows are signoff's to judge, and its
+# table shows them, so a missed row does not stop the command. signoff exits
+# with 1 for a missed row as well as for a failed run
 def judge(config, path, lines, code, benches, corners):
     last = lines[-1] if lines else 'no output'
     if code is not None and code not in (0, 1):
@@ -74,20 +75,13 @@ def judge(config, path, lines, code, benches, corners):
                 problems.append(f'{bench} did not run at {corner}')
             elif not SUMMARY.match(found[0].split(': ', 1)[1]):
                 problems.append(found[0])
-    rows = {row['name']: row for row in config.get('spec', [])}
-    pending = pending_rows(path, config)
+    rows = {row['name'] for row in config.get('spec', [])}
     verdicts = [match.groups() for match in map(ROW.match, lines) if match]
     if not verdicts:
         raise Failure(f'signoff sim judged no row: {last}')
     for name, status in verdicts:
         if name not in rows:
             raise Failure(f'signoff sim judged a row {name} that {path} does not hold')
-        row = rows[name]
-        if status in ('met', 'measured') or row.get('stretch') or name in pending:
-            continue
-        if 'corners' in row and not set(row['corners']) & set(corners):
-            continue
-        problems.append(f'row {name}, {status}')
     if code == 1 and not problems and all(status in ('met', 'measured') for _, status in verdicts):
         raise Failure(f'signoff sim exited with 1: {last}')
     return problems

@@ -57,13 +57,13 @@ test sim-refused-jobs "a number of jobs that is not a whole number" -body {
     }
 } -result [lrepeat 5 [list 1 1 {*}$earlier]]
 
-# bench/sim.py on the output of a finished signoff sim in tests/cases/mc/sim;
+# bench/sim.py on the output of a finished signoff sim in tests/fixtures/mc/sim;
 # the run at ss is the run at tt with each bench's line given for ss_cold
 # and ss_hot
 proc simread {process change} {
     set folder [exec mktemp -d /tmp/aqu-mc.XXXXXX]
     try {
-        file copy [file join $::cases mc sim tt] $folder/$process
+        file copy [file join $::fixtures mc sim tt] $folder/$process
         set log $folder/$process/signoff.log
         if {$process eq "ss"} {
             writefile $log [regsub -all -line {^(\w+) tt: (.*)$} [readfile $log] "\\1 ss_cold: \\2\n\\1 ss_hot: \\2"]
@@ -81,7 +81,7 @@ proc setrow {log row status} {
     writefile $log [regsub -line "^row $row, \[^:\]+:" [readfile $log] "row $row, $status:"]
 }
 
-test sim-read "every bench ran, the rows gate nothing but a pending and a stretch row not measured" -body {
+test sim-read "every bench ran at each corner" -body {
     list [simread tt {}] [simread ss {}]
 } -result {{0 1 {}} {0 1 {}}}
 
@@ -96,16 +96,11 @@ test sim-run-missing "a bench without its line at one corner" -body {
     simread ss {writefile $log [regsub -line {^lpscdac_tau ss_hot: .*\n} [readfile $log] ""]}
 } -result {1 1 {sim: 1 failed: lpscdac_tau did not run at ss_hot}}
 
-test sim-row-missed "a row missed, and missed rows that gate nothing" -body {
-    list [simread tt {setrow $log s2_isolation missed}] [simread tt {setrow $log s2_junction missed}] \
-        [simread tt {setrow $log settling missed}]
-} -result {{1 1 {sim: 1 failed: row s2_isolation, missed}} {0 1 {}} {0 1 {}}}
-
-# string_hand is held at tt alone, powerup_junction at the hot corners
-test sim-row-own-corners "a row missed outside its own corners, and inside them" -body {
-    list [simread ss {setrow $log string_hand missed}] [simread tt {setrow $log string_hand missed}] \
-        [simread ss {setrow $log powerup_junction missed}] [simread tt {setrow $log powerup_junction missed}]
-} -result {{0 1 {}} {1 1 {sim: 1 failed: row string_hand, missed}} {1 1 {sim: 1 failed: row powerup_junction, missed}} {0 1 {}}}
+# string_hand is held at tt alone; the table shows a missed row, and signoff
+# judges it
+test sim-row-missed "a missed row stays in the table and does not stop the command" -body {
+    list [simread tt {setrow $log s2_isolation missed}] [simread ss {setrow $log string_hand missed}]
+} -result {{0 1 {}} {0 1 {}}}
 
 test sim-output-broken "no log, no rows, a row of another configuration, no table, a table that is not one" -body {
     list [simread tt {file delete $log}] \
