@@ -174,6 +174,7 @@ try {
         set folder [file normalize $env(AQU_TESTS)]
     }
     set cases [file join $folder cases]
+    set fixtures [file join $folder fixtures]
 
     # AQU_MISSES=1 runs the listed misses too
     tcltest::testConstraint knownMiss \
