@@ -95,7 +95,9 @@ C {code_shown.sym} -720 700 0 0 {name=control only_toplevel=true value="
 * copies differ from the second PHI2 edge, as the first edge after the
 * operating point is not yet a steady-state one. D changes late in phase 2,
 * where the charge that the selector couples into X stays clear of the fit.
-.param vcm=0.45 tstep=5n dlate=5n base=0 code=9
+* Row 5 reads FB to a few microvolts 12 ns after the edge, which needs a
+* maximum step of 0.5 ns; the reference current deck keeps 5 ns.
+.param vcm=0.45 tstep=0.5n dlate=5n base=0 code=9
 .param low=\{vcm*11/21\} high=\{vcm+((10*vcm+11*vrefp)/21-vcm)*10/11\}
 .param fbp0=\{low+base*(high-low)\} fbn0=\{high+base*(low-high)\}
 .param bit0=\{floor(code/1)-2*floor(code/2)\} bit1=\{floor(code/2)-2*floor(code/4)\}

@@ -223,13 +223,17 @@ def cpu_seconds(folder):
     path = os.path.join(folder, 'timed.txt')
     if not os.path.exists(path):
         raise Failure(f'no CPU time in {folder}: ngspice did not run through bench/timed.py')
+    # a line for each ngspice process; a command bench may run several
     lines = read(path, 'CPU time').split('\n')[:-1]
-    if len(lines) != 1 or len(lines[0].split()) != 3:
-        raise Failure(f'{path}: one line "user system status" is expected')
-    user, system, status = lines[0].split()
-    if status != '0':
-        raise Failure(f'ngspice exited with {status} in {folder}')
-    return float(user) + float(system)
+    if not lines or any(len(line.split()) != 3 for line in lines):
+        raise Failure(f'{path}: lines "user system status", one for each ngspice process, are expected')
+    total = 0.0
+    for line in lines:
+        user, system, status = line.split()
+        if status != '0':
+            raise Failure(f'ngspice exited with {status} in {folder}')
+        total += float(user) + float(system)
+    return total
 
 
 def run_step(folder):
