@@ -4,10 +4,13 @@ import csv
 import math
 import sys
 
-# the sharing's time constant against R_S2 Cs C_lp,fb/(Cs + C_lp,fb), and
-# row 4's 3 sigma against the MIM units' mismatch by the kit's model
+# the sharing's time constant against R_S2 Cs C_lp,fb/(Cs + C_lp,fb), row
+# 4's 3 sigma against the MIM units' mismatch by the kit's model, and the
+# reference current against Cs times the steps of X, whose window is that of
+# the row iref_hand
 TAU_FACTOR = 1.5
 MISMATCH_FACTOR = 2.0
+IREF_WINDOW = (0.0, 30.0)
 CORNER = 'tt'
 
 
@@ -91,6 +94,13 @@ def main():
                   f'{ratio:.3f}, {verdict} a factor of {MISMATCH_FACTOR:g}')
             if not within(ratio, MISMATCH_FACTOR):
                 failed.append('3 sigma of beta_mismatch')
+
+        low, high = IREF_WINDOW
+        for error in values(table, 'iref_hand', count=1):
+            verdict = 'within' if low <= error <= high else 'NOT within'
+            print(f'reference current against Cs times the steps of X: {error:+.4g} %, {verdict} {low:g} to {high:g} %')
+            if not low <= error <= high:
+                failed.append('reference current')
     except Failure as failure:
         print(f'hand: {failure}', file=sys.stderr)
         return 1

@@ -10,14 +10,16 @@ proc handtable {rows} {
     return $text
 }
 
-# 1 kohm with 1000 fF gives 1 ns; mean 0.01 % and 3 sigma 0.12 % against 0.08 %
+# 1 kohm with 1000 fF gives 1 ns; mean 0.01 % and 3 sigma 0.12 % against
+# 0.08 %; the reference current 22 % above its hand figure
 proc handrows {args} {
     set rows [dict create \
         ron {{s2_ron_0v8 tt 1000 ohm layout}} \
         c {{c_series tt 1000 fF layout} {c_series tt 1000 fF layout}} \
         tau {{tau_share tt 1.2 ns layout} {tau_share tt 1.2 ns layout}} \
         sigma {{beta_mismatch "\"tt, 3sigma of 30 samples\"" -0.11 % layout} {beta_mismatch "\"tt, 3sigma of 30 samples\"" 0.13 % layout}} \
-        hand {{beta_mismatch_hand tt 0.08 % layout}}]
+        hand {{beta_mismatch_hand tt 0.08 % layout}} \
+        iref {{iref_hand tt 22 % layout}}]
     foreach {key value} $args {
         dict set rows $key $value
     }
@@ -54,6 +56,17 @@ test hand-fixture "the table of a signoff sim run" -body {
     regsub {\s*child process exited abnormally$} $output {} output
     list $status [lindex [split [string trim $output] \n] end] [regexp -all {within a factor} $output]
 } -result {0 {hand: pass} 5}
+
+# the window of the row iref_hand, 0 to 30 %
+test hand-iref-limits "the reference current just inside and just past each end" -body {
+    lmap error {29.99 30.01 0.01 -0.01} {
+        lindex [handrun [handtable [handrows iref [list [list iref_hand tt $error % layout]]]]] 0
+    }
+} -result {0 1 0 1}
+
+test hand-iref-missing "no figure of the reference current" -body {
+    handrun [handtable [handrows iref {}]]
+} -result {1 {hand: the table holds no iref_hand at tt}}
 
 # the sharing's time constant within a factor of 1.5 of 1 ns
 test hand-tau-limits "tau just inside and just past each end" -body {
