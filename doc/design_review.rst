@@ -19,12 +19,12 @@ Findings of the design review
      - Row 5 carried the final value of FB back to the edge, although FB keeps decaying through R in phase 2. With an ideal switch the rising step after 40 zeros reads 2.1 % of the step.
      - blocks row 5 on a perfect circuit
      - The settled part of phase 2 is fitted with its own exponential. The second review (case 2) shows that such a fit also absorbs a slow charge-sharing tail, so row 5 also prints the unfinished share of V_X − V_FB.
-     - Later: the share bench, once with S2 replaced by a near-ideal switch in a test copy.
+     - The share bench fits the settled part of phase 2 towards VCM at the four worst steps in both halves (doc/lpscdac.rst, Settling of row 5). On the ideal stand-in of tests/share.test row 5 reads 0.0006 %, below the 0.1 % that the finding asks. On the DAC it reads at most 0.040 % (ss_hot).
    * - 2
      - S2 was sized in the middle of the range. Its weak point is the top of the range of FB at −40 °C, where the unit gate has 36 kohm at 0.9 V in ss.
      - blocks row 5
      - The worst steps include a 1 after ones and a 0 after zeros. S2 is sized by transients at ss, sf and fs at −40 °C together with VCM.
-     - The resistance of S2 at 0.6, 0.8 and 0.9 V is printed by the tgate bench at all nine corners (doc/tgate_ratio.rst). The first attempt had 5.9 kohm at 0.9 V at ss_cold, above the budget of 2.9 kohm. The second attempt, whose pfets are boosted, stays below 1.6 kohm at every level and corner. Later: the share bench at all nine corners.
+     - The resistance of S2 at 0.6, 0.8 and 0.9 V is printed by the tgate bench at all nine corners (doc/tgate_ratio.rst). The first attempt had 5.9 kohm at 0.9 V at ss_cold, above the budget of 2.9 kohm. The second attempt, whose pfets are boosted, stays below 1.6 kohm at every level and corner. The share bench prints all four steps in both halves at all nine corners. The worst steps are the small ones at the ends of the range, as the finding expects, and the worst figure is 0.040 % (a 1 after 1s on FBP at ss_hot).
    * - 3
      - The S2 that row 5 needs puts 15 to 45 fF on X, which moves β by 1.2 % to 4.2 %, about 30 % of it with the voltage.
      - blocks row 3
@@ -34,7 +34,7 @@ Findings of the design review
      - β and γ were carried back with τ instead of the phase 2 decay R(C_lp,fb + Cs), so β read −0.48 % to +2.3 % and τ 0.59 % low.
      - wrong figures in rows 1 and 3
      - The phase 2 decay is fitted on phase 2 samples of the same run. The calibration aims at 1.2716 us.
-     - Later: tests of the fit on a synthetic response and one point against a hand calculation.
+     - β: tests/share.test fits waveforms with a known β and different decays in the two phases, and the row beta_hand holds β against C_X/(C_X + C_FB) at tt. Later: γ and τ in the tests of the calibration.
    * - 5
      - The sense of the trim was not stated, so a search from code 5 ended 18 % high at tt.
      - blocks row 1
@@ -99,7 +99,7 @@ Each case was run as the shortest simulation that shows it. The decks are in ben
      - An exponential fitted to FB from 30 to 59 ns after the PHI2 edge takes a slow charge-sharing tail for the settled value. With S2 at 36 kohm the fit reads 16.6 % where FB misses by 69.5 % at 12.1 ns (case2_fit), and with the kit's unit gate at ss and −40 °C it reads 8.4 % against 34.3 % (case2_fit_kit).
      - row 5 passes a gate that fails it
      - Row 5 also prints ``|V_X − V_FB|`` at 10 % of Ts as a share of its value just before the PHI2 edge, which needs no fitted value. It reads 69.7 % and 34.2 % in the two decks.
-     - Not built yet. Listed in signoff/pending under lpscdac:spec:settling*.
+     - The share bench prints ``unfinished_pct`` at the four worst steps in both halves, and the project's row share_unfinished holds the worst to 1 % at every corner. On the DAC it reads at most 0.142 % (ss_hot). In tests/share.test a written tail of the sharing reads as its own share just past 1 %.
    * - 3
      - With the bodies of S2 on FB, X at 1.2 V and FB at 0.22 V forward-bias the pfet's drain junction, and 0.83 mA flows into FB while S2 is off, 42 times Cs·1.2 V in half a period. The mirror case, X at 0 V and FB at 0.8 V, passes 32 uA through the nfet's junction (case3_bodies).
      - the second attempt of row 6 fails the DAC
@@ -164,7 +164,7 @@ The first layout of the DAC showed the benches of rows 1 to 5 far over the CI bu
      - Row 4's 30 samples would run the whole share bench each, and two copies in one deck get independent mismatch draws.
      - breaks CI time, wrong row 4
      - In a mismatch sample the share bench runs one one-bit pair as two runs in one ngspice process separated by reset.
-     - bench/share.py runs bench/share_mc.sch in a run with a seed: one copy of the DAC in four runs in one process, two one-bit pairs, as the halves meet the same operating point only after runs of 0s and of 1s (doc/lpscdac.rst). Row beta_mismatch runs its 30 samples in ``signoff run``. Later: a test that two copies in one sample differ, the hand estimate and make mc (order of work 7).
+     - bench/share.py runs bench/share_mc.sch in a run with a seed: one copy of the DAC in four runs in one process, two one-bit pairs, as the halves meet the same operating point only after runs of 0s and of 1s (doc/lpscdac.rst). Row beta_mismatch runs its 30 samples in ``signoff run``. tests/mc.test shows that two MIM units in one deck under the kit's mismatch model differ while one keeps its value across reset. The 3σ of the samples lies within a factor of 2 of the hand estimate from the kit's MIM mismatch (check/hand.py, 1.03 at commit 8d28fc1), and ``make mc N=200`` runs more samples.
    * - 19
      - The budget left out the reading of the models, the faulted rebuilds and extractions, and the trim fault re-running every code at nine corners.
      - breaks CI time

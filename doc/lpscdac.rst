@@ -160,7 +160,11 @@ D high samples VREFP in the positive half and VREFN in the negative half, so tha
 Settling of row 5
 -----------------
 
-Besides the fitted error of the plan, the share bench will print ``|V_X − V_FB|`` at 10 % of Ts after the PHI2 edge as a share of its value just before the edge. Charge sharing that has not finished shows there directly, where a fit of the settled part can take a slow tail for the settled value.
+Row 5 is read on each copy's own FB, at four worst steps in both halves: a 1 after a run of 0s and a 0 after a run of 1s (the large steps, from the copy whose bit changes) and a 1 after a run of 1s and a 0 after a run of 0s (the small steps at the ends of the range of FB, from the copy that keeps its run). The settled part of phase 2, from 0.2 Ts after the 50 % point of the PHI2 edge to 1 ns before PHI2 falls or D changes, is fitted with one exponential towards VCM (design review, finding 1). The error is the distance of FB from that fit at 0.1 Ts, as a share of the step, which is the fit at the edge less FB 0.5 ns before it. The worst of the eight steps is ``settle_err_pct``, and the bench names its step and half.
+
+Such a fit also takes a slow tail of the sharing for the settled value (second review, case 2). The bench therefore prints ``unfinished_pct``, what is left of ``V_X − V_FB`` at 0.1 Ts as a share of its value 0.5 ns before the edge, which needs no fit. The project's row share_unfinished holds it to 1 % at every corner. Even when the sharing has finished, a current of Cs/(Cs + C_lp,fb) of the decay through R still flows through S2, so the share cannot fall below about 0.1 % on the small steps.
+
+The time constant of the sharing is fitted to ``V_X − V_FB`` where it falls from 30 % to 3 % of its value before the edge. ``tau_share_ns`` is printed on the two small steps that end near 0.8 V (FBP after a 1 after 1s, FBN after a 0 after 0s), and check/hand.py holds it at tt within a factor of 1.5 of R_S2 at 0.8 V from the tgate bench times C_X C_FB/(C_X + C_FB) (``c_series_ff``, from the netlist).
 
 Bodies of S2
 ------------
@@ -245,17 +249,26 @@ The next period measures the loss of finding 17 of the third review. Both copies
 
 In a mismatch sample (a run with a seed) the bench runs bench/share_mc.sch instead, one copy of the DAC in four runs in one process, the bit of period 1 kept and flipped after a run of 0s and after a run of 1s, 2.05 periods each. A run keeps its mismatch across reset, and a second copy in the deck would get mismatch of its own (finding 18). It prints β of FBP after a run of 0s and of FBN after a run of 1s and their ``beta_mismatch_pct`` at the low level. The first line of the bench's output says which mode it ran.
 
-=========================  =========================================================================
-Figure                     Row
-=========================  =========================================================================
-beta                       beta_value (row 3), 0.090000 to 0.091818, each half after runs of 0s and 1s
-beta_mismatch_pct          beta_offset (row 4), ±0.5 %, at each level; beta_mismatch, 3σ of 30 samples
-beta_hand_error_pct        beta_hand, ±1.5 %, at tt
-x_settle_mv                x_settling, at most 1.2 mV, stretch
-s2_take_ff                 s2_take, printed
-=========================  =========================================================================
+The bench reads row 5 and the unfinished share of the same runs (see Settling of row 5), and the reference current from a third deck (see Reference current).
 
-tests/share.test holds the bench to waveforms with a known β, decay and loss written by tests/cases/share/make_cases.py, to a missing, cut or garbled raw file, netlist or model, and to an ideal stand-in of the DAC run by ngspice, whose β is C_X/(C_X + C_FB) times the carry-back of 1.35e-4 and whose 5 fF between X and FB is the charge it takes.
+==========================  =========================================================================
+Figure                      Row
+==========================  =========================================================================
+beta                        beta_value (row 3), 0.090000 to 0.091818, each half after runs of 0s and 1s
+beta_mismatch_pct           beta_offset (row 4), ±0.5 %, at each level; beta_mismatch, 3σ of 30 samples
+beta_hand_error_pct         beta_hand, ±1.5 %, at tt
+settle_err_pct              settling (row 5), at most 1 %, worst of eight steps
+unfinished_pct              share_unfinished, at most 1 %, worst of eight steps
+tau_share_ns                tau_share, printed; check/hand.py at tt
+c_series_ff                 c_series, printed at tt
+beta_mismatch_hand_pct      beta_mismatch_hand, printed at tt; check/hand.py
+iref_ua                     iref, at most 20 uA, stretch, each half from each reference
+iref_hand_error_pct         iref_hand, printed at tt; check/hand.py, 0 to 30 %
+x_settle_mv                 x_settling, at most 1.2 mV, stretch
+s2_take_ff                  s2_take, printed
+==========================  =========================================================================
+
+tests/share.test holds the bench to waveforms written by tests/cases/share/make_cases.py, with a known β, decay, loss, error of FB and time constant of the sharing at each step, and a known charge from each reference. Each worst step is picked with unequal values in both orders, and each figure is taken just past its limit. A missing, cut or garbled raw file, netlist or model stops the bench, as do a deck of the reference current shorter than its pattern, a reference that takes charge back and a step of FB away from X. On an ideal stand-in of the DAC run by ngspice, β is C_X/(C_X + C_FB) times the carry-back of 1.35e-4, the 5 fF between X and FB is the charge that S2 takes, row 5 reads below 0.1 % (0.0006 %, design review finding 1), the sharing's time constant is 200 ohm times C_X C_FB/(C_X + C_FB) within 2 %, and the reference current is Cs's with the 5 fF on top. The stand-in's selectors follow DB and D alone, as the DAC's do, because the deck of the reference current drives them apart.
 
 β of the DAC at commit 82c5203 (``signoff sim signoff/lpscdac.toml share --samples 0``):
 
@@ -294,6 +307,57 @@ carry-back over the sharing         1.1 ns of 1.32 us          +0.08 %
 
 The midpoint and the channel are read at the edge after the changed bit, where X is alike in both copies, as the share of the FB difference that the edge does not keep beyond 1 − β: C_tot (1 − β − kept). The falling edge gives 0.25 % (FB low) and 0.51 % (FB high) of C_FB back, so the net take of a period is 61 to 66 fF at tt and 34 to 67 fF over the corners (s2_take_ff). At −40 °C and FB at 0.24 V the boosted lvt pfet of S2 barely forms its channel, so the take falls to 35 fF and β rises by 0.55 %, the widest part of the spread. The devices on X are what is left of β against the hand figure after the midpoint and the carry-back, and it is the same at both levels within 0.1 fF. The Moves column gives β with each part against β without it.
 
+Row 5 at nine corners, from the runs at 0.5 ns of the step study below (the share bench of commit 8d28fc1):
+
+=========  ==============================  ==============================  ===================
+Corner     Row 5, worst step               Unfinished, worst step          τ of the sharing
+                                                                           (FBP, FBN)
+=========  ==============================  ==============================  ===================
+tt         0.0062 %, 1 after 1s, FBP       0.092 %, 0 after 0s, FBN        1.19 ns, 1.19 ns
+ss_cold    0.0198 %, 0 after 0s, FBN       0.116 %, 1 after 1s, FBP        1.36 ns, 1.36 ns
+ss_hot     0.0457 %, 0 after 0s, FBN       0.147 %, 1 after 1s, FBP        1.51 ns, 1.51 ns
+ff_cold    0.0014 %, 1 after 1s, FBP       0.072 %, 1 after 1s, FBN        0.94 ns, 0.94 ns
+ff_hot     0.0059 %, 1 after 1s, FBP       0.093 %, 0 after 0s, FBN        1.15 ns, 1.15 ns
+sf_cold    0.0048 %, 1 after 1s, FBP       0.091 %, 0 after 0s, FBN        1.18 ns, 1.18 ns
+sf_hot     0.0160 %, 0 after 0s, FBN       0.114 %, 1 after 1s, FBN        1.33 ns, 1.33 ns
+fs_cold    0.0017 %, 1 after 1s, FBP       0.082 %, 0 after 0s, FBN        1.08 ns, 1.08 ns
+fs_hot     0.0133 %, 0 after 0s, FBN       0.111 %, 0 after 0s, FBN        1.31 ns, 1.31 ns
+=========  ==============================  ==============================  ===================
+
+Row 5 is met with a margin of 22 at its worst corner, and the worst steps are the small ones at the top of the range of FB, as the plan expects. The boosted S2 stays below 1.5 kohm there (doc/tgate_ratio.rst), so the sharing takes 0.94 to 1.51 ns, eight to thirteen time constants inside the 12.1 ns window, and what is left at 0.1 Ts is the drop of the decay current across S2 rather than an unfinished sharing. At tt the fitted 1.19 ns is 1.075 times 1114.5 ohm (tgate bench, 0.8 V) with 994.7 fF (check/hand.py on ``signoff sim signoff/lpscdac.toml tgate share --corner tt --samples 30`` at commit 8d28fc1).
+
+Row 4 over mismatch
+-------------------
+
+The kit's MIM model draws one Gaussian factor for each instance, C = C_a w_c l_c (1 + 4.7e-3 g / sqrt(w_c l_c)) with w_c and l_c in um, so a unit of 22.36 um sides carries σ = 0.021 % and the ten units of C_lp,fb σ = 0.0066 % of their sum. The wiring on X and FB carries none. By hand from the extracted netlist, σ(β)/β = (1 − β) sqrt((σ_X/C_X)² + (σ_FB/C_FB)²) is 0.0183 % in each half, and the mismatch of the halves has 3σ = 3 sqrt(2) × 0.0183 % = 0.078 % (``beta_mismatch_hand_pct``). The 30 samples of row 4 read a mean of 0.0075 % and 3σ = 0.080 % (mean ± 3σ from −0.073 % to +0.088 %, same run as above), 1.03 times the hand figure, and check/hand.py holds that ratio within a factor of 2 in every ``make check``. The devices' own mismatch adds little, as their charge mostly drops out of the difference of the two runs. ``make mc N=200`` read a mean of 0.0051 % and 3σ = 0.083 % (β of FBP 0.0908188, σ 1.72e-5; of FBN 0.0908142, σ 1.67e-5).
+
+Each sample runs one copy of the DAC in sequence, because two copies in one deck draw their mismatch apart: in tests/mc.test two MIM units of the same size under the kit's mismatch model with seed 7 read 1.000076 and 1.000214 pF, and one unit keeps its value across ``reset``.
+
+Reference current
+-----------------
+
+One half draws Cs (V_ref − V_X) from a reference in each period whose bit picks it, with V_X at FB after the last sharing. By H_lp(z) with β = 1/11 and γ = 1 − β, the mean of that step over every repeated pattern of up to ten bits (bench/iref_patterns.py) is largest for 1110 towards VREFP (0.396 V a period, against 0.357 V for a run of 1s and 0.351 V for alternating bits), and for 100 towards VREFN (0.295 V, against 0.214 V for a run of 0s and 0.279 V for alternating bits). Long runs keep FB near the reference, so X steps little, and alternating bits halve the count of steps.
+
+bench/share_iref.sch holds four copies of the DAC, each with its own VREFP and VREFN. In each copy one half takes its pattern while the other half is held on the other reference, so that only the measured half draws charge from the measured reference. The held half's S2 driver and its junctions still draw from VREFP, and its midpoint still empties into VREFN, so the figure of a half bounds its own draw from above. FB starts at the periodic steady state of H_lp(z) for the pattern with .ic, and period 0 charges X from the operating point, so the mean is taken over the next whole pattern, from the middle of a phase 2. The deck runs 5.05 periods at the bench's maximum step. The steady state of the ideal β and γ leaves FB within 8 mV of its start a pattern later at tt, so the mean is good to about 1 %.
+
+At tt each half draws 4.39 uA from VREFP and 3.20 uA from VREFN. By hand, C_X times the steps of X read from the run and fclk gives 3.59 uA for VREFP, and the simulated figure is 22 % higher. check/hand.py holds that excess between 0 and 30 %, in the window of the stretch row iref_hand. A tenth of a per cent of that window is finer than the bench resolves the mean current at its step of 5 ns (0.10 percentage points at tt), so the row is printed and the check gates. A run with both halves on VREFN draws 0.66 uA from VREFP, the two drivers of S2 at about 0.33 uA each (a probe of the deck at commit 8d28fc1, not kept), which accounts for 18 % of it, and the selector's and S1's junctions for the rest. Over the corners (same runs as row 5):
+
+=========  ===================  ===================
+Corner     From VREFP (uA)      From VREFN (uA)
+=========  ===================  ===================
+tt         4.39                 3.20
+ss_cold    4.36                 3.11
+ss_hot     4.49                 3.37
+ff_cold    4.35                 3.15
+ff_hot     5.97                 6.11
+sf_cold    4.35                 3.08
+sf_hot     4.44                 3.27
+fs_cold    4.36                 3.19
+fs_hot     6.91                 7.83
+=========  ===================  ===================
+
+The halves agree within 0.01 uA. At ff_hot and fs_hot the X-side lvt pfets of S2 leak from X at VREFP into the midpoint, which phase 1 ties to VREFN, the leakage that also keeps X from its reference (row x_settling). It runs from VREFP to VREFN in every phase 1 where X sits at VREFP, in the held half too, and it raises both figures by 1.5 to 4.6 uA. The worst, 7.83 uA from VREFN at fs_hot, is within the 20 uA of the stretch row iref.
+
 Simulation cost
 ---------------
 
@@ -319,25 +383,26 @@ The redrawn string is from the study above (``python3 bench/steps.py study lpscd
 
 signoff reads only the kit's model files that a corner needs, in 0.3 to 0.4 CPU seconds a process, and the set-up of a deck of the DAC (netlist, models and operating point) takes 1.1 s with one copy and 3.7 s with two. The 8 to 10 CPU seconds of the plan are the reading of the kit's whole library file, which only the tests' stand-in runs do.
 
-The share bench was studied at all nine corners (``python3 bench/steps.py study share 1n 2n 5n --folder build/steps/share --jobs 8`` at commit a64c04e):
+The share bench was studied at all nine corners with both its corner deck and its reference current deck at each step (``python3 bench/steps.py study share 2n 5n --folder build/steps/share --jobs 4`` on the share bench of commit 8d28fc1, whose runs at 0.2 and 0.5 ns were added by ``signoff sim signoff/lpscdac.toml share --at tstep=0.2n,0.5n`` on the same tree and read by the same code):
 
 .. include:: steps_share.rst
 
-Every binding figure of the corner run holds at 5 ns, where a corner costs 28.6 CPU seconds, 3.05 periods of two copies in two runs. Only the stretch row x_settling moves further, by up to 65 uV at sf_cold against its 1.2 uV, as the last microvolts of X's approach to VREFP at −40 °C are not resolved at the longer steps. The mismatch sample is not part of that study, which runs no samples. bench/share.py, run outside signoff on the extracted DAC of commit 82c5203 with the mismatch models of tt and seed 7 (runs not kept), read beta_mismatch_pct 0.0441 % at 0.05 ns, 0.0451 % at 2 ns and 0.0049 % at 5 ns, and β of FBP moved by 7e-7 at 2 ns and 3.6e-5 at 5 ns. Its two pairs are separate runs, whose time steps differ after the changed bit, so the mismatch deck keeps 2 ns. A sample then takes about 15 CPU seconds (``signoff sim signoff/lpscdac.toml share --corner tt`` at commit 82c5203: 506 CPU seconds for the 30 samples, one corner run and the extraction).
+Row 5 and the unfinished share read FB and X to a few microvolts 12 ns after the edge, where the sharing has run eight time constants. At 2 ns the solver's error on that tail moves row 5 by 0.016 percentage points at ss_hot, 1.6 times its tolerance, and 5 ns passes only by chance (0.0079). Forcing a time point at 0.1 Ts with a breakpoint source does not help at 5 ns (0.0287 % against 0.0476 % at 0.05 ns, a probe of ss_hot, not kept), so the corner deck runs at 0.5 ns, where a corner costs 47 CPU seconds against 28.6 at 5 ns. The reference current deck keeps 5 ns, because its figures hold there (iref_ua within 0.0137 uA of the run at 0.05 ns against 0.02 uA), and costs 53 CPU seconds a corner, 5.05 periods of four copies. At 0.5 ns the stretch row x_settling moves by 1.22 uV at sf_cold against its 1.2 uV, as the last microvolts of X's approach to VREFP at −40 °C are not resolved at the longer steps. The mismatch sample is not part of that study, which runs no samples. bench/share.py, run outside signoff on the extracted DAC of commit 82c5203 with the mismatch models of tt and seed 7 (runs not kept), read beta_mismatch_pct 0.0441 % at 0.05 ns, 0.0451 % at 2 ns and 0.0049 % at 5 ns, and β of FBP moved by 7e-7 at 2 ns and 3.6e-5 at 5 ns. Its two pairs are separate runs, whose time steps differ after the changed bit, so the mismatch deck keeps 2 ns. A sample then takes about 15 CPU seconds (``signoff sim signoff/lpscdac.toml share --corner tt`` at commit 82c5203: 506 CPU seconds for the 30 samples, one corner run and the extraction).
 
 The trim bench of rows 1 and 2 is not built yet. Its cost is projected from the cost of a period at the step that a bench of its kind needs, 3.22 s at 0.5 ns for the fitted figures, and from the set-up.
 
 ==============================================  =============================================  ==========  ===========
 Part of signoff                                 Runs                                           CPU-min     Budget
 ==============================================  =============================================  ==========  ===========
-share: rows 3, 4 (offset)                       9 corners, 2 runs of 3.05 periods, 2 copies    4.3         12
+share: rows 3, 4 (offset), 5 and iref           9 corners, 2 runs of 3.05 periods, 2 copies,   15.0        12
+                                                and 5.05 periods of 4 copies
 mismatch: row 4                                 30 samples, 4 runs of 2.05 periods, 1 copy     7.5         12.5
-fault cs_grown                                  share at 9 corners and a faulted rebuild       5.8         12
+fault cs_grown                                  share at 9 corners and a faulted rebuild       16.5        12
 trim: rows 1 and 2, projected                   9 corners, 4 codes of 2 copies, 2.6 periods    10.6        12
 trim at the scaled corners, projected           8 corners, as above                            9.4
 fault trim_segment_short, projected             trim at 9 corners and a faulted rebuild        12.1        12
 ==============================================  =============================================  ==========  ===========
 
-The settling of row 5 and the reference current (stretch row iref) will add their own runs to the share bench. A faulted rebuild and its extraction are counted at 1.5 CPU-minutes.
+A faulted rebuild and its extraction are counted at 1.5 CPU-minutes. The share bench and its fault now take 31.5 CPU-minutes against the 24 of the plan, as row 5 needs 0.5 ns and the reference current four copies of its own.
 
 As it stands, ``signoff run signoff/lpscdac.toml`` with its four faults took 39.9 CPU-minutes (2392 s, 461 s wall on 8 cores) in ``.ci/run`` on a clean clone of commit abd15dd, and the whole of .ci/run 47.6 CPU-minutes (install 1 s, build 21 s, tests 376 s wall and 435 CPU seconds, layout check 5 s). The share bench, its 30 mismatch samples and the fault cs_grown are about 17.6 CPU-minutes of it. With the trim bench, its scaled corners and the fault trim_segment_short as projected above, 32.1 CPU-minutes, signoff would come to about 72 CPU-minutes against the 90 it may take, before the runs that row 5 and the reference current add to the share bench.
