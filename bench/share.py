@@ -383,8 +383,7 @@ def corner_run(folder, capacitors, out):
                 steps.append((f'a {bit} after a run of {run}', half, settling(wave, copy, half, edge, stop, vcm, ts)))
 
         # X at its reference as S1 opens, before S1's own charge lands on it
-        sharing = wave.edges('v(phi2)', True)[1]
-        opening = max(time for time in wave.edges('v(phi1)', False) if time < sharing) - X_BEFORE
+        opening = max(time for time in wave.edges('v(phi1)', False) if time < edge) - X_BEFORE
         errors = [(min(abs(wave.at(f'v({copy}.x{half})', opening) - level) for level in references), copy, half)
                   for copy in ('xdac', 'xref') for half in HALVES]
         worst, copy, half = max(errors)
@@ -401,28 +400,28 @@ def corner_run(folder, capacitors, out):
         out.append(f'beta_hand_error_pct = {100 * (found["beta"] / found["hand"] - 1):.6g}')
         out.append(f's2_take_ff = {found["take"] * 1e15:.6g}')
         out.append(f'half {half} after a run of {run}: beta {found["beta"]:.6f} against {found["hand"]:.6f} by hand '
-              f'({found["cx"] * 1e15:.1f} fF on X, {found["cfb"] * 1e15:.1f} fF on FB), '
-              f'X step {found["step"]:.5f} V, FB {found["level"]:.4f} V and {found["before"] * 1e6:.3g} uV apart before the edge, '
-              f'decay {found["decay2"] * 1e6:.5g} us in phase 2 and {found["decay1"] * 1e6:.5g} us in phase 1; '
-              f'the next edge keeps {found["rising"]:.5f} of the FB difference, its end gives back '
-              f'{100 * (found["falling"] - 1):.4g} %, so FB keeps {found["retained"]:.5f} of 1 - beta a period; '
-              f'tau {found["tau"] * 1e6:.5g} us; fit within {found["residual"] * 1e6:.3g} ppm')
+                   f'({found["cx"] * 1e15:.1f} fF on X, {found["cfb"] * 1e15:.1f} fF on FB), '
+                   f'X step {found["step"]:.5f} V, FB {found["level"]:.4f} V and {found["before"] * 1e6:.3g} uV apart before the edge, '
+                   f'decay {found["decay2"] * 1e6:.5g} us in phase 2 and {found["decay1"] * 1e6:.5g} us in phase 1; '
+                   f'the next edge keeps {found["rising"]:.5f} of the FB difference, its end gives back '
+                   f'{100 * (found["falling"] - 1):.4g} %, so FB keeps {found["retained"]:.5f} of 1 - beta a period; '
+                   f'tau {found["tau"] * 1e6:.5g} us; fit within {found["residual"] * 1e6:.3g} ppm')
     for name, key in (('settle_err_pct', 'error'), ('unfinished_pct', 'unfinished')):
         step, half, found = max(steps, key=lambda item: item[2][key])
         out.append(f'{name} = {100 * found[key]:.6g}')
         out.append(f'worst {key}: {step}, half {half}')
     for step, half, found in steps:
         out.append(f'{step}, half {half}: step {found["step"] * 1e3:+.4f} mV from FB {found["before"]:.4f} V, '
-              f'{100 * found["error"]:.4f} % from its settled value and {100 * found["unfinished"]:.4f} % of X - FB '
-              f'left at 0.1 Ts, sharing decay {found["share_decay"] * 1e9:.4g} ns, phase 2 decay '
-              f'{found["decay2"] * 1e6:.5g} us fitted within {found["residual"] * 1e6:.3g} ppm')
+                   f'{100 * found["error"]:.4f} % from its settled value and {100 * found["unfinished"]:.4f} % of X - FB '
+                   f'left at 0.1 Ts, sharing decay {found["share_decay"] * 1e9:.4g} ns, phase 2 decay '
+                   f'{found["decay2"] * 1e6:.5g} us fitted within {found["residual"] * 1e6:.3g} ppm')
     for step, half, found in steps:
         if step == 'a 1 after a run of 1s' and half == 'p' or step == 'a 0 after a run of 0s' and half == 'n':
             out.append(f'tau_share_ns = {found["share_decay"] * 1e9:.6g}')
     spreads = [beta_by_hand(capacitors, half)[3] for half in HALVES]
     out.append(f'beta_mismatch_hand_pct = {300 * math.hypot(*spreads):.6g}')
     out.append(f'3 sigma of beta of FBP against FBN from the mismatch of the MIM units by the kit\'s model, '
-          f'{100 * spreads[0]:.4f} % and {100 * spreads[1]:.4f} % sigma in each half')
+               f'{100 * spreads[0]:.4f} % and {100 * spreads[1]:.4f} % sigma in each half')
     for half in HALVES:
         _, cx, cfb, _ = beta_by_hand(capacitors, half)
         out.append(f'c_series_ff = {cx * cfb / (cx + cfb) * 1e15:.6g}')
@@ -430,7 +429,7 @@ def corner_run(folder, capacitors, out):
         value = mismatch_pct(results[positive]['beta'], results[negative]['beta'])
         out.append(f'beta_mismatch_pct = {value:.6g}')
         out.append(f'FB {level}: beta of FBP after a run of {positive[1]} against FBN after a run of {negative[1]} '
-              f'{value:+.4f} %')
+                   f'{value:+.4f} %')
 
 
 # the copies of the reference current deck: the half that draws, the
@@ -484,10 +483,12 @@ def iref_run(folder, capacitors, out):
         if copy == 'xpp':
             out.append(f'iref_hand_error_pct = {100 * (drawn / hand - 1):.6g}')
         out.append(f'half {half} from {reference.upper()} on the bits {pattern} repeated: {drawn * 1e6:.4f} uA against '
-              f'{hand * 1e6:.4f} uA from Cs and the steps of X ({", ".join(f"{step * 1e3:.1f}" for step in steps)} mV), '
-              f'FB {drift * 1e3:+.2f} mV from its start a pattern later')
+                   f'{hand * 1e6:.4f} uA from Cs and the steps of X ({", ".join(f"{step * 1e3:.1f}" for step in steps)} mV), '
+                   f'FB {drift * 1e3:+.2f} mV from its start a pattern later')
 
 
+# one copy in four runs: two copies in one deck draw their mismatch apart
+# (tests/mc.test, mim-mismatch-copies), while a run keeps it across reset
 def mismatch_run(folder, seed, out):
     waves = {}
     for base in (0, 1):
@@ -500,7 +501,7 @@ def mismatch_run(folder, seed, out):
     for half, run in (('p', '0s'), ('n', '1s')):
         out.append(f'beta = {found[half]["beta"]:.8g}')
         out.append(f'half {half} after a run of {run}: beta {found[half]["beta"]:.6f}, X step {found[half]["step"]:.5f} V, '
-              f'FB {found[half]["level"]:.4f} V, decay {found[half]["decay2"] * 1e6:.5g} us in phase 2')
+                   f'FB {found[half]["level"]:.4f} V, decay {found[half]["decay2"] * 1e6:.5g} us in phase 2')
     value = mismatch_pct(found['p']['beta'], found['n']['beta'])
     out.append(f'beta_mismatch_pct = {value:.6g}')
     out.append(f'sample {seed}: beta of FBP after a run of 0s against FBN after a run of 1s {value:+.4f} %')
