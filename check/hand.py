@@ -102,6 +102,7 @@ def main():
             if not low <= error <= high:
                 failed.append('reference current')
     except Failure as failure:
+        sys.stdout.flush()
         print(f'hand: {failure}', file=sys.stderr)
         return 1
     if failed:

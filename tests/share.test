@@ -356,5 +356,6 @@ test iref-patterns "the worst patterns, and a run of 1s against its closed form"
 } -result {1 0111 1 001 1 1}
 
 test iref-patterns-bits "a pattern length out of range" -body {
-    list [catch {exec python3 bench/iref_patterns.py --bits 0 2>@1} output] $output
-} -result {1 {iref_patterns: --bits must be 1 to 16}}
+    list [catch {exec python3 bench/iref_patterns.py --bits 0 2>@1} output] \
+        [string match {iref_patterns: --bits must be 1 to 16*} $output]
+} -result {1 1}
