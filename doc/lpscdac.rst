@@ -405,4 +405,4 @@ fault trim_segment_short, projected             trim at 9 corners and a faulted 
 
 A faulted rebuild and its extraction are counted at 1.5 CPU-minutes. The share bench and its fault now take 31.5 CPU-minutes against the 24 of the plan, as row 5 needs 0.5 ns and the reference current four copies of its own.
 
-As it stands, ``signoff run signoff/lpscdac.toml`` with its four faults took 39.9 CPU-minutes (2392 s, 461 s wall on 8 cores) in ``.ci/run`` on a clean clone of commit abd15dd, and the whole of .ci/run 47.6 CPU-minutes (install 1 s, build 21 s, tests 376 s wall and 435 CPU seconds, layout check 5 s). The share bench, its 30 mismatch samples and the fault cs_grown are about 17.6 CPU-minutes of it. With the trim bench, its scaled corners and the fault trim_segment_short as projected above, 32.1 CPU-minutes, signoff would come to about 72 CPU-minutes against the 90 it may take, before the runs that row 5 and the reference current add to the share bench.
+As it stands, ``signoff run signoff/lpscdac.toml`` with its four faults took 60.5 CPU-minutes (3630 s, 860 s wall on 8 cores) in ``.ci/run`` on a clean clone of commit 6977ff2, and the whole of .ci/run 69.2 CPU-minutes (install 1 s, build 21 s, tests 441 s wall and 492 CPU seconds, layout check 6 s, hand checks below 1 s). At commit abd15dd, before row 5 and the reference current, signoff took 39.9 CPU-minutes. With the trim bench, its scaled corners and the fault trim_segment_short as projected above, 32.1 CPU-minutes, signoff would come to about 93 CPU-minutes against the 90 it may take. The levers are the four copies of the reference current deck, two of which the mirrored halves make redundant (about 8 CPU-minutes with the fault), and the step of the trim bench.

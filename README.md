@@ -9,7 +9,7 @@ On a fresh machine two commands do everything:
 
 `make test` runs the tests alone (it builds the bench decks first, as the benches are tested on stand-in cells). Its last line is `N passed, N failed`, and it exits non-zero on any failure. `make check-layout` runs the layout check on every built cell, and `make check` runs it between the tests and signoff. `make steps BENCH=tgate` finds the largest maximum step of a bench whose figures stay within their tolerances of the same bench at 0.05 ns at every corner (about 75 CPU-minutes for tgate, three runs at a time), `python3 bench/steps.py tolerances tgate` lists those tolerances, and `make steps-doc` writes doc/steps_s2.rst, doc/steps_dac.rst and doc/steps_share.rst from the studies in build/steps. `make cost` runs the same study on the DAC's smoke bench at tt only, twelve periods at 0.05, 0.2, 0.5, 1 and 2 ns, which gives the CPU time of a clock period of the extracted DAC (about 20 CPU-minutes), `make doc` rewrites the generated tables of doc/tgate_ratio.rst from the last signoff run, `make review` runs the decks of the second review of the plan, and `make study` runs the schematic study of the structures for S2 at the nine corners (about 24 CPU-minutes; `make -j4 study` shares them out). After signoff, `make check` runs check/hand.py on the figures of its run (build/signoff/lpscdac/spec/values.csv). It holds the time constant of the charge sharing at tt within a factor of 1.5 of the on-resistance of S2 at 0.8 V from the tgate bench times Cs in series with C_lp,fb, the 3σ of row 4 within a factor of 2 of the hand figure from the kit's MIM mismatch, and the reference current at tt between 0 and 30 % above Cs times the steps of X and fclk. `.ci/run` installs what is missing, builds from a clean tree, prints `signoff/pending` and runs `make check`. Each stage, in .ci/run and in `make check`, ends with a line of its wall time and of the CPU time of its processes and their children (.ci/stage).
 
-`make sim CORNER=ss` runs every bench of the DAC and of S2 (the benches of signoff/lpscdac.toml whose cell is lpscdac or lpscdac_s2) on the extracted netlists at the corners of one process, ss_cold and ss_hot for ss and tt alone for tt. bench/sim.py takes the benches and the corners from the configuration, runs `signoff sim signoff/lpscdac.toml BENCH... --corner LIST --samples 0 -j J --out build/sim/CORNER` (`J=2` unless given) and prints the table of rows that signoff leaves in build/sim/CORNER/spec/table.md. Note that `--corner` takes the place of each row's own corners, so the rows held at tt alone (the hand calculations, the sign of the DAC, the trim step and the span) and powerup_junction, held at the hot corners, are also judged at the corners given. Those verdicts lie outside the specification. The table gives every row's verdict as signoff judged it, and the command fails only on a run that stopped or is missing. At commit 2fa4d70, before the share bench read row 5 and the reference current, it took 224 CPU seconds at tt (120 s wall with `J=3`) and 468 CPU seconds at ss (216 s wall). At ss the row span_hot_margin, held at tt alone, read −2.54 % at ss_cold against its limit of 0, a verdict outside the specification.
+`make sim CORNER=ss` runs every bench of the DAC and of S2 (the benches of signoff/lpscdac.toml whose cell is lpscdac or lpscdac_s2) on the extracted netlists at the corners of one process, ss_cold and ss_hot for ss and tt alone for tt. bench/sim.py takes the benches and the corners from the configuration, runs `signoff sim signoff/lpscdac.toml BENCH... --corner LIST --samples 0 -j J --out build/sim/CORNER` (`J=2` unless given) and prints the table of rows that signoff leaves in build/sim/CORNER/spec/table.md. Note that `--corner` takes the place of each row's own corners, so the rows held at tt alone (the hand calculations, the sign of the DAC, the trim step and the span) and powerup_junction, held at the hot corners, are also judged at the corners given. Those verdicts lie outside the specification. The table gives every row's verdict as signoff judged it, and the command fails only on a run that stopped or is missing. At commit 6977ff2 it took 252 CPU seconds at tt (104 s wall with `J=4`). At commit 2fa4d70, before the share bench read row 5 and the reference current, it took 468 CPU seconds at ss (216 s wall with `J=3`). At ss the row span_hot_margin, held at tt alone, read −2.54 % at ss_cold against its limit of 0, a verdict outside the specification.
 
 `make mc N=200` runs the mismatch deck of row 4, `signoff sim signoff/lpscdac.toml share --corner tt --samples N --out build/mc/signoff`, which also runs the corner run of the share bench at tt. Sample K runs with seed K in build/mc/signoff/spec/share/tt_sample_K, and only its command.log holds its figures, as values.csv keeps the least and the greatest. bench/mc.py reads every sample and fails if one is missing, cut short or garbled. It writes build/mc/samples.csv (seed, beta_p, beta_n, beta_mismatch_pct) and build/mc/beta.png, histograms of β of FBP, β of FBN and the mismatch in %, with the mean in red and mean ± 3σ in orange. It prints the mean, σ and 3σ of β of each half, of their difference and of the mismatch, and the end of mean ± 3σ further from zero, which is the figure of row 4. σ is the sample standard deviation, as signoff takes it, so N must be 2 or more. At commit abc3212, N=4 took 133 CPU seconds (66 s wall with `J=3`) and N=200 took 4025 CPU seconds (1480 s wall with `J=3` on a machine shared with other work), about 20 CPU seconds a sample, the extraction and the corner run included. The CSV and the PNG of the last run are removed before signoff starts, because signoff empties build/mc/signoff.
 
