@@ -186,13 +186,13 @@ def settling(wave, copy, half, edge, stop, vcm, ts):
     # the sharing's own time constant, where X - FB falls from 30 % to 3 %
     grid = [edge + k * SHARE_GRID for k in range(int((late - edge) / SHARE_GRID) + 1)]
     ratios = [(wave.at(x, time) - wave.at(fb, time)) / gap for time in grid]
-    start = next((k for k, ratio in enumerate(ratios) if ratio < SHARE_FROM), None)
-    stop = next((k for k, ratio in enumerate(ratios) if k > (start or 0) and ratio < SHARE_TO), len(grid) - 1)
-    if start is None or grid[stop] - grid[start] < 10 * SHARE_GRID:
+    first = next((k for k, ratio in enumerate(ratios) if ratio < SHARE_FROM), None)
+    last = next((k for k, ratio in enumerate(ratios) if k > (first or 0) and ratio < SHARE_TO), len(grid) - 1)
+    if first is None or grid[last] - grid[first] < 10 * SHARE_GRID:
         raise Failure(f'X - FB of {copy} {half} does not fall from {SHARE_FROM:.0%} to {SHARE_TO:.0%} of '
                       f'its gap within 0.1 Ts of the edge at {edge * 1e9:.4g} ns')
-    times = window(grid[start], grid[stop])
-    _, found['share_decay'], _ = decay(times, [(wave.at(x, time) - wave.at(fb, time)) / gap for time in times],
+    sharing = window(grid[first], grid[last])
+    _, found['share_decay'], _ = decay(sharing, [(wave.at(x, time) - wave.at(fb, time)) / gap for time in sharing],
                                        f'X - FB of {copy} {half}')
     return found
 
@@ -390,8 +390,9 @@ def corner_run(folder, capacitors, out):
         out.append(f'x_settle_mv = {worst * 1e3:.6g}')
         out.append(f'after a run of {run}: X of {copy} {half} furthest from its reference as S1 opens')
 
+    hands = {half: beta_by_hand(capacitors, half) for half in HALVES}
     for half in HALVES:
-        hand, cx, cfb, _ = beta_by_hand(capacitors, half)
+        hand, cx, cfb, _ = hands[half]
         for run in RUNS:
             found = results[(half, run)]
             found |= {'hand': hand, 'cx': cx, 'cfb': cfb, 'take': (1 - found['retained']) * cfb}
@@ -418,12 +419,12 @@ def corner_run(folder, capacitors, out):
     for step, half, found in steps:
         if step == 'a 1 after a run of 1s' and half == 'p' or step == 'a 0 after a run of 0s' and half == 'n':
             out.append(f'tau_share_ns = {found["share_decay"] * 1e9:.6g}')
-    spreads = [beta_by_hand(capacitors, half)[3] for half in HALVES]
+    spreads = [hands[half][3] for half in HALVES]
     out.append(f'beta_mismatch_hand_pct = {300 * math.hypot(*spreads):.6g}')
     out.append(f'3 sigma of beta of FBP against FBN from the mismatch of the MIM units by the kit\'s model, '
                f'{100 * spreads[0]:.4f} % and {100 * spreads[1]:.4f} % sigma in each half')
     for half in HALVES:
-        _, cx, cfb, _ = beta_by_hand(capacitors, half)
+        _, cx, cfb, _ = hands[half]
         out.append(f'c_series_ff = {cx * cfb / (cx + cfb) * 1e15:.6g}')
     for level, positive, negative in LEVELS:
         value = mismatch_pct(results[positive]['beta'], results[negative]['beta'])
@@ -440,7 +441,7 @@ QUIET = 0.25
 
 
 def mean(wave, name, start, stop):
-    times, values = wave.time, wave.column(name)
+    times = wave.time
     if not times[0] <= start < stop <= times[-1]:
         raise Failure(f'{wave.path} runs from {times[0] * 1e9:.4g} to {times[-1] * 1e9:.4g} ns, '
                       f'not over {start * 1e9:.4g} to {stop * 1e9:.4g} ns')
