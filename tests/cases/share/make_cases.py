@@ -207,9 +207,8 @@ def iref_bits(pattern, period):
 
 
 def iref_waves(s):
-    grid = times(s['iref_periods'] * TS)
-    for k in range(int(s['iref_periods']) + 1):
-        grid = sorted(set(grid) | {round(k * TS + at, 15) for at in (1e-9, 1.2e-9, 2.8e-9, 3e-9)})
+    corners = {round(k * TS + at, 15) for k in range(int(s['iref_periods']) + 1) for at in (1e-9, 1.2e-9, 2.8e-9, 3e-9)}
+    grid = sorted(set(times(s['iref_periods'] * TS)) | corners)
     columns = [('phi1', 'v(phi1)', 'voltage', [phi1(t) for t in grid]),
                ('phi2', 'v(phi2)', 'voltage', [phi2(t) for t in grid])]
     for copy, half, reference, pattern in IREF:
