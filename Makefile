@@ -9,7 +9,7 @@ SIGNOFF = signoff
 
 CELLS = aqu_tgate aqu_mimarray aqu_resarray aqu_resarray_lengths aqu_guardring aqu_pair aqu_pair_centroid aqu_mirror lpscdac_s2 lpscdac_s2_attempt1 lpscdac_s2_attempt1_vdd lpscdac
 BENCHES = tgate tgate_off tgate_stress tgate_attempt1 tgate_attempt1_vdd tgate_attempt1_off mimarray_coupling \
-	lpscdac_smoke lpscdac_powerup lpscdac_string lpscdac_tau share share_mc share_iref
+	lpscdac_smoke lpscdac_powerup lpscdac_string share share_mc share_iref trim
 AQU = $(wildcard aqu/*.tcl)
 
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
@@ -54,7 +54,8 @@ build/bench/tgate_attempt1.spice build/bench/tgate_attempt1_off.spice: build/xsc
 build/bench/tgate_attempt1_vdd.spice: build/xschem/lpscdac_s2_attempt1_vdd.sym
 build/bench/mimarray_coupling.spice: build/xschem/aqu_mimarray.sym
 build/bench/lpscdac_smoke.spice build/bench/lpscdac_powerup.spice build/bench/lpscdac_string.spice \
-	build/bench/lpscdac_tau.spice build/bench/share.spice build/bench/share_mc.spice build/bench/share_iref.spice: build/xschem/lpscdac.sym
+	build/bench/share.spice build/bench/share_mc.spice build/bench/share_iref.spice \
+	build/bench/trim.spice: build/xschem/lpscdac.sym
 
 build/bench/%.spice: bench/%.sch bench/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -91,7 +92,9 @@ review:
 STEPS = 0.1n 0.2n 0.5n 1n 2n
 STEPS_FOLDER = build/steps
 S2_BENCHES = tgate tgate_off tgate_stress tgate_attempt1 tgate_attempt1_vdd tgate_attempt1_off
+# lpscdac_tau was replaced by the trim bench; its study stays in steps_dac.rst
 DAC_BENCHES = lpscdac_smoke lpscdac_powerup lpscdac_string lpscdac_tau
+TRIM_BENCHES = trim trim_scaled
 
 steps: all
 	@test -n "$(BENCH)" || (echo "usage: make steps BENCH=name"; exit 1)
@@ -101,9 +104,11 @@ steps-doc:
 	python3 bench/steps.py table --folder $(STEPS_FOLDER) $(S2_BENCHES) > doc/steps_s2.rst.tmp || (rm -f doc/steps_s2.rst.tmp; exit 1)
 	python3 bench/steps.py table --folder $(STEPS_FOLDER) $(DAC_BENCHES) > doc/steps_dac.rst.tmp || (rm -f doc/steps_*.rst.tmp; exit 1)
 	python3 bench/steps.py table --folder $(STEPS_FOLDER) share > doc/steps_share.rst.tmp || (rm -f doc/steps_*.rst.tmp; exit 1)
+	python3 bench/steps.py table --folder $(STEPS_FOLDER) $(TRIM_BENCHES) > doc/steps_trim.rst.tmp || (rm -f doc/steps_*.rst.tmp; exit 1)
 	mv doc/steps_s2.rst.tmp doc/steps_s2.rst
 	mv doc/steps_dac.rst.tmp doc/steps_dac.rst
 	mv doc/steps_share.rst.tmp doc/steps_share.rst
+	mv doc/steps_trim.rst.tmp doc/steps_trim.rst
 
 # the smoke bench of the extracted DAC at tt, twelve periods at 0.05, 0.2,
 # 0.5, 1 and 2 ns; about 20 CPU-minutes

@@ -4,9 +4,9 @@ namespace eval aqu {
         -ptype pfet_01v8_lvt -finger 4 -cb 2.5p -clamp 16}
 }
 
-# the DAC's temperatures, coldest, typical and hottest
+# the DAC's coldest and hottest temperatures
 namespace eval aqu {
-    variable temperatures {-40 27 125}
+    variable temperatures {-40 125}
 }
 
 # sheet resistance, head constants, length and width offsets and the body's
@@ -108,8 +108,9 @@ proc aqu::dacvalues {command o} {
     set fclk [expr {1.0 / ($tau * log(1 / $gamma))}]
     set r [expr {1.0 / ($fclk * ${-cs})}]
 
-    # R that tau needs at 27 C, lowest and highest over the halves and
-    # their operating points; R of the hand calculation by default
+    # R that tau needs in simulation, where the body keeps its value at
+    # tnom, lowest and highest over the halves; R of the hand calculation by
+    # default
     set need ${-rneed}
     if {$need eq ""} {
         set need [list $r $r]
@@ -130,12 +131,11 @@ proc aqu::dacvalues {command o} {
     within $command -trimbits ${-trimbits} 1 8
 
     # codes 15 and 0 reach the R needed at the coldest and hottest corner by
-    # the model's coefficients, each with the margin
+    # the model's coefficients, each with the margin. ngspice leaves the body
+    # at its value at tnom, so the scales are taken against tnom.
     set model [resmodel]
     variable temperatures
-    lassign [lmap temp $temperatures {bodyscale $model $temp}] cold typical hot
-    set cold [expr {$cold / $typical}]
-    set hot [expr {$hot / $typical}]
+    lassign [lmap temp $temperatures {bodyscale $model $temp}] cold hot
     set steps [expr {(1 << ${-trimbits}) - 1}]
     set rmin [expr {$rlow / $cold / (1 + ${-margin})}]
     set rmax [expr {$rhigh / $hot * (1 + ${-margin})}]
@@ -206,14 +206,14 @@ proc aqu::dacreport {values} {
         [format "beta %.6f, gamma %.6f, tail ratio %.6f" $beta $gamma $tail] \
         [format "fclk %.5g MHz, Ts %.5g ns, R = 1/(fclk Cs) %.5g kohm" \
             [expr {$fclk * 1e-6}] [expr {$ts * 1e9}] [expr {$r * 1e-3}]] \
-        [format "R needed at 27 C %.5g to %.5g kohm, at -40 C %.4f and at 125 C %.4f of it, margin %.3g %%" \
+        [format "R needed %.5g to %.5g kohm with the body at tnom, at -40 C %.4f and at 125 C %.4f of it, margin %.3g %%" \
             [expr {$rlow * 1e-3}] [expr {$rhigh * 1e-3}] $cold $hot [expr {$margin * 100}]] \
         [format "string %d fixed segments %s x %s um, trim segments %s um, taps %s" \
             [llength $fixed] $w [lindex $lengths 0] [lrange $lengths [llength $fixed] end] $taps] \
         [format "R_u %.4g ohm, trim switch %.4g ohm, R(%d) %.5g, R(%d) %.5g, R(0) %.5g kohm" \
             $unit $ron $steps [expr {$low * 1e-3}] $middle [expr {[lindex $rcode $middle] * 1e-3}] \
             [expr {$high * 1e-3}]] \
-        [format "steps %.4g to %.4g of R_u, 27 C needs codes %d to %d" \
+        [format "steps %.4g to %.4g of R_u, the body at tnom needs codes %d to %d" \
             [expr {[tcl::mathfunc::min {*}$stepsizes] / $unit}] \
             [expr {[tcl::mathfunc::max {*}$stepsizes] / $unit}] {*}$codes]]
     foreach line $lines {

@@ -21,6 +21,7 @@ SHARE = 1e-3
 # leads have a lone limit of 0, which gives no window, and 1 ps is 0.5 % of
 # the clock edges whose order the leads measure
 FIXED = {'beta_mismatch': 0.01, 'beta_offset': 0.01, 'settling': 0.01, 'share_unfinished': 0.01, 'trim_range': 0.01,
+         'trim_range_scaled': 0.01,
          'span_cold_margin': 0.01, 'span_hot_margin': 0.01,
          's2_clamp_off_lead': 0.001, 's2_clamp_on_lead': 0.001}
 

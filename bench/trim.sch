@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {time constant of each half at trim codes 0, 9 and 15 from the decay of the difference of FB between two copies of the DAC, one with a single 1 after a run of 0s, from one sharing edge to the next} -360 -430 0 0 0.4 0.4 {}
+T {impulse response of each half at one trim code: two copies of the DAC, one with a single 1 after a run of 0s, each with its own virtual grounds; the calibration sets the code and reads the currents} -360 -430 0 0 0.4 0.4 {}
 C {vsource.sym} -720 -260 0 0 {name=Vvdd value=\{vdd\}}
 C {lab_pin.sym} -720 -290 0 0 {name=l1 lab=vdd}
 C {gnd.sym} -720 -230 0 0 {name=l2 lab=0}
@@ -14,25 +14,22 @@ C {gnd.sym} -600 -230 0 0 {name=l4 lab=0}
 C {vsource.sym} -480 -260 0 0 {name=Vrefn value=\{vrefn\}}
 C {lab_pin.sym} -480 -290 0 0 {name=l5 lab=vrefn}
 C {gnd.sym} -480 -230 0 0 {name=l6 lab=0}
-C {vsource.sym} -360 -260 0 0 {name=Vper value=\{1/fclk\}}
-C {lab_pin.sym} -360 -290 0 0 {name=l7 lab=per}
-C {gnd.sym} -360 -230 0 0 {name=l8 lab=0}
-C {vsource.sym} -720 -100 0 0 {name=Vphi1 value="pulse(\{vdd\} 0 \{0.5/fclk-1.2n\} 0.2n 0.2n \{0.5/fclk+1n\} \{1/fclk\})"}
+C {vsource.sym} -720 -100 0 0 {name=Vphi1 value="pulse(\{vdd\} 0 \{lead/fclk-1.2n\} 0.2n 0.2n \{0.5/fclk+1n\} \{1/fclk\})"}
 C {lab_pin.sym} -720 -130 0 0 {name=l9 lab=phi1}
 C {gnd.sym} -720 -70 0 0 {name=l10 lab=0}
-C {vsource.sym} -600 -100 0 0 {name=Vphi1b value="pulse(0 \{vdd\} \{0.5/fclk-1.2n\} 0.2n 0.2n \{0.5/fclk+1n\} \{1/fclk\})"}
+C {vsource.sym} -600 -100 0 0 {name=Vphi1b value="pulse(0 \{vdd\} \{lead/fclk-1.2n\} 0.2n 0.2n \{0.5/fclk+1n\} \{1/fclk\})"}
 C {lab_pin.sym} -600 -130 0 0 {name=l11 lab=phi1b}
 C {gnd.sym} -600 -70 0 0 {name=l12 lab=0}
-C {vsource.sym} -480 -100 0 0 {name=Vphi2 value="pulse(0 \{vdd\} \{0.5/fclk\} 0.2n 0.2n \{0.5/fclk-1.4n\} \{1/fclk\})"}
+C {vsource.sym} -480 -100 0 0 {name=Vphi2 value="pulse(0 \{vdd\} \{lead/fclk\} 0.2n 0.2n \{0.5/fclk-1.4n\} \{1/fclk\})"}
 C {lab_pin.sym} -480 -130 0 0 {name=l13 lab=phi2}
 C {gnd.sym} -480 -70 0 0 {name=l14 lab=0}
-C {vsource.sym} -360 -100 0 0 {name=Vphi2b value="pulse(\{vdd\} 0 \{0.5/fclk\} 0.2n 0.2n \{0.5/fclk-1.4n\} \{1/fclk\})"}
+C {vsource.sym} -360 -100 0 0 {name=Vphi2b value="pulse(\{vdd\} 0 \{lead/fclk\} 0.2n 0.2n \{0.5/fclk-1.4n\} \{1/fclk\})"}
 C {lab_pin.sym} -360 -130 0 0 {name=l15 lab=phi2b}
 C {gnd.sym} -360 -70 0 0 {name=l16 lab=0}
-C {vsource.sym} -720 60 0 0 {name=Vd value="pwl(0 0 \{0.75/fclk\} 0 \{0.75/fclk+0.2n\} \{vdd\} \{1.75/fclk\} \{vdd\} \{1.75/fclk+0.2n\} 0)"}
+C {vsource.sym} -720 60 0 0 {name=Vd value="pwl(0 \{vdd\} \{(lead+0.5)/fclk-dlate\} \{vdd\} \{(lead+0.5)/fclk-dlate+0.2n\} 0)"}
 C {lab_pin.sym} -720 30 0 0 {name=l17 lab=d}
 C {gnd.sym} -720 90 0 0 {name=l18 lab=0}
-C {vsource.sym} -600 60 0 0 {name=Vdb value="pwl(0 \{vdd\} \{0.75/fclk\} \{vdd\} \{0.75/fclk+0.2n\} 0 \{1.75/fclk\} 0 \{1.75/fclk+0.2n\} \{vdd\})"}
+C {vsource.sym} -600 60 0 0 {name=Vdb value="pwl(0 0 \{(lead+0.5)/fclk-dlate\} 0 \{(lead+0.5)/fclk-dlate+0.2n\} \{vdd\})"}
 C {lab_pin.sym} -600 30 0 0 {name=l19 lab=db}
 C {gnd.sym} -600 90 0 0 {name=l20 lab=0}
 C {vsource.sym} -480 60 0 0 {name=Vd0 value=0}
@@ -91,51 +88,36 @@ C {lab_pin.sym} 80 210 0 1 {name=l211 lab=vdd}
 C {lab_pin.sym} 80 230 0 1 {name=l212 lab=0}
 C {lab_pin.sym} 80 250 0 1 {name=l213 lab=vrefp}
 C {lab_pin.sym} 80 270 0 1 {name=l214 lab=vrefn}
-C {lab_pin.sym} 80 290 0 1 {name=l215 lab=outp}
-C {lab_pin.sym} 80 310 0 1 {name=l216 lab=outn}
+C {lab_pin.sym} 80 290 0 1 {name=l215 lab=outpr}
+C {lab_pin.sym} 80 310 0 1 {name=l216 lab=outnr}
+C {vsource.sym} 240 280 0 0 {name=Voutpr value=\{vcm\}}
+C {lab_pin.sym} 240 250 0 0 {name=l37 lab=outpr}
+C {gnd.sym} 240 310 0 0 {name=l38 lab=0}
+C {vsource.sym} 360 280 0 0 {name=Voutnr value=\{vcm\}}
+C {lab_pin.sym} 360 250 0 0 {name=l39 lab=outnr}
+C {gnd.sym} 360 310 0 0 {name=l40 lab=0}
 C {code_shown.sym} -720 700 0 0 {name=control only_toplevel=true value="
-* codes 0, 9 and 15 in turn; the impulse copy xdac takes D high in period 1
-* only, set in phase 2 of period 0, so it is shared at the second PHI2 edge
-.param vcm=0.45 tstep=0.5n
-.param fbp0=\{vcm*11/21\} fbn0=\{vcm+((10*vcm+11*vrefp)/21-vcm)*10/11\}
-.param code=9
+* the calibration drives this deck through ngspice's pipe: for each code it
+* sets code and the decay gam that the code is expected to give, resets, runs
+* and writes the saved vectors. The first PHI2 edge, at lead Ts, shares the
+* single 1 of xdac, whose D falls late in that phase 2. The run ends 0.1 Ts
+* after the third edge, as each period's charge is taken once the string has
+* passed on the sharing. Gear's integration keeps the sharing edge from
+* ringing in the currents through the virtual grounds.
+.param vcm=0.45 tstep=0.5n dlate=5n lead=0.1 code=9 gam=0.909091 share=0.090909 iforce=0
 .param bit0=\{floor(code/1)-2*floor(code/2)\} bit1=\{floor(code/2)-2*floor(code/4)\}
 .param bit2=\{floor(code/4)-2*floor(code/8)\} bit3=\{floor(code/8)-2*floor(code/16)\}
+* FB of a run of 0s just after its sharing edge, decayed to the start
+.param fbp0=\{vcm+(((1-share)*(1-gam)*vcm+share*vrefn)/(1-(1-share)*gam)-vcm)*pow(gam,1-lead)\}
+.param fbn0=\{vcm+(((1-share)*(1-gam)*vcm+share*vrefp)/(1-(1-share)*gam)-vcm)*pow(gam,1-lead)\}
 .ic v(xdac.fbp)=\{fbp0\} v(xref.fbp)=\{fbp0\} v(xdac.fbn)=\{fbn0\} v(xref.fbn)=\{fbn0\}
-.options reltol=1e-4 klu
-.tran \{tstep\} \{2.6/fclk\} 0 \{tstep\}
+* the string's resistance at DC, from the rise of FB with a current forced in
+Iforcep 0 xdac.fbp \{iforce\}
+Iforcen 0 xdac.fbn \{iforce\}
+.options reltol=1e-4 klu method=gear
+.tran \{tstep\} \{(lead+2.1)/fclk+1n\} 0 \{tstep\}
 .control
-foreach code 0 9 15
-  alterparam code=$code
-  reset
-  run
-  let period = v(per)[0]
-* the edge that shares the 1 and the next one, at the 50 % point of PHI2
-  let level = v(vdd)[0] / 2
-  meas tran first when v(phi2)=$&level rise=2
-  meas tran next when v(phi2)=$&level rise=3
-  let ta = first + 0.1 * period
-  let tb = first + 0.45 * period
-  let tc = next - 0.4 * period
-  let td = next - 0.05 * period
-  foreach half p n
-    let diff = v(xdac.fb\{$half\}) - v(xref.fb\{$half\})
-    meas tran da find diff at=$&ta
-    meas tran db find diff at=$&tb
-    meas tran dc find diff at=$&tc
-    meas tran dd find diff at=$&td
-* each phase's own decay carries its sample to the edge
-    let phase2 = (tb - ta) / ln(da / db)
-    let phase1 = (td - tc) / ln(dc / dd)
-    let after = da * exp((ta - first) / phase2)
-    let before = dd * exp(-(next - td) / phase1)
-    let tau = -(next - first) / ln(before / after) * 1e6
-    let phase2 = phase2 * 1e6
-    let phase1 = phase1 * 1e6
-    echo tau_\{$half\}_code\{$code\}_us = $&tau
-    echo decay2_\{$half\}_code\{$code\}_us = $&phase2
-    echo decay1_\{$half\}_code\{$code\}_us = $&phase1
-  end
-end
+set filetype=binary
+save v(phi2) v(d) v(xdac.fbp) v(xref.fbp) v(xdac.fbn) v(xref.fbn) v(xdac.xp) v(xref.xp) v(xdac.xn) v(xref.xn) i(voutp) i(voutn) i(voutpr) i(voutnr)
 .endc
 "}
