@@ -333,9 +333,15 @@ def setup_decks(run, folder):
     body = re.sub(r'(?im)^\.?tran\b.*\n?', '', body)
     body = re.sub(r'(?im)^\.end\s*\Z', '', body.rstrip() + '\n')
     lines = text.split('\n')
-    start = [number for number, line in enumerate(lines) if line.strip().lower() == '.include cells.spice']
+
+    # the netlist that signoff gave, or the copy of it that a command bench
+    # wrote beside it
+    start = [number for number, line in enumerate(lines)
+             if re.fullmatch(r'\.include\s+[\w.-]+\.spice', line.strip(), re.IGNORECASE)
+             and os.path.isfile(os.path.join(run, line.split()[1]))]
     if not start:
-        raise Failure(f'{run}/run.sp has no line ".include cells.spice"')
+        raise Failure(f'{run}/run.sp has no line ".include NETLIST" of a netlist in its folder')
+    netlist = lines[start[0]].split()[1]
     decks = {}
     for part, deck in (('deck', body + ending),
                        ('models', '\n'.join(lines[:start[0]]) + '\nvsetup a 0 1\nrsetup a 0 1k\n' + ending)):
@@ -343,7 +349,7 @@ def setup_decks(run, folder):
         os.makedirs(place, exist_ok=True)
         write(os.path.join(place, 'run.sp'), deck)
         decks[part] = place
-    shutil.copy(os.path.join(run, 'cells.spice'), decks['deck'])
+    shutil.copy(os.path.join(run, netlist), decks['deck'])
     return decks
 
 

@@ -103,8 +103,10 @@ C {code_shown.sym} -720 700 0 0 {name=control only_toplevel=true value="
 * single 1 of xdac, whose D falls late in that phase 2. The run ends 0.1 Ts
 * after the third edge, as each period's charge is taken once the string has
 * passed on the sharing. Gear's integration keeps the sharing edge from
-* ringing in the currents through the virtual grounds.
-.param vcm=0.45 tstep=0.5n dlate=5n lead=0.1 code=9 gam=0.909091 share=0.090909 iforce=0
+* ringing in the currents through the virtual grounds. At a maximum step of
+* 1 ns every figure holds to its run at 0.05 ns; at 2 ns the span's margin at
+* 125 C does not.
+.param vcm=0.45 tstep=1n dlate=5n lead=0.1 code=9 gam=0.909091 share=0.090909 iforce=0
 .param bit0=\{floor(code/1)-2*floor(code/2)\} bit1=\{floor(code/2)-2*floor(code/4)\}
 .param bit2=\{floor(code/4)-2*floor(code/8)\} bit3=\{floor(code/8)-2*floor(code/16)\}
 * FB of a run of 0s just after its sharing edge, decayed to the start

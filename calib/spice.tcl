@@ -18,8 +18,12 @@ proc calib::compose {deck header netlist path title} {
     }]
     set text [readtext $header header]
     set parameters [lsearch -all -inline -regexp [split $text \n] {(?i)^\.param}]
+    set include [file normalize $netlist]
+    if {[file dirname $include] eq [file dirname [file normalize $path]]} {
+        set include [file tail $include]
+    }
     set handle [open $path w]
-    puts $handle [join [list "* $title" [string trimright $text \n] ".include [file normalize $netlist]" \
+    puts $handle [join [list "* $title" [string trimright $text \n] ".include $include" \
         {*}$body {*}$parameters .end] \n]
     close $handle
     return $path

@@ -1,10 +1,3 @@
-# tclsh calib/trim.tcl DECK --hand VALUES [--scaled] [--target US]
-#
-# The calibration of the DAC's trim code on the extracted netlist of one
-# corner, as signoff's command bench: it runs the impulse response of codes
-# 0 and 15, the code that they predict and one neighbour at most, in one
-# ngspice process, and prints the figures of rows 1 and 2 at the code chosen.
-
 set here [file dirname [file normalize [info script]]]
 foreach part {raw fit netlist spice search} {
     source [file join $here $part.tcl]
@@ -222,10 +215,13 @@ proc calib::main {argv} {
     }
     lappend figures "code = $code" "runs = [dict size $found]"
     puts [join $figures \n]
+    return $code
 }
 
-if {[catch {calib::main $argv} message]} {
-    puts stderr "trim: $message"
-    if {[info exists env(CALIB_TRACE)]} {puts stderr $errorInfo}
-    exit 1
+# sourced, it leaves calib::main to be called with the same words
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {calib::main $argv} message]} {
+        puts stderr "trim: $message"
+        exit 1
+    }
 }

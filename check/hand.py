@@ -5,12 +5,14 @@ import math
 import sys
 
 # the sharing's time constant against R_S2 Cs C_lp,fb/(Cs + C_lp,fb), row
-# 4's 3 sigma against the MIM units' mismatch by the kit's model, and the
+# 4's 3 sigma against the MIM units' mismatch by the kit's model, the
 # reference current against Cs times the steps of X, whose window is that of
-# the row iref_hand
+# the row iref_hand, and beta of the calibration's impulse against the share
+# bench's, whose spread between the levels of FB is 0.2 % at tt
 TAU_FACTOR = 1.5
 MISMATCH_FACTOR = 2.0
 IREF_WINDOW = (0.0, 30.0)
+BETA_WINDOW = 0.5
 CORNER = 'tt'
 
 
@@ -101,6 +103,16 @@ def main():
             print(f'reference current against Cs times the steps of X: {error:+.4g} %, {verdict} {low:g} to {high:g} %')
             if not low <= error <= high:
                 failed.append('reference current')
+
+        shared = values(table, 'beta_value')
+        mean = sum(shared) / len(shared)
+        for beta in values(table, 'trim_beta'):
+            error = 100 * (beta / mean - 1)
+            verdict = 'within' if abs(error) <= BETA_WINDOW else 'NOT within'
+            print(f'beta of the calibration {beta:.6f} against {mean:.6f} of the share bench: {error:+.3f} %, '
+                  f'{verdict} {BETA_WINDOW:g} %')
+            if abs(error) > BETA_WINDOW:
+                failed.append('beta of the calibration')
     except Failure as failure:
         sys.stdout.flush()
         print(f'hand: {failure}', file=sys.stderr)

@@ -11,7 +11,8 @@ proc handtable {rows} {
 }
 
 # 1 kohm with 1000 fF gives 1 ns; mean 0.01 % and 3 sigma 0.12 % against
-# 0.08 %; the reference current 22 % above its hand figure
+# 0.08 %; the reference current 22 % above its hand figure; beta of the
+# calibration 0.11 % off the share bench's mean of 0.0907
 proc handrows {args} {
     set rows [dict create \
         ron {{s2_ron_0v8 tt 1000 ohm layout}} \
@@ -19,7 +20,9 @@ proc handrows {args} {
         tau {{tau_share tt 1.2 ns layout} {tau_share tt 1.2 ns layout}} \
         sigma {{beta_mismatch "\"tt, 3sigma of 30 samples\"" -0.11 % layout} {beta_mismatch "\"tt, 3sigma of 30 samples\"" 0.13 % layout}} \
         hand {{beta_mismatch_hand tt 0.08 % layout}} \
-        iref {{iref_hand tt 22 % layout}}]
+        iref {{iref_hand tt 22 % layout}} \
+        share {{beta_value tt 0.0908 "" layout} {beta_value tt 0.0906 "" layout}} \
+        beta {{trim_beta tt 0.0908 "" layout} {trim_beta tt 0.0906 "" layout}}]
     foreach {key value} $args {
         dict set rows $key $value
     }
@@ -96,6 +99,22 @@ test hand-mismatch-orders "the mean less and plus 3 sigma in either order" -body
     list [lindex [handrun [handtable [handrows sigma [sigma -0.2 0.2]]]] 0] \
         [lindex [handrun [handtable [handrows sigma [sigma 0.2 -0.2]]]] 0]
 } -result {1 1}
+
+# 0.5 % of the share bench's mean 0.0907 is 0.0004535
+test hand-beta-limits "beta of the calibration just inside and just past each end" -body {
+    lmap beta {0.0911534 0.0911536 0.0902466 0.0902464} {
+        lindex [handrun [handtable [handrows beta [list [list trim_beta tt $beta "" layout]]]]] 0
+    }
+} -result {0 1 0 1}
+
+test hand-beta-orders "one beta of the calibration past the window, first or second" -body {
+    list [handrun [handtable [handrows beta {{trim_beta tt 0.0907 "" layout} {trim_beta tt 0.1814 "" layout}}]]] \
+        [handrun [handtable [handrows beta {{trim_beta tt 0.1814 "" layout} {trim_beta tt 0.0907 "" layout}}]]]
+} -result {{1 {hand: FAIL (beta of the calibration)}} {1 {hand: FAIL (beta of the calibration)}}}
+
+test hand-beta-missing "no beta of the calibration, or of the share bench" -body {
+    list [handrun [handtable [handrows beta {}]]] [handrun [handtable [handrows share {}]]]
+} -result {{1 {hand: the table holds no trim_beta at tt}} {1 {hand: the table holds no beta_value at tt}}}
 
 test hand-missing "no table" -body {
     string match {hand: cannot read *} [lindex [handrun ""] 1]
