@@ -97,6 +97,8 @@ C {code_shown.sym} -720 700 0 0 {name=control only_toplevel=true value="
 * where the charge that the selector couples into X stays clear of the fit.
 * Row 5 reads FB to a few microvolts 12 ns after the edge, which needs a
 * maximum step of 0.5 ns; the reference current deck keeps 5 ns.
+* reset forgets the save list, so it is given again after each reset, or
+* every vector of both copies is written.
 .param vcm=0.45 tstep=0.5n dlate=5n base=0 code=9
 .param low=\{vcm*11/21\} high=\{vcm+((10*vcm+11*vrefp)/21-vcm)*10/11\}
 .param fbp0=\{low+base*(high-low)\} fbn0=\{high+base*(low-high)\}
@@ -106,10 +108,10 @@ C {code_shown.sym} -720 700 0 0 {name=control only_toplevel=true value="
 .options reltol=1e-4 klu
 .tran \{tstep\} \{3.05/fclk\} 0 \{tstep\}
 .control
-save v(phi1) v(phi2) v(d) v(xdac.fbp) v(xref.fbp) v(xdac.fbn) v(xref.fbn) v(xdac.xp) v(xref.xp) v(xdac.xn) v(xref.xn)
 foreach base 0 1
   alterparam base=$base
   reset
+  save v(phi1) v(phi2) v(d) v(xdac.fbp) v(xref.fbp) v(xdac.fbn) v(xref.fbn) v(xdac.xp) v(xref.xp) v(xdac.xn) v(xref.xn)
   run
   write share_\{$base\}.raw
 end

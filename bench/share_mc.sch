@@ -70,7 +70,8 @@ C {lab_pin.sym} 80 10 0 1 {name=l116 lab=outn}
 C {code_shown.sym} -720 700 0 0 {name=control only_toplevel=true value="
 * one copy in four runs, the bit of period 1 kept and flipped after a run of
 * 0s and of 1s: a run keeps its mismatch across reset, and a second copy in
-* the deck would get a draw of its own
+* the deck would get a draw of its own. The save list is given after each
+* reset, which forgets it.
 .param vcm=0.45 tstep=2n dlate=5n base=0 flip=0 code=9
 .param low=\{vcm*11/21\} high=\{vcm+((10*vcm+11*vrefp)/21-vcm)*10/11\}
 .param fbp0=\{low+base*(high-low)\} fbn0=\{high+base*(low-high)\}
@@ -80,12 +81,12 @@ C {code_shown.sym} -720 700 0 0 {name=control only_toplevel=true value="
 .options reltol=1e-4 klu
 .tran \{tstep\} \{2.05/fclk\} 0 \{tstep\}
 .control
-save v(phi2) v(d) v(xdac.fbp) v(xdac.fbn) v(xdac.xp) v(xdac.xn)
 foreach base 0 1
   foreach flip 0 1
     alterparam base=$base
     alterparam flip=$flip
     reset
+    save v(phi2) v(d) v(xdac.fbp) v(xdac.fbn) v(xdac.xp) v(xdac.xn)
     run
     write share_mc_\{$base\}\{$flip\}.raw
   end
