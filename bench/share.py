@@ -433,10 +433,10 @@ def corner_run(folder, capacitors, out):
                    f'{value:+.4f} %')
 
 
-# the copies of the reference current deck: the half that draws, the
-# reference and the length of its pattern
-IREF = (('xpp', 'p', 'vrefp', '1110', 4), ('xnp', 'n', 'vrefp', '1110', 4),
-        ('xpn', 'p', 'vrefn', '100', 3), ('xnn', 'n', 'vrefn', '100', 3))
+# the copies of the reference current deck: the half that draws, its
+# reference and its pattern. The halves are mirror images, so the positive
+# half is measured from VREFP alone and the negative half from VREFN alone
+IREF = (('xpp', 'p', 'vrefp', '1110'), ('xnn', 'n', 'vrefn', '100'))
 QUIET = 0.25
 
 
@@ -463,7 +463,8 @@ def iref_run(folder, capacitors, out):
     if len(rising) < 5 or len(falling) < 5:
         raise Failure(f'{wave.path} holds {len(rising)} rising PHI1 edges, and 5 are needed')
     ts = rising[1] - rising[0]
-    for copy, half, reference, pattern, length in IREF:
+    for copy, half, reference, pattern in IREF:
+        length = len(pattern)
         start = rising[0] - QUIET * ts
         current = mean(wave, f'i({reference}_{copy[1:]})', start, start + length * ts)
         drawn = -current if reference == 'vrefp' else current
@@ -513,7 +514,7 @@ def main():
         description='charge-sharing ratio of each half of the DAC; a run with a seed is one mismatch sample')
     parser.add_argument('deck', help='deck of two copies, from bench/share.sch')
     parser.add_argument('mismatch', help='deck of one copy in four runs, from bench/share_mc.sch')
-    parser.add_argument('iref', help='deck of four copies on their worst data patterns, from bench/share_iref.sch')
+    parser.add_argument('iref', help='deck of two copies on their worst data patterns, from bench/share_iref.sch')
     parser.add_argument('--dir', default=os.environ.get('SIGNOFF_DIR'))
     parser.add_argument('--header', default=os.environ.get('SIGNOFF_HEADER'))
     parser.add_argument('--netlist', default=os.environ.get('SIGNOFF_NETLIST'))

@@ -4,34 +4,22 @@ K {}
 V {}
 S {}
 E {}
-T {mean current that each half draws from VREFP and from VREFN over its worst data pattern, one copy of the DAC for each half and reference} -360 -430 0 0 0.4 0.4 {}
+T {mean current that the positive half draws from VREFP and the negative half from VREFN over its worst data pattern, one copy of the DAC for each} -360 -430 0 0 0.4 0.4 {}
 C {vsource.sym} -720 -260 0 0 {name=Vvdd value=\{vdd\}}
 C {lab_pin.sym} -720 -290 0 0 {name=l1 lab=vdd}
 C {gnd.sym} -720 -230 0 0 {name=l2 lab=0}
 C {vsource.sym} -600 -260 0 0 {name=Vrefp_pp value=\{vrefp\}}
 C {lab_pin.sym} -600 -290 0 0 {name=l3 lab=vrefp_pp}
 C {gnd.sym} -600 -230 0 0 {name=l4 lab=0}
-C {vsource.sym} -480 -260 0 0 {name=Vrefp_np value=\{vrefp\}}
-C {lab_pin.sym} -480 -290 0 0 {name=l5 lab=vrefp_np}
-C {gnd.sym} -480 -230 0 0 {name=l6 lab=0}
-C {vsource.sym} -360 -260 0 0 {name=Vrefp_pn value=\{vrefp\}}
-C {lab_pin.sym} -360 -290 0 0 {name=l7 lab=vrefp_pn}
-C {gnd.sym} -360 -230 0 0 {name=l8 lab=0}
-C {vsource.sym} -240 -260 0 0 {name=Vrefp_nn value=\{vrefp\}}
-C {lab_pin.sym} -240 -290 0 0 {name=l9 lab=vrefp_nn}
-C {gnd.sym} -240 -230 0 0 {name=l10 lab=0}
+C {vsource.sym} -480 -260 0 0 {name=Vrefp_nn value=\{vrefp\}}
+C {lab_pin.sym} -480 -290 0 0 {name=l9 lab=vrefp_nn}
+C {gnd.sym} -480 -230 0 0 {name=l10 lab=0}
 C {vsource.sym} -600 -420 0 0 {name=Vrefn_pp value=\{vrefn\}}
 C {lab_pin.sym} -600 -450 0 0 {name=l11 lab=vrefn_pp}
 C {gnd.sym} -600 -390 0 0 {name=l12 lab=0}
-C {vsource.sym} -480 -420 0 0 {name=Vrefn_np value=\{vrefn\}}
-C {lab_pin.sym} -480 -450 0 0 {name=l13 lab=vrefn_np}
-C {gnd.sym} -480 -390 0 0 {name=l14 lab=0}
-C {vsource.sym} -360 -420 0 0 {name=Vrefn_pn value=\{vrefn\}}
-C {lab_pin.sym} -360 -450 0 0 {name=l15 lab=vrefn_pn}
-C {gnd.sym} -360 -390 0 0 {name=l16 lab=0}
-C {vsource.sym} -240 -420 0 0 {name=Vrefn_nn value=\{vrefn\}}
-C {lab_pin.sym} -240 -450 0 0 {name=l17 lab=vrefn_nn}
-C {gnd.sym} -240 -390 0 0 {name=l18 lab=0}
+C {vsource.sym} -480 -420 0 0 {name=Vrefn_nn value=\{vrefn\}}
+C {lab_pin.sym} -480 -450 0 0 {name=l17 lab=vrefn_nn}
+C {gnd.sym} -480 -390 0 0 {name=l18 lab=0}
 C {vsource.sym} -720 -100 0 0 {name=Vphi1 value="pulse(\{vdd\} 0 \{0.5/fclk-1.2n\} 0.2n 0.2n \{0.5/fclk+1n\} \{1/fclk\})"}
 C {lab_pin.sym} -720 -130 0 0 {name=l19 lab=phi1}
 C {gnd.sym} -720 -70 0 0 {name=l20 lab=0}
@@ -85,63 +73,31 @@ C {lab_pin.sym} 80 -50 0 1 {name=l55 lab=vrefp_pp}
 C {lab_pin.sym} 80 -30 0 1 {name=l56 lab=vrefn_pp}
 C {lab_pin.sym} 80 -10 0 1 {name=l57 lab=outp}
 C {lab_pin.sym} 80 10 0 1 {name=l58 lab=outn}
-C {lpscdac.sym} 0 300 0 0 {name=xnp}
-C {lab_pin.sym} -80 210 0 0 {name=l59 lab=sel3}
-C {lab_pin.sym} -80 230 0 0 {name=l60 lab=vdd}
-C {lab_pin.sym} -80 250 0 0 {name=l61 lab=phi1}
-C {lab_pin.sym} -80 270 0 0 {name=l62 lab=phi1b}
-C {lab_pin.sym} -80 290 0 0 {name=l63 lab=phi2}
-C {lab_pin.sym} -80 310 0 0 {name=l64 lab=phi2b}
-C {lab_pin.sym} -80 330 0 0 {name=l65 lab=trim0}
-C {lab_pin.sym} -80 350 0 0 {name=l66 lab=trim1}
-C {lab_pin.sym} -80 370 0 0 {name=l67 lab=trim2}
-C {lab_pin.sym} -80 390 0 0 {name=l68 lab=trim3}
-C {lab_pin.sym} 80 210 0 1 {name=l69 lab=vdd}
-C {lab_pin.sym} 80 230 0 1 {name=l70 lab=0}
-C {lab_pin.sym} 80 250 0 1 {name=l71 lab=vrefp_np}
-C {lab_pin.sym} 80 270 0 1 {name=l72 lab=vrefn_np}
-C {lab_pin.sym} 80 290 0 1 {name=l73 lab=outp}
-C {lab_pin.sym} 80 310 0 1 {name=l74 lab=outn}
-C {lpscdac.sym} 0 600 0 0 {name=xpn}
-C {lab_pin.sym} -80 510 0 0 {name=l75 lab=0}
-C {lab_pin.sym} -80 530 0 0 {name=l76 lab=sel1}
-C {lab_pin.sym} -80 550 0 0 {name=l77 lab=phi1}
-C {lab_pin.sym} -80 570 0 0 {name=l78 lab=phi1b}
-C {lab_pin.sym} -80 590 0 0 {name=l79 lab=phi2}
-C {lab_pin.sym} -80 610 0 0 {name=l80 lab=phi2b}
-C {lab_pin.sym} -80 630 0 0 {name=l81 lab=trim0}
-C {lab_pin.sym} -80 650 0 0 {name=l82 lab=trim1}
-C {lab_pin.sym} -80 670 0 0 {name=l83 lab=trim2}
-C {lab_pin.sym} -80 690 0 0 {name=l84 lab=trim3}
-C {lab_pin.sym} 80 510 0 1 {name=l85 lab=vdd}
-C {lab_pin.sym} 80 530 0 1 {name=l86 lab=0}
-C {lab_pin.sym} 80 550 0 1 {name=l87 lab=vrefp_pn}
-C {lab_pin.sym} 80 570 0 1 {name=l88 lab=vrefn_pn}
-C {lab_pin.sym} 80 590 0 1 {name=l89 lab=outp}
-C {lab_pin.sym} 80 610 0 1 {name=l90 lab=outn}
-C {lpscdac.sym} 0 900 0 0 {name=xnn}
-C {lab_pin.sym} -80 810 0 0 {name=l91 lab=sel1}
-C {lab_pin.sym} -80 830 0 0 {name=l92 lab=0}
-C {lab_pin.sym} -80 850 0 0 {name=l93 lab=phi1}
-C {lab_pin.sym} -80 870 0 0 {name=l94 lab=phi1b}
-C {lab_pin.sym} -80 890 0 0 {name=l95 lab=phi2}
-C {lab_pin.sym} -80 910 0 0 {name=l96 lab=phi2b}
-C {lab_pin.sym} -80 930 0 0 {name=l97 lab=trim0}
-C {lab_pin.sym} -80 950 0 0 {name=l98 lab=trim1}
-C {lab_pin.sym} -80 970 0 0 {name=l99 lab=trim2}
-C {lab_pin.sym} -80 990 0 0 {name=l100 lab=trim3}
-C {lab_pin.sym} 80 810 0 1 {name=l101 lab=vdd}
-C {lab_pin.sym} 80 830 0 1 {name=l102 lab=0}
-C {lab_pin.sym} 80 850 0 1 {name=l103 lab=vrefp_nn}
-C {lab_pin.sym} 80 870 0 1 {name=l104 lab=vrefn_nn}
-C {lab_pin.sym} 80 890 0 1 {name=l105 lab=outp}
-C {lab_pin.sym} 80 910 0 1 {name=l106 lab=outn}
-C {code_shown.sym} -720 1300 0 0 {name=control only_toplevel=true value="
-* each copy draws from one reference through one half, whose bits repeat
-* the worst pattern of a linear model of the DAC (1110 for VREFP, 100 for
-* VREFN), while its other half stays on the other reference. FB starts at
-* the periodic steady state of that model; period 0 charges X from the
-* operating point, so the mean is taken over the next whole pattern.
+C {lpscdac.sym} 0 300 0 0 {name=xnn}
+C {lab_pin.sym} -80 210 0 0 {name=l91 lab=sel1}
+C {lab_pin.sym} -80 230 0 0 {name=l92 lab=0}
+C {lab_pin.sym} -80 250 0 0 {name=l93 lab=phi1}
+C {lab_pin.sym} -80 270 0 0 {name=l94 lab=phi1b}
+C {lab_pin.sym} -80 290 0 0 {name=l95 lab=phi2}
+C {lab_pin.sym} -80 310 0 0 {name=l96 lab=phi2b}
+C {lab_pin.sym} -80 330 0 0 {name=l97 lab=trim0}
+C {lab_pin.sym} -80 350 0 0 {name=l98 lab=trim1}
+C {lab_pin.sym} -80 370 0 0 {name=l99 lab=trim2}
+C {lab_pin.sym} -80 390 0 0 {name=l100 lab=trim3}
+C {lab_pin.sym} 80 210 0 1 {name=l101 lab=vdd}
+C {lab_pin.sym} 80 230 0 1 {name=l102 lab=0}
+C {lab_pin.sym} 80 250 0 1 {name=l103 lab=vrefp_nn}
+C {lab_pin.sym} 80 270 0 1 {name=l104 lab=vrefn_nn}
+C {lab_pin.sym} 80 290 0 1 {name=l105 lab=outp}
+C {lab_pin.sym} 80 310 0 1 {name=l106 lab=outn}
+C {code_shown.sym} -720 700 0 0 {name=control only_toplevel=true value="
+* xpp draws from VREFP through its positive half and xnn from VREFN through
+* its negative half, whose bits repeat the worst pattern of a linear model of
+* the DAC (1110 for VREFP, 100 for VREFN), while the other half stays on the
+* other reference. The halves are mirror images and agree within 0.01 uA, so
+* the other two pairings are not run. FB starts at the periodic steady state
+* of that model; period 0 charges X from the operating point, so the mean is
+* taken over the next whole pattern.
 .param vcm=0.45 tstep=5n dlate=5n code=9
 .param a=\{100/121\} c=\{10/121\}
 .param low=\{vcm*11/21\} high=\{vcm+((10*vcm+11*vrefp)/21-vcm)*10/11\}
@@ -149,13 +105,11 @@ C {code_shown.sym} -720 1300 0 0 {name=control only_toplevel=true value="
 .param fb1=\{vcm+exp(0.05)*c*(a**2*(vrefp-vcm)+(a+1)*(vrefn-vcm))/(1-a**3)\}
 .param bit0=\{floor(code/1)-2*floor(code/2)\} bit1=\{floor(code/2)-2*floor(code/4)\}
 .param bit2=\{floor(code/4)-2*floor(code/8)\} bit3=\{floor(code/8)-2*floor(code/16)\}
-.ic v(xpp.fbp)=\{fb3\} v(xpp.fbn)=\{low\} v(xnp.fbn)=\{fb3\} v(xnp.fbp)=\{low\}
-+ v(xpn.fbp)=\{fb1\} v(xpn.fbn)=\{high\} v(xnn.fbn)=\{fb1\} v(xnn.fbp)=\{high\}
+.ic v(xpp.fbp)=\{fb3\} v(xpp.fbn)=\{low\} v(xnn.fbn)=\{fb1\} v(xnn.fbp)=\{high\}
 .options reltol=1e-4 klu
 .tran \{tstep\} \{5.05/fclk\} 0 \{tstep\}
 .control
-save v(phi1) v(phi2) v(sel3) v(sel1) i(vrefp_pp) i(vrefp_np) i(vrefn_pn) i(vrefn_nn)
-+ v(xpp.xp) v(xnp.xn) v(xpn.xp) v(xnn.xn) v(xpp.fbp) v(xnp.fbn) v(xpn.fbp) v(xnn.fbn)
+save v(phi1) i(vrefp_pp) i(vrefn_nn) v(xpp.xp) v(xnn.xn) v(xpp.fbp) v(xnn.fbn)
 run
 write share_iref.raw
 .endc

@@ -108,18 +108,21 @@ test share-synthetic-unfinished-worst "the largest unfinished share, in both ord
 } -result {ok 1 ok 1}
 
 # row 5 and the unfinished share hold at most 1 %, iref_hand 0 to 30 % and
-# iref at most 20 uA
+# iref at most 20 uA from each reference; X steps by 1.62 V over the four
+# periods of 1110 and by 1.33 V over the three of 100
 test share-synthetic-settling-limits "each figure just past its limit reads past it" -body {
     set tau [expr {0.1 / 8.2404e6 / -log(0.010001)}]
     set figures [lindex [sharetry corner [list error_ref_p_1s=0.010001 tau_ref_n_0s=$tau]] 1]
     set over [lindex [sharetry corner {iref_extra=0.3001}] 1]
     set under [lindex [sharetry corner {iref_extra=-0.0001}] 1]
     set extra [expr {20.0001e-6 * 4 / (1.1e-12 * 1.62 * 8.2404e6) - 1}]
-    set current [lindex [sharetry corner [list iref_extra=$extra]] 1]
+    set positive [dict get [lindex [sharetry corner [list iref_extra=$extra]] 1] iref_ua]
+    set extra [expr {20.0001e-6 * 3 / (1.1e-12 * 1.33 * 8.2404e6) - 1}]
+    set negative [dict get [lindex [sharetry corner [list iref_extra=$extra]] 1] iref_ua]
     list [expr {[dict get $figures settle_err_pct] > 1}] [expr {[dict get $figures unfinished_pct] > 1}] \
         [expr {[dict get $over iref_hand_error_pct] > 30}] [expr {[dict get $under iref_hand_error_pct] < 0}] \
-        [expr {[lindex [dict get $current iref_ua] 0] > 20}]
-} -result {1 1 1 1 1}
+        [expr {[lindex $positive 0] > 20}] [expr {[lindex $negative 1] > 20}] [expr {[lindex $negative 0] < 20}]
+} -result {1 1 1 1 1 1 1}
 
 # FBP below FBN at one level and above at the other, then the reverse
 test share-synthetic-orders "the halves compared at each level, in both orders" -body {
@@ -242,6 +245,14 @@ test share-iref-missing "no raw file of the reference current deck" -body {
 test share-iref-short "a reference current run shorter than its pattern" -body {
     lassign [sharefails corner {iref_periods=4.05} {}] status any message
     list $status $any [string match {*rising PHI1 edges, and 5 are needed*} $message]
+} -result {1 0 1}
+
+test share-iref-copy "a reference current deck without the copy that draws from VREFN" -body {
+    lassign [sharefails corner {} {
+        set path [file join $folder share_iref.raw]
+        writefile $path [string map {i(vrefn_nn) i(vrefn_pn)} [readfile $path]]
+    }] status any message
+    list $status $any [string match {share: share_iref.raw holds no i(vrefn_nn)} $message]
 } -result {1 0 1}
 
 test share-iref-sense "a reference that takes charge back over its pattern" -body {

@@ -198,8 +198,7 @@ def waves(base, s, copies, length, flipped=True):
 # the reference current deck: each copy's X steps from its start to the
 # reference in the periods whose bit picks it, and the reference gives
 # (1 + extra) Cs times that step as a pulse early in phase 1
-IREF = (('xpp', 'p', 'vrefp', '1110'), ('xnp', 'n', 'vrefp', '1110'),
-        ('xpn', 'p', 'vrefn', '100'), ('xnn', 'n', 'vrefn', '100'))
+IREF = (('xpp', 'p', 'vrefp', '1110'), ('xnn', 'n', 'vrefn', '100'))
 
 
 def iref_bits(pattern, period):
@@ -209,8 +208,7 @@ def iref_bits(pattern, period):
 def iref_waves(s):
     corners = {round(k * TS + at, 15) for k in range(int(s['iref_periods']) + 1) for at in (1e-9, 1.2e-9, 2.8e-9, 3e-9)}
     grid = sorted(set(times(s['iref_periods'] * TS)) | corners)
-    columns = [('phi1', 'v(phi1)', 'voltage', [phi1(t) for t in grid]),
-               ('phi2', 'v(phi2)', 'voltage', [phi2(t) for t in grid])]
+    columns = [('phi1', 'v(phi1)', 'voltage', [phi1(t) for t in grid])]
     for copy, half, reference, pattern in IREF:
         target = VREFP if reference == 'vrefp' else VREFN
         other = VREFN if reference == 'vrefp' else VREFP
