@@ -262,13 +262,13 @@ unfinished_pct              share_unfinished, at most 1 %, worst of eight steps
 tau_share_ns                tau_share, printed; check/hand.py at tt
 c_series_ff                 c_series, printed at tt
 beta_mismatch_hand_pct      beta_mismatch_hand, printed at tt; check/hand.py
-iref_ua                     iref, at most 20 uA, stretch, each half from each reference
+iref_ua                     iref, at most 20 uA, stretch, positive half from VREFP, negative from VREFN
 iref_hand_error_pct         iref_hand, printed at tt; check/hand.py, 0 to 30 %
 x_settle_mv                 x_settling, at most 1.2 mV, stretch
 s2_take_ff                  s2_take, printed
 ==========================  =========================================================================
 
-tests/share.test holds the bench to waveforms written by tests/cases/share/make_cases.py, with a known β, decay, loss, error of FB and time constant of the sharing at each step, and a known charge from each reference. Each worst step is picked with unequal values in both orders, and each figure is taken just past its limit. A missing, cut or garbled raw file, netlist or model stops the bench, as do a deck of the reference current shorter than its pattern, a reference that takes charge back and a step of FB away from X. On an ideal stand-in of the DAC run by ngspice, β is C_X/(C_X + C_FB) times the carry-back of 1.35e-4, the 5 fF between X and FB is the charge that S2 takes, row 5 reads below 0.1 % (0.0006 %, design review finding 1), the sharing's time constant is 200 ohm times C_X C_FB/(C_X + C_FB) within 2 %, and the reference current is Cs's with the 5 fF on top. The stand-in's selectors follow DB and D alone, as the DAC's do, because the deck of the reference current drives them apart.
+tests/share.test holds the bench to waveforms written by tests/cases/share/make_cases.py, with a known β, decay, loss, error of FB and time constant of the sharing at each step, and a known charge from each reference. Each worst step is picked with unequal values in both orders, and each figure is taken just past its limit. A missing, cut or garbled raw file, netlist or model stops the bench, as do a deck of the reference current shorter than its pattern or without the copy that draws from VREFN, a reference that takes charge back and a step of FB away from X. On an ideal stand-in of the DAC run by ngspice, β is C_X/(C_X + C_FB) times the carry-back of 1.35e-4, the 5 fF between X and FB is the charge that S2 takes, row 5 reads below 0.1 % (0.0006 %, design review finding 1), the sharing's time constant is 200 ohm times C_X C_FB/(C_X + C_FB) within 2 %, and the reference current is Cs's with the 5 fF on top. The stand-in's selectors follow DB and D alone, as the DAC's do, because the deck of the reference current drives them apart.
 
 β of the DAC at commit 82c5203 (``signoff sim signoff/lpscdac.toml share --samples 0``):
 
@@ -338,9 +338,11 @@ Reference current
 
 One half draws Cs (V_ref − V_X) from a reference in each period whose bit picks it, with V_X at FB after the last sharing. By H_lp(z) with β = 1/11 and γ = 1 − β, the mean of that step over every repeated pattern of up to ten bits (bench/iref_patterns.py) is largest for 1110 towards VREFP (0.396 V a period, against 0.357 V for a run of 1s and 0.351 V for alternating bits), and for 100 towards VREFN (0.295 V, against 0.214 V for a run of 0s and 0.279 V for alternating bits). Long runs keep FB near the reference, so X steps little, and alternating bits halve the count of steps.
 
-bench/share_iref.sch holds four copies of the DAC, each with its own VREFP and VREFN. In each copy one half takes its pattern while the other half is held on the other reference, so that only the measured half draws charge from the measured reference. The held half's S2 driver and its junctions still draw from VREFP, and its midpoint still empties into VREFN, so the figure of a half bounds its own draw from above. FB starts at the periodic steady state of H_lp(z) for the pattern with .ic, and period 0 charges X from the operating point, so the mean is taken over the next whole pattern, from the middle of a phase 2. The deck runs 5.05 periods at the bench's maximum step. The steady state of the ideal β and γ leaves FB within 8 mV of its start a pattern later at tt, so the mean is good to about 1 %.
+bench/share_iref.sch holds two copies of the DAC, each with its own VREFP and VREFN. In xpp the positive half takes 1110 and draws from VREFP, and in xnn the negative half takes 100 and draws from VREFN. The other half of each copy is held on the other reference, so that only the measured half draws charge from the measured reference. The held half's S2 driver and its junctions still draw from VREFP, and its midpoint still empties into VREFN, so the figure of a half bounds its own draw from above. FB starts at the periodic steady state of H_lp(z) for the pattern with .ic, and period 0 charges X from the operating point, so the mean is taken over the next whole pattern, from the middle of a phase 2. The deck runs 5.05 periods at the bench's maximum step. The steady state of the ideal β and γ leaves FB within 8 mV of its start a pattern later at tt, so the mean is good to about 1 %.
 
-At tt each half draws 4.39 uA from VREFP and 3.20 uA from VREFN. By hand, C_X times the steps of X read from the run and fclk gives 3.59 uA for VREFP, and the simulated figure is 22 % higher. check/hand.py holds that excess between 0 and 30 %, in the window of the stretch row iref_hand. A tenth of a per cent of that window is finer than the bench resolves the mean current at its step of 5 ns (0.10 percentage points at tt), so the row is printed and the check gates. A run with both halves on VREFN draws 0.66 uA from VREFP, the two drivers of S2 at about 0.33 uA each (a probe of the deck at commit 8d28fc1, not kept), which accounts for 18 % of it, and the selector's and S1's junctions for the rest. Over the corners (same runs as row 5):
+The halves are mirror images, and up to commit 5398826 the deck held two more copies, the negative half on 1110 from VREFP and the positive half on 100 from VREFN. Both halves read the same current from each reference within 0.01 uA at every corner (table below), so the deck now measures each reference through one half. On the same extracted netlist at tt and ss_hot, the two copies at commit f0f5f5f read iref_ua within 0.0014 uA and iref_hand_error_pct within 0.04 percentage points of the four copies at commit 0f8abd9, because their time steps differ.
+
+At tt the positive half draws 4.39 uA from VREFP and the negative half 3.20 uA from VREFN. By hand, C_X times the steps of X read from the run and fclk gives 3.59 uA for VREFP, and the simulated figure is 22 % higher. check/hand.py holds that excess between 0 and 30 %, in the window of the stretch row iref_hand. A tenth of a per cent of that window is finer than the bench resolves the mean current at its step of 5 ns (0.10 percentage points at tt), so the row is printed and the check gates. A run with both halves on VREFN draws 0.66 uA from VREFP, the two drivers of S2 at about 0.33 uA each (a probe of the deck at commit 8d28fc1, not kept), which accounts for 18 % of it, and the selector's and S1's junctions for the rest. Over the corners, from the four copies in the same runs as row 5:
 
 =========  ===================  ===================
 Corner     From VREFP (uA)      From VREFN (uA)
@@ -356,7 +358,7 @@ fs_cold    4.36                 3.19
 fs_hot     6.91                 7.83
 =========  ===================  ===================
 
-The halves agree within 0.01 uA. At ff_hot and fs_hot the X-side lvt pfets of S2 leak from X at VREFP into the midpoint, which phase 1 ties to VREFN, the leakage that also keeps X from its reference (row x_settling). It runs from VREFP to VREFN in every phase 1 where X sits at VREFP, in the held half too, and it raises both figures by 1.5 to 4.6 uA. The worst, 7.83 uA from VREFN at fs_hot, is within the 20 uA of the stretch row iref.
+At ff_hot and fs_hot the X-side lvt pfets of S2 leak from X at VREFP into the midpoint, which phase 1 ties to VREFN, the leakage that also keeps X from its reference (row x_settling). It runs from VREFP to VREFN in every phase 1 where X sits at VREFP, in the held half too, and it raises both figures by 1.5 to 4.6 uA. The worst, 7.83 uA from VREFN at fs_hot, is within the 20 uA of the stretch row iref.
 
 Simulation cost
 ---------------
@@ -387,22 +389,34 @@ The share bench was studied at all nine corners with both its corner deck and it
 
 .. include:: steps_share.rst
 
-Row 5 and the unfinished share read FB and X to a few microvolts 12 ns after the edge, where the sharing has run eight time constants. At 2 ns the solver's error on that tail moves row 5 by 0.016 percentage points at ss_hot, 1.6 times its tolerance, and 5 ns passes only by chance (0.0079). Forcing a time point at 0.1 Ts with a breakpoint source does not help at 5 ns (0.0287 % against 0.0476 % at 0.05 ns, a probe of ss_hot, not kept), so the corner deck runs at 0.5 ns, where a corner costs 47 CPU seconds against 28.6 at 5 ns. The reference current deck keeps 5 ns, because its figures hold there (iref_ua within 0.0137 uA of the run at 0.05 ns against 0.02 uA), and costs 53 CPU seconds a corner, 5.05 periods of four copies. At 0.5 ns the stretch row x_settling moves by 1.22 uV at sf_cold against its 1.2 uV, as the last microvolts of X's approach to VREFP at −40 °C are not resolved at the longer steps. The mismatch sample is not part of that study, which runs no samples. bench/share.py, run outside signoff on the extracted DAC of commit 82c5203 with the mismatch models of tt and seed 7 (runs not kept), read beta_mismatch_pct 0.0441 % at 0.05 ns, 0.0451 % at 2 ns and 0.0049 % at 5 ns, and β of FBP moved by 7e-7 at 2 ns and 3.6e-5 at 5 ns. Its two pairs are separate runs, whose time steps differ after the changed bit, so the mismatch deck keeps 2 ns. A sample then takes about 15 CPU seconds (``signoff sim signoff/lpscdac.toml share --corner tt`` at commit 82c5203: 506 CPU seconds for the 30 samples, one corner run and the extraction).
+Row 5 and the unfinished share read FB and X to a few microvolts 12 ns after the edge, where the sharing has run eight time constants. At 2 ns the solver's error on that tail moves row 5 by 0.016 percentage points at ss_hot, 1.6 times its tolerance, and 5 ns passes only by chance (0.0079). Forcing a time point at 0.1 Ts with a breakpoint source does not help at 5 ns (0.0287 % against 0.0476 % at 0.05 ns, a probe of ss_hot, not kept), so the corner deck runs at 0.5 ns, where a corner costs 47 CPU seconds against 28.6 at 5 ns. The reference current deck keeps 5 ns, because its figures hold there (iref_ua within 0.0137 uA of the run at 0.05 ns against 0.02 uA), and cost 53 CPU seconds a corner with the four copies of that study, 5.05 periods each. At 0.5 ns the stretch row x_settling moves by 1.22 uV at sf_cold against its 1.2 uV, as the last microvolts of X's approach to VREFP at −40 °C are not resolved at the longer steps. The mismatch sample is not part of that study, which runs no samples. bench/share.py, run outside signoff on the extracted DAC of commit 82c5203 with the mismatch models of tt and seed 7 (runs not kept), read beta_mismatch_pct 0.0441 % at 0.05 ns, 0.0451 % at 2 ns and 0.0049 % at 5 ns, and β of FBP moved by 7e-7 at 2 ns and 3.6e-5 at 5 ns. Its two pairs are separate runs, whose time steps differ after the changed bit, so the mismatch deck keeps 2 ns. A sample then takes about 15 CPU seconds (``signoff sim signoff/lpscdac.toml share --corner tt`` at commit 82c5203: 506 CPU seconds for the 30 samples, one corner run and the extraction).
+
+ngspice forgets a save list on ``reset``, so the corner and mismatch decks give theirs after each reset. Up to commit 0f8abd9 every run of both decks wrote every vector of the circuit, 1725 for the two copies of the corner deck and 876 for the one copy of the mismatch deck, in raw files of 16 MB and 3 MB against 0.11 MB and 25 kB now. The waveforms that bench/share.py reads are the same to the last bit. The CPU time of both decks hardly moves, and that of the reference current deck halves with its copies:
+
+==========================================  ===================  ===================
+ngspice alone, tt                           Commit 0f8abd9 (s)   Commit f0f5f5f (s)
+==========================================  ===================  ===================
+corner deck, 2 runs of 3.05 periods         44.9                 44.1
+mismatch sample (seed 1), 4 runs            16.9                 16.3
+reference current deck, 5.05 periods        51.3 (4 copies)      25.1 (2 copies)
+==========================================  ===================  ===================
+
+Each figure is the mean CPU time of six runs of the deck that bench/share.py composed on the extracted netlist of ``signoff sim signoff/lpscdac.toml share --corner tt --samples 2`` at commit 0f8abd9, timed through bench/timed.py and alternating between the two commits on a machine shared with other work, where single runs spread by ±10 % (runs not kept).
 
 The trim bench of rows 1 and 2 is not built yet. Its cost is projected from the cost of a period at the step that a bench of its kind needs, 3.22 s at 0.5 ns for the fitted figures, and from the set-up.
 
 ==============================================  =============================================  ==========  ===========
 Part of signoff                                 Runs                                           CPU-min     Budget
 ==============================================  =============================================  ==========  ===========
-share: rows 3, 4 (offset), 5 and iref           9 corners, 2 runs of 3.05 periods, 2 copies,   15.0        12
-                                                and 5.05 periods of 4 copies
+share: rows 3, 4 (offset), 5 and iref           9 corners, 2 runs of 3.05 periods, 2 copies,   10.8        12
+                                                and 5.05 periods of 2 copies
 mismatch: row 4                                 30 samples, 4 runs of 2.05 periods, 1 copy     7.5         12.5
-fault cs_grown                                  share at 9 corners and a faulted rebuild       16.5        12
+fault cs_grown                                  share at 9 corners and a faulted rebuild       12.3        12
 trim: rows 1 and 2, projected                   9 corners, 4 codes of 2 copies, 2.6 periods    10.6        12
 trim at the scaled corners, projected           8 corners, as above                            9.4
 fault trim_segment_short, projected             trim at 9 corners and a faulted rebuild        12.1        12
 ==============================================  =============================================  ==========  ===========
 
-A faulted rebuild and its extraction are counted at 1.5 CPU-minutes. The share bench and its fault now take 31.5 CPU-minutes against the 24 of the plan, as row 5 needs 0.5 ns and the reference current four copies of its own.
+The share rows take 47 CPU seconds a corner for the corner deck from the step study and 25 for the reference current deck from the table above. A faulted rebuild and its extraction are counted at 1.5 CPU-minutes. The share bench and its fault now take 23.1 CPU-minutes against the 24 of the plan. With the four copies of the reference current deck they took 31.5.
 
-As it stands, ``signoff run signoff/lpscdac.toml`` with its four faults took 60.5 CPU-minutes (3630 s, 860 s wall on 8 cores) in ``.ci/run`` on a clean clone of commit 6977ff2, and the whole of .ci/run 69.2 CPU-minutes (install 1 s, build 21 s, tests 441 s wall and 492 CPU seconds, layout check 6 s, hand checks below 1 s). At commit abd15dd, before row 5 and the reference current, signoff took 39.9 CPU-minutes. With the trim bench, its scaled corners and the fault trim_segment_short as projected above, 32.1 CPU-minutes, signoff would come to about 93 CPU-minutes against the 90 it may take. The levers are the four copies of the reference current deck, two of which the mirrored halves make redundant (about 8 CPU-minutes with the fault), and the step of the trim bench.
+As it stands, ``signoff run signoff/lpscdac.toml`` with its four faults took 60.5 CPU-minutes (3630 s, 860 s wall on 8 cores) in ``.ci/run`` on a clean clone of commit 6977ff2, and the whole of .ci/run 69.2 CPU-minutes (install 1 s, build 21 s, tests 441 s wall and 492 CPU seconds, layout check 6 s, hand checks below 1 s). At commit abd15dd, before row 5 and the reference current, signoff took 39.9 CPU-minutes. With the trim bench, its scaled corners and the fault trim_segment_short as projected above, 32.1 CPU-minutes, signoff at that commit would have come to about 93 CPU-minutes against the 90 it may take. The two copies of the reference current deck take 8.4 CPU-minutes off that, 4.2 in the share bench and 4.2 in its fault, which leaves about 84. The step of the trim bench is the remaining lever.
