@@ -16,7 +16,7 @@ LAYOUTS = $(CELLS:%=build/gds/%.gds)
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 DECKS = $(BENCHES:%=build/bench/%.spice)
 
-.PHONY: all layouts netlists decks test check check-layout doc review study steps steps-doc cost sim mc clean
+.PHONY: all layouts netlists decks test check check-layout doc review study steps steps-doc cost sim mc trim clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists decks
@@ -135,6 +135,14 @@ mc:
 	@python3 bench/mc.py run --check --jobs '$(J)' '$(N)'
 	@$(MAKE) --no-print-directory all
 	python3 bench/mc.py run --jobs '$(J)' '$(N)'
+
+# the calibration at every corner of the specification and at the resistor
+# and capacitor extremes of signoff/lpscdac_extremes.toml
+trim:
+	@test -z '$(CORNER)$(N)' || (echo 'trim: make trim runs every corner of its configurations without samples, so it takes no CORNER or N' >&2; exit 1)
+	@python3 bench/trim.py run --check --jobs '$(J)'
+	@$(MAKE) --no-print-directory all
+	python3 bench/trim.py run --jobs '$(J)'
 
 clean:
 	rm -rf build
