@@ -74,14 +74,16 @@ def configs(spec_path, extremes_path):
     inside = [name for name in corners if name in corner_names(spec)]
     if inside:
         raise Failure(f'the corners {", ".join(inside)} of {extremes_path} are in {spec_path} too')
-    runs = [(spec_path, bench, bench_corners(spec, spec_path, bench)) for bench in BENCHES]
-    runs.append((extremes_path, STUDY_BENCH, bench_corners(extremes, extremes_path, STUDY_BENCH)))
-    for path, bench, corners in runs:
-        if not corners:
-            raise Failure(f'{path} runs {bench} at no corner')
-    if not {reference, *corners} <= set(runs[-1][2]):
+    runs = [{'config': spec_path, 'out': 'signoff', 'bench': bench, 'kind': kind,
+             'corners': bench_corners(spec, spec_path, bench)} for bench, kind in zip(BENCHES, ('trim', 'scaled'))]
+    runs.append({'config': extremes_path, 'out': 'extremes', 'bench': STUDY_BENCH, 'kind': 'extreme',
+                 'corners': bench_corners(extremes, extremes_path, STUDY_BENCH)})
+    for entry in runs:
+        if not entry['corners']:
+            raise Failure(f'{entry["config"]} runs {entry["bench"]} at no corner')
+    if not {reference, *corners} <= set(runs[-1]['corners']):
         raise Failure(f'{extremes_path} does not run {STUDY_BENCH} at {reference} and every extreme')
-    return {'window': (low, high), 'reference': reference, 'extremes': corners, 'runs': runs}
+    return {'window': (low, high), 'reference': reference, 'runs': runs}
 
 
 def number(text, log, index, line):
@@ -155,21 +157,19 @@ def calibration(log, bench):
     return result
 
 
-# every calibration of the three runs, each at every corner of its configuration
-def calibrations(plan, folders):
+# every calibration of the three benches, each at every corner it runs at
+def calibrations(plan, folder):
     found = []
-    for (path, bench, corners), folder in zip(plan['runs'], folders):
-        kind = 'extreme' if path == plan['runs'][-1][0] else 'scaled' if bench == 'trim_scaled' else 'trim'
-        spec = os.path.join(folder, 'spec', bench)
-        missing = [corner for corner in corners if not os.path.isdir(os.path.join(spec, corner))]
+    for entry in plan['runs']:
+        bench = entry['bench']
+        spec = os.path.join(folder, entry['out'], 'spec', bench)
+        missing = [corner for corner in entry['corners'] if not os.path.isdir(os.path.join(spec, corner))]
         if missing:
             raise Failure(f'{bench} did not run at {", ".join(missing)}: no folder in {spec}')
-        for corner in corners:
+        for corner in entry['corners']:
             result = calibration(os.path.join(spec, corner, 'command.log'), bench)
-            if kind == 'extreme' and corner == plan['reference']:
-                result['kind'] = 'reference'
-            else:
-                result['kind'] = kind
+            reference = entry['kind'] == 'extreme' and corner == plan['reference']
+            result['kind'] = 'reference' if reference else entry['kind']
             result['corner'] = corner
             found.append(result)
     targets = {result['target'] for result in found}
@@ -180,7 +180,7 @@ def calibrations(plan, folders):
     return found
 
 
-# the count of bits whose span, at steps of this size, holds this many steps
+# the fewest bits whose codes span this many steps
 def bits(steps):
     count = 1
     while 2 ** count - 1 < steps:
@@ -188,10 +188,8 @@ def bits(steps):
     return count
 
 
-# tau of each extreme against tt at codes 0 and last; the code, in steps of
-# the present string, that gives the target at each extreme, with tau linear
-# in the code; and the string that would reach them all, at the present step
-# or at the present count of steps
+# tau at the extremes against tt, and the strings that would reach the
+# target at both, with tau linear in the code as the calibration takes it
 def study(found, window):
     target = found[0]['target']
     last = found[0]['last']
@@ -290,8 +288,7 @@ def study_text(result, reference):
 
 # the table, the CSV and the study; nothing is written unless every run was read
 def report(plan, folder):
-    folders = [os.path.join(folder, 'signoff')] * 2 + [os.path.join(folder, 'extremes')]
-    found = calibrations(plan, folders)
+    found = calibrations(plan, folder)
     result = study(found, plan['window'])
     path = os.path.join(folder, 'table.csv')
     os.makedirs(folder, exist_ok=True)
@@ -361,14 +358,16 @@ def main():
             os.remove(table)
         wall = cpu = 0
         problems = []
-        for config, benches, out in ((arguments.spec, BENCHES, 'signoff'), (arguments.extremes, (STUDY_BENCH,), 'extremes')):
+        for out in dict.fromkeys(entry['out'] for entry in plan['runs']):
+            entries = [entry for entry in plan['runs'] if entry['out'] == out]
             runs = os.path.join(arguments.folder, out)
-            command = [signoff, 'sim', config, *benches, '--samples', '0', '-j', str(jobs), '--out', runs]
+            command = [signoff, 'sim', entries[0]['config'], *(entry['bench'] for entry in entries),
+                       '--samples', '0', '-j', str(jobs), '--out', runs]
             print('signoff', *command[1:], flush=True)
             code, lines, seconds, used = run(command, os.path.join(runs, 'signoff.log'))
             wall += seconds
             cpu += used
-            problems += judge(lines, code, [(bench, corners) for path, bench, corners in plan['runs'] if path == config])
+            problems += judge(lines, code, [(entry['bench'], entry['corners']) for entry in entries])
             print()
         if problems:
             raise Failure(f'{len(problems)} failed: ' + '; '.join(problems))
