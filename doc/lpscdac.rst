@@ -152,6 +152,29 @@ The hand values leave out the contacts and the li1 of the heads, about 45 ohm a 
 
 The mirrored cap array, the balancing MIM of 0.287 pF and the wider selector and S1 took 58 fF from FBP and 16 fF from FBN. In ``.ci/run`` at commit abd15dd the time constant bench read τ at code 9 1.2592 us on FBP and 1.2958 us on FBN, and the margins at −40 °C and 125 °C 6.40 % and 0.23 % on FBP, 3.49 % and 3.05 % on FBN. Both the phase 2 samples of that bench and the period over which it takes γ include the edge where D returns to 0, and the selector's swing couples about 110 uV into FB there, 0.1 % of the difference of the copies. τ read across that edge is about 1.1 % low (1.2658 against 1.2800 us on FBP at tt, from the share bench's waveforms of the same run with the step taken out). The trim bench of rows 1 and 2 is to take γ clear of D's edges and re-centre the span on what it measures.
 
+The resistor and capacitor extremes
+-----------------------------------
+
+The process corners of the kit carry nominal resistors and capacitors. Its high set raises the sheet resistance of xhigh_po from 2000 to 2300 ohm and the MIM capacitance from 2.00 to 2.23 fF/um² (the edge term dw from 0.150 to 0.245 um), and its low set lowers them to 1700 ohm and 1.78 fF/um² (dw 0.055 um). The model's tc1 of the body is −1.47·10⁻³ − 5·10⁻⁷·rs per kelvin, so with the high set the body scales by 1.1817 at −40 °C, and with the low set by 0.7950 at 125 °C, against the flat body at 25 °C. The wiring capacitance of the extraction, about 0.63 pF on FB, does not follow the MIM set. High R and C at −40 °C (rc_high_cold) and low R and C at 125 °C (rc_low_hot) are the two ends of τ. They lie outside the specification, so ``make trim`` runs the bench trim_scaled there from signoff/lpscdac_extremes.toml, together with tt on the same scaled netlist as the reference, and the study gates nothing.
+
+The study takes τ as linear in the code at each corner, as the calibration does. At an extreme, a half has the step Δ = (τ(0) − τ(15))/15, and the target τ* = 1.2716 us lies x = (τ(0) − τ*)/Δ codes from code 0, below 0 or above 15 where the span misses it. A code is one R_u of the string at every corner, so a string at the present step reaches both extremes when its codes run from the least x to the greatest over both extremes and both halves. That is S = x_max − x_min steps, which b bits hold when 2^b − 1 ≥ S. The nearest code misses τ* by at most half a step, and row 1's window of 1.2350 to 1.3081 us leaves 0.0365 us (2.870 % of τ*) on the narrower side of τ*, so the largest step Δ_max of the extremes must not exceed 0.0730 us. At the present 15 steps a string reaches both extremes with a step of S/15 times the present one, which keeps the quantization inside the window only while (S/15)·Δ_max ≤ 0.0730 us.
+
+``make trim J=3`` at commit 26e351f gave:
+
+==========================  ===========  ===========  ===========  ===========
+Figure                      rc_high_cold              rc_low_hot
+--------------------------  ------------------------  ------------------------
+\                           FBP          FBN          FBP          FBN
+==========================  ===========  ===========  ===========  ===========
+τ against tt at code 0      1.5195       1.5218       0.6064       0.6054
+τ against tt at code 15     1.5122       1.5144       0.6116       0.6112
+row 2 margin                −25.616 %    −26.019 %    −21.180 %    −21.108 %
+step Δ                      0.06095 us   0.06128 us   0.02375 us   0.02376 us
+code for 1.2716 us          20.34        20.40        −11.34       −11.30
+==========================  ===========  ===========  ===========  ===========
+
+τ moves by 0.605 to 1.522 against tt, which the plan estimated at 0.60 to 1.52, and neither extreme lies within codes 0 to 15. Code 15 leaves τ 25.6 and 26.0 % above τ* at rc_high_cold, and code 0 leaves it 21.2 and 21.1 % below at rc_low_hot. The extremes need codes −11.34 to 20.40, 31.74 steps. Five bits at the present step (31 steps) fall 0.74 steps short, and six bits (63 steps) reach both with a quantization of at most 2.409 %, half the step at rc_high_cold, inside the 2.870 % of row 1. At four bits the step would have to be 2.116 times the present one, with a quantization of up to 5.099 %, while row 1 allows at most 1.191 times. The tt of the study reads τ 0.5 % below the trim bench at tt (1.6529 against 1.6610 us at code 0 on FBP), as its scaled body stands for 27 °C and the flat one for 25 °C.
+
 Sense of the data
 -----------------
 

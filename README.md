@@ -13,7 +13,9 @@ On a fresh machine two commands do everything:
 
 `make mc N=200` runs the mismatch deck of row 4, `signoff sim signoff/lpscdac.toml share --corner tt --samples N --out build/mc/signoff`, which also runs the corner run of the share bench at tt. Sample K runs with seed K in build/mc/signoff/spec/share/tt_sample_K, and only its command.log holds its figures, as values.csv keeps the least and the greatest. bench/mc.py reads every sample and fails if one is missing, cut short or garbled. It writes build/mc/samples.csv (seed, beta_p, beta_n, beta_mismatch_pct) and build/mc/beta.png, histograms of β of FBP, β of FBN and the mismatch in %, with the mean in red and mean ± 3σ in orange. It prints the mean, σ and 3σ of β of each half, of their difference and of the mismatch, and the end of mean ± 3σ further from zero, which is the figure of row 4. σ is the sample standard deviation, as signoff takes it, so N must be 2 or more. At commit abc3212, N=4 took 133 CPU seconds (66 s wall with `J=3`) and N=200 took 4025 CPU seconds (1480 s wall with `J=3` on a machine shared with other work), about 20 CPU seconds a sample, the extraction and the corner run included. The CSV and the PNG of the last run are removed before signoff starts, because signoff empties build/mc/signoff.
 
-Both check CORNER, N and J before anything is built or run, so a refused call leaves build/sim and build/mc as they were.
+`make trim` runs the calibration of rows 1 and 2 at every corner, `signoff sim signoff/lpscdac.toml trim trim_scaled --samples 0 -j J --out build/trim/signoff` (`J=2` unless given). That is the bench trim at the nine corners of the specification on the extracted DAC and trim_scaled at the four cold and four hot corners on the copy of the netlist whose xhigh_po bodies are scaled by the model's tc1 and tc2. It then runs the study of the kit's resistor and capacitor extremes, `signoff sim signoff/lpscdac_extremes.toml trim_scaled --samples 0 -j J --out build/trim/extremes`, with the high sets at −40 °C (rc_high_cold), the low sets at 125 °C (rc_low_hot) and tt, which signoff requires beside them and the study takes as its reference. These corners lie outside the specification and have a configuration of their own, which `signoff run` does not read. bench/trim.py reads the command.log of every run and fails if one is missing, cut short, garbled or stopped on an error, or if its figures do not follow from the codes that it reports run. A missed row (trim_pole, for one) is signoff's verdict and does not stop it. It writes build/trim/table.csv and prints the table, one line for each run: the corner, its bench (trim, scaled, extreme, or reference for the study's tt), τ of each half at codes 0 and 15, the code chosen, τ and τp of each half at that code and the number of impulse runs. The study follows, as described under The resistor and capacitor extremes in doc/lpscdac.rst, and gates nothing. At commit 26e351f, `make trim J=3` took 1272 CPU seconds (631 s wall on a machine shared with other work).
+
+All three check CORNER, N and J before anything is built or run, so a refused call leaves build/sim, build/mc and build/trim as they were. `make trim` runs every corner without samples, so it refuses CORNER and N.
 
 ## Tools
 
@@ -22,7 +24,7 @@ Both check CORNER, N and J before anything is built or run, so a refused call le
 | Magic 8.3 with the kit's startup file | draws the cells through the kit's device generators |
 | xschem with the kit's xschemrc | netlists the cell schematics (the schematics for LVS) and the benches |
 | ngspice, netgen, KLayout | simulation, LVS and DRC, run by signoff |
-| python3 | the post scripts of the benches (bench/oxide.py, bench/gate_level.py, bench/junction.py, bench/resistance.py, bench/span.py), the charge-sharing bench (bench/share.py, which signoff runs as a command on three decks), the patterns of its reference current deck (bench/iref_patterns.py), the hand checks (check/hand.py), the step study (bench/steps.py with bench/timed.py), `make sim` and `make mc` (bench/sim.py, bench/mc.py with its PNG writer bench/png.py) and the table generator |
+| python3 | the post scripts of the benches (bench/oxide.py, bench/gate_level.py, bench/junction.py, bench/resistance.py, bench/span.py), the charge-sharing bench (bench/share.py, which signoff runs as a command on three decks), the patterns of its reference current deck (bench/iref_patterns.py), the hand checks (check/hand.py), the step study (bench/steps.py with bench/timed.py), `make sim`, `make mc` and `make trim` (bench/sim.py, bench/mc.py with its PNG writer bench/png.py, bench/trim.py) and the table generator |
 | `$PYTHON_EXE` with the klayout module | the layout check, check/layout.py (`make check-layout`) |
 | `signoff` | the project's sign-off command |
 
@@ -38,7 +40,7 @@ The kit is sky130A under `$PDK_ROOT` (default /opt/pdk). xschem in batch mode ne
 | cells/ | one script for each signed cell, calling aqu with that cell's parameters |
 | check/ | the layout check (dummies of every cap and resistor array, closure of every guard ring) and the hand checks of signoff's figures |
 | bench/ | xschem testbenches, their post scripts, the project's xschemrc, bench/review with the decks of the second review (`make review`) and bench/study with the schematic study of S2 (`make study`) |
-| signoff/ | lpscdac.toml, the locked limits copy, pending |
+| signoff/ | lpscdac.toml, the locked limits copy, pending, and lpscdac_extremes.toml with the corners of the study of make trim |
 | tests/ | tcltest suite; tests/cases for inputs written here, tests/fixtures for files from elsewhere, tests/faults for the patches of signoff's faults |
 | doc/ | reference manual, studies and the design review table |
 
