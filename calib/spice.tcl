@@ -58,7 +58,12 @@ proc calib::start {deck folder log} {
         }
     }
     set session [dict create pipe $pipe log [open $log w] folder $folder setup $setup]
-    send $session "echo started"
+    try {
+        send $session "echo started"
+    } on error {message} {
+        stop $session
+        error $message
+    }
     return $session
 }
 
@@ -91,6 +96,17 @@ proc calib::send {session command} {
         if {$line eq $marker} break
         puts $log $line
         lappend answer $line
+
+        # on a deck that it cannot expand ngspice asks whether to run anyway
+        # and waits for y or n, which never come, so the question fails the
+        # command at once
+        if {[string match {*y/n ?} [string trim $line]]} {
+            flush $log
+            if {![regexp $failure [join $answer \n] found]} {
+                set found $line
+            }
+            error "ngspice failed in [dict get $session folder] on '$command': [string trim $found]"
+        }
     }
     flush $log
     set text [join $answer \n]
