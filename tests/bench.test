@@ -228,45 +228,6 @@ test bench-powerup-no-cell "no cell, no figure" -body {
     dict exists [benchrun lpscdac_powerup lpscdac "" $junctionpost] junction_max_na
 } -result 0
 
-# the time constant bench on ideal switches: the difference of FB decays with
-# R C_lp,fb while S2 is open and with R (Cs + C_lp,fb) while it is closed,
-# which is 0.5 Ts - 1.2 ns between the switch's thresholds on PHI2
-proc tauhand {{cs 1e-12}} {
-    set period [expr {1 / 8.2404e6}]
-    set phase2 [expr {0.5 * $period - 1.2e-9}]
-    set tau1 [expr {121.4e3 * 10e-12}]
-    set tau2 [expr {121.4e3 * ($cs + 10e-12)}]
-    list [expr {1e6 * $period / ($phase2 / $tau2 + ($period - $phase2) / $tau1)}] \
-        [expr {1e6 * $tau2}] [expr {1e6 * $tau1}]
-}
-
-test bench-tau-standin "tau of both halves at three codes against the ideal DAC's" -body {
-    set figures [benchrun lpscdac_tau lpscdac lpscdac_ideal.spice]
-    lassign [tauhand] tau decay2 decay1
-    set results {}
-    foreach half {p n} {
-        foreach code {0 9 15} {
-            lappend results [within [dict get $figures tau_${half}_code${code}_us] $tau 2e-4] \
-                [within [dict get $figures decay2_${half}_code${code}_us] $decay2 2e-4] \
-                [within [dict get $figures decay1_${half}_code${code}_us] $decay1 2e-4]
-        }
-    }
-    lsort -unique $results
-} -result 1
-
-# a Cs of 2 pF slows only the decay of phase 2; the phases swapped would
-# read tau 1 % off
-test bench-tau-cs-large "a larger Cs moves tau as the hand calculation does" -body {
-    set figures [benchrun lpscdac_tau lpscdac lpscdac_ideal.spice {} {{.param standin_cs=2p}}]
-    lassign [tauhand 2e-12] tau decay2
-    list [within [dict get $figures tau_p_code9_us] $tau 2e-4] \
-        [within [dict get $figures decay2_n_code9_us] $decay2 2e-4]
-} -result {1 1}
-
-test bench-tau-no-cell "no cell, no figure" -body {
-    dict exists [benchrun lpscdac_tau lpscdac ""] tau_p_code9_us
-} -result 0
-
 # the stand-in's string is 121.4 kohm at every code, as its TRIM is open
 test bench-string-standin "R of both halves at every code" -body {
     set figures [benchrun lpscdac_string lpscdac lpscdac_ideal.spice]

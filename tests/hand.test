@@ -54,7 +54,7 @@ test hand-pass "figures within their factors" -body {
     handrun [handtable [handrows]]
 } -result {0 {hand: pass}}
 
-test hand-fixture "the table of a signoff sim run" -body {
+test hand-fixture "the table of a signoff run" -body {
     set status [catch {exec python3 check/hand.py [file join $::fixtures hand values.csv] 2>@1} output]
     regsub {\s*child process exited abnormally$} $output {} output
     list $status [lindex [split [string trim $output] \n] end] [regexp -all {within a factor} $output]

@@ -32,7 +32,7 @@ foreach {name call pattern} {
     fixed-nine       {aqu::lpscdac -fixed 9}                 {*option -fixed:*}
     fixed-long       {aqu::lpscdac -fb 20e3 -fixed 1}        {*option -fixed:*outside 0.51 to 100 um*}
     ron-negative     {aqu::lpscdac -ron -1}                  {*option -ron:*}
-    ron-large        {aqu::lpscdac -ron 1900}                {*option -ron:*half of R_u*}
+    ron-large        {aqu::lpscdac -ron 1910}                {*option -ron:*half of R_u*}
 } {
     test lpscdac-refuses-$name "refused: $call" \
         -body [list refusal $call] -match glob -result $pattern
@@ -40,10 +40,10 @@ foreach {name call pattern} {
 
 # tau = 2/(5 pi 100 kHz) = 1.27324 us, fclk = 1/(tau ln 1.1) = 8.24043 MHz and
 # R = 1/(fclk 1 pF) = 121.353 kohm. The xhigh_po body has tc1 = -1.47e-3 -
-# 5e-7 x 2000 /K and tc2 = 2.7e-6 /K^2 about 25 C, so against 27 C it is
-# 1.17196/0.99507 = 1.17776 at -40 C and 0.78/0.99507 = 0.783864 at 125 C.
-# With R needed at 27 C and 2 % at each end, R_u = R (1.02/0.783864 -
-# 1/(1.17776 x 1.02)) / 15 = 3792.9 ohm.
+# 5e-7 x 2000 /K and tc2 = 2.7e-6 /K^2 about tnom 25 C, so it is
+# 1 + 0.16055 + 0.0114075 = 1.1719575 at -40 C and 1 - 0.247 + 0.027 = 0.78
+# at 125 C. With R needed at tnom and 2 % at each end, R_u = R (1.02/0.78 -
+# 1/(1.1719575 x 1.02)) / 15 = 3811.69 ohm, and R_u/2 = 1905.8 ohm bounds -ron.
 set options {-fb 100e3 -cs 1e-12 -clp 10e-12 -trimbits 4 -rneed {} -margin 0.02 -fixed 3 -ron 310}
 set values [aqu::dacvalues test $options]
 
@@ -53,10 +53,10 @@ foreach {key expected tolerance} {
     gamma 0.909091    1e-6
     fclk  8.24043e6   1e-5
     r     121352.6    1e-5
-    unit  3792.9      1e-4
+    unit  3811.69     1e-4
     tail  0.826446    1e-5
-    cold  1.17776     1e-5
-    hot   0.783864    1e-5
+    cold  1.1719575   1e-6
+    hot   0.78        1e-6
 } {
     test lpscdac-value-$key "$key of the statement of work's DAC" -body {
         set value [dict get $values $key]
@@ -65,12 +65,12 @@ foreach {key expected tolerance} {
 }
 
 # the DAC as drawn, centred on the R that tau needs on the extracted DAC
-set drawn [aqu::dacvalues test [dict replace $options -rneed {105.7k 108.3k}]]
+set drawn [aqu::dacvalues test [dict replace $options -rneed {110.3k 110.5k}]]
 
 test lpscdac-string "three fixed segments and trim segments of 1, 2, 4 and 8 R_u after them" -body {
     dict with drawn {}
     list $lengths $taps $segments $codes
-} -result {{9.17 9.17 9.17 1.22 2.34 4.57 9.05} {3 4 5 6} 7 {9 10}}
+} -result {{9.62 9.62 9.62 1.2 2.31 4.51 8.93} {3 4 5 6} 7 {10 10}}
 
 # 1.26 um at 0.69 um: heads 184.1 ohm and body 3787.8 ohm, 3972 ohm as in
 # the reference manual
@@ -130,15 +130,15 @@ test lpscdac-plan-count "every plan holds its units once per half" -body {
 test lpscdac-report "the printed values" -body {
     set lines [aqu::dacreport $drawn]
     list [lindex $lines 0] [lindex $lines 2] [lindex $lines 4] [lindex $lines 6]
-} -result {{tau 1.2732 us, tau_c 0.63662 us} {fclk 8.2404 MHz, Ts 121.35 ns, R = 1/(fclk Cs) 121.35 kohm} {string 3 fixed segments 0.69 x 9.17 um, trim segments 1.22 2.34 4.57 9.05 um, taps 3 4 5 6} {steps 0.9831 to 1.008 of R_u, 27 C needs codes 9 to 10}}
+} -result {{tau 1.2732 us, tau_c 0.63662 us} {fclk 8.2404 MHz, Ts 121.35 ns, R = 1/(fclk Cs) 121.35 kohm} {string 3 fixed segments 0.69 x 9.62 um, trim segments 1.2 2.31 4.51 8.93 um, taps 3 4 5 6} {steps 0.9873 to 1.004 of R_u, the body at tnom needs codes 10 to 10}}
 
 test lpscdac-values-file "the hand values for the string's bench, every code once" -body {
     set path [file join $aqu::xschemdir hand.values]
     aqu::dacfile $path $drawn
     set text [readfile $path]
     file delete $path
-    list [regexp -all -line {^r_code\d+_ohm = [0-9.e+]+$} $text] [regexp {r_code9_ohm = 109161} $text] \
-        [regexp -line {^cold_scale = 1.17776$} $text]
+    list [regexp -all -line {^r_code\d+_ohm = [0-9.e+]+$} $text] [regexp {r_code10_ohm = 109645} $text] \
+        [regexp -line {^cold_scale = 1.17196$} $text]
 } -result {16 1 1}
 
 # tap routes: the tap of route 0 lies over the pin of route 1, so route 0

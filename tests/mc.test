@@ -93,8 +93,8 @@ test sim-run-failed "a run that stopped on an error" -body {
 } -result {1 1 {sim: 1 failed: tgate_off tt: ngspice: Error: unknown parameter, q=-7.9916e-20..-2.3903e-20, s2_off_leak_pct=4.1911e-06..1.4012e-05}}
 
 test sim-run-missing "a bench without its line at one corner" -body {
-    simread ss {writefile $log [regsub -line {^lpscdac_tau ss_hot: .*\n} [readfile $log] ""]}
-} -result {1 1 {sim: 1 failed: lpscdac_tau did not run at ss_hot}}
+    simread ss {writefile $log [regsub -line {^trim ss_hot: .*\n} [readfile $log] ""]}
+} -result {1 1 {sim: 1 failed: trim did not run at ss_hot}}
 
 # string_hand is held at tt alone; the table shows a missed row, and signoff
 # judges it

@@ -1,4 +1,4 @@
-# bench/resistance.py and bench/span.py on hand values and logs written here
+# bench/resistance.py on hand values and logs written here
 
 # hand values of a 2-bit string: R_u 1 kohm, R(code) = 10 + (3 - code) kohm
 proc handfile {folder {edit {}}} {
@@ -106,47 +106,3 @@ test resistance-no-hand "a missing hand file fails" -body {
     list $status [string match {*hand values*nonexistent*} $output]
 } -result {1 1}
 
-# tau in us from Ts/tau = a/R - back, with a period of 1 us (fclk 1 MHz) and
-# R(code) of the hand file
-proc taulog {a back {codes {0 1 3}}} {
-    set text ""
-    foreach half {p n} {
-        foreach code $codes {
-            set r [expr {10000.0 + (3 - $code) * 1000}]
-            set tau [expr {1.0 / ($a / $r - $back)}]
-            append text "tau_${half}_code${code}_us = $tau\n"
-        }
-    }
-    return $text
-}
-
-# a = 1000 ohm and no return: tau = R / 1000 us; 10 us needs R = 10 kohm at
-# 27 C, 8.333 kohm at the cold end against R(3) = 10 kohm, and 12.5 kohm at
-# the hot end against R(0) = 13 kohm
-test span-hand "margins of a span by hand" -body {
-    lassign [postrun span.py [taulog 1000 0] {} {--target 10}] status figures
-    list $status [lmap value [dict get $figures span_cold_margin_pct] {format %.3f $value}] \
-        [lmap value [dict get $figures span_hot_margin_pct] {format %.3f $value}]
-} -result {0 {-16.667 -16.667} {4.000 4.000}}
-
-# a return of 0.01 a period: R for 10 us is 1000/(0.1 + 0.01) = 9.0909 kohm
-test span-return "the share given back lowers the R needed" -body {
-    lassign [postrun span.py [taulog 1000 0.01] {} {--target 10}] status figures output
-    list $status [format %.3f [lindex [dict get $figures span_hot_margin_pct] 0]] \
-        [string match {*given back 1 %*} $output]
-} -result {0 14.400 1}
-
-foreach {name log extra pattern} {
-    no-log       none               {--target 10}  {*log*run.log*}
-    two-codes    TWO                {--target 10}  {*2 codes of half p*}
-    past-string  PAST               {--target 10}  {*code 4 is past the string*}
-    garbled      "tau_p_code0_us = x" {--target 10} {*not a number*}
-    zero-target  GOOD               {--target 0}   {*not above zero*}
-} {
-    test span-fails-$name "refused: $name" -body {
-        set log [string map [list TWO [taulog 1000 0 {0 3}] PAST [taulog 1000 0 {0 3 4}] \
-            GOOD [taulog 1000 0]] $log]
-        lassign [postrun span.py $log {} $extra] status figures output
-        list $status [dict size $figures] [string match $pattern $output]
-    } -result {1 0 1}
-}

@@ -80,7 +80,7 @@ test steps-tolerance-hand "the tolerance of ron_ratio against 0.1 % of its windo
 # the margins of the trim span have a lone limit of 0 and take 0.01
 # percentage points, not 0.1 % of a margin of about 2 %
 test steps-tolerance-span "the tolerances of the span's margins" -body {
-    lassign [steps tolerances lpscdac_tau] status output
+    lassign [steps tolerances trim] status output
     list $status [regexp -all -line {^span_(cold|hot)_margin_pct = 0.01  row span_(cold|hot)_margin, 0.01 for row} $output]
 } -result {0 2}
 
