@@ -78,11 +78,15 @@ check: all
 	@.ci/stage signoff $(SIGNOFF) run signoff/lpscdac.toml
 	@.ci/stage "hand checks" python3 check/hand.py build/signoff/lpscdac/spec/values.csv
 
-# tables of the row 6 study from the last signoff run
+# tables of the row 6 study and of the calibration from the last signoff run
 doc:
 	python3 doc/tgate_ratio_tables.py build/signoff/lpscdac/spec/values.csv \
 		"signoff run signoff/lpscdac.toml at commit $$(git rev-parse --short HEAD)" > doc/tgate_ratio_tables.rst.tmp
+	python3 doc/trim_tables.py build/signoff/lpscdac/spec \
+		"signoff run signoff/lpscdac.toml at commit $$(git rev-parse --short HEAD)" > doc/trim_tables.rst.tmp \
+		|| (rm -f doc/*.rst.tmp; exit 1)
 	mv doc/tgate_ratio_tables.rst.tmp doc/tgate_ratio_tables.rst
+	mv doc/trim_tables.rst.tmp doc/trim_tables.rst
 
 review:
 	$(MAKE) -C bench/review
@@ -92,8 +96,9 @@ review:
 STEPS = 0.1n 0.2n 0.5n 1n 2n
 STEPS_FOLDER = build/steps
 S2_BENCHES = tgate tgate_off tgate_stress tgate_attempt1 tgate_attempt1_vdd tgate_attempt1_off
-# lpscdac_tau was replaced by the trim bench; its study stays in steps_dac.rst
-DAC_BENCHES = lpscdac_smoke lpscdac_powerup lpscdac_string lpscdac_tau
+# lpscdac_tau, replaced by the trim bench, keeps its rows in steps_dac.rst
+# until the table is written again
+DAC_BENCHES = lpscdac_smoke lpscdac_powerup lpscdac_string
 TRIM_BENCHES = trim trim_scaled
 
 steps: all

@@ -193,7 +193,7 @@ The default length gives about one unit of the first layout of the DAC's string.
 
 at the typical corner. At W = 0.69 um the two heads are 184.1 Ω and the body 3154.6 Ω per um of L − 0.0592 um, so L = 1.26 um gives 3972 Ω, close to R_u = 3.97 kΩ. An operating point in ngspice at tt and 27 °C, with 1 V across the eight segments of aqu_resarray, gives 3969 Ω a segment.
 
-The string of the DAC, three fixed segments followed by trim segments of 1, 2, 4 and 8 units, is ``aqu::resarray -lengths {9.17 9.17 9.17 1.22 2.34 4.57 9.05} -taps {3 4 5 6}``: P to T1 is R_fix and the trim segments lie between T1, T2, T3, T4 and M. With ``-dummies 2 -strings 2`` the strings of both halves share one cell of 22.61 by 15.54 um.
+The string of the DAC, three fixed segments followed by trim segments of 1, 2, 4 and 8 units, is ``aqu::resarray -lengths {9.62 9.62 9.62 1.2 2.31 4.51 8.93} -taps {3 4 5 6}``: P to T1 is R_fix and the trim segments lie between T1, T2, T3, T4 and M. With ``-dummies 2 -strings 2`` the strings of both halves share one cell of 22.61 by 15.99 um (lpscdac_string in the GDS of commit 947a147).
 
 Netgen merges segments in series, so LVS compares the sections between ports and taps rather than single segments, and drops the dummies, which are shorted to B.
 
@@ -361,13 +361,13 @@ Option      Range                                             Note
 -clp        4 to 44 whole units of Cs                         C_lp,fb; no spare place on the array's edge
 -trimbits   1 to 8, while every segment is 0.51 to 100 um     the trim string of 2^trimbits − 1 steps
 -balance    0.05 to 1 pF                                      MIM on FB against the fixed part of C_X
--rneed      one or two values, half to twice 1/(fclk·Cs)      R that τ needs at 27 °C, lowest and highest
+-rneed      one or two values, half to twice 1/(fclk·Cs)      R that τ needs with the body at tnom, lowest and highest
 -margin     0 to 0.2                                          spare span at each end, as a fraction
 -fixed      1 to 8, while a segment is 0.51 to 100 um         segments of the fixed part
 -ron        0 to half of R_u                                  on-resistance of a trim switch at 27 °C
 ==========  ================================================  ============================================
 
-The string spans R(15) = R_low/(s_cold·(1 + margin)) to R(0) = R_high·(1 + margin)/s_hot in 2^trimbits − 1 steps of R_u, where R_low and R_high are the values of -rneed (1/(fclk·Cs) for both by default) and s_cold and s_hot the resistance of the xhigh_po body at −40 °C and 125 °C against 27 °C by the tc1 and tc2 of the kit's model (1.1778 and 0.7839). Each trim segment of 2^bit units is drawn to 2^bit·R_u + ron as one segment, and the fixed part makes up R(15) in -fixed equal segments, all by the kit's model at the typical corner on the 0.01 um grid. R(code) = R_fix + Σ (bit set ? ron ∥ R_bit : R_bit).
+The string spans R(15) = R_low/(s_cold·(1 + margin)) to R(0) = R_high·(1 + margin)/s_hot in 2^trimbits − 1 steps of R_u, where R_low and R_high are the values of -rneed (1/(fclk·Cs) for both by default) and s_cold and s_hot the resistance of the xhigh_po body at −40 °C and 125 °C against the model's tnom of 25 °C by the tc1 and tc2 of the kit's model (1.1720 and 0.7800). Each trim segment of 2^bit units is drawn to 2^bit·R_u + ron as one segment, and the fixed part makes up R(15) in -fixed equal segments, all by the kit's model at the typical corner on the 0.01 um grid. R(code) = R_fix + Σ (bit set ? ron ∥ R_bit : R_bit).
 
 A count of units of C_lp,fb that leaves a spare place on the top or bottom row of the array (9 units, for example) is refused under ``-clp``. A unit segment too short to draw is refused under ``-trimbits`` above four bits, and otherwise under ``-rneed`` or ``-fb``. The parts' names are fixed, so a second DAC in one Magic session is refused under ``-name``.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the twelve findings of the design review of the plan, the second the cases of a second review, the third the findings of the review of the change to S2, and the fourth those of the review of the benches of rows 1 to 5. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the later work that will.
+The first table holds the twelve findings of the design review of the plan, the second the cases of a second review, the third the findings of the review of the change to S2, the fourth those of the review of the benches of rows 1 to 5, and the fifth those of the review of the calibration and the views. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the later work that will. The signoff run at 947a147 that the cells name is ``signoff run signoff/lpscdac.toml`` at commit 947a147.
 
 Findings of the design review
 -----------------------------
@@ -34,17 +34,17 @@ Findings of the design review
      - β and γ were carried back with τ instead of the phase 2 decay R(C_lp,fb + Cs), so β read −0.48 % to +2.3 % and τ 0.59 % low.
      - wrong figures in rows 1 and 3
      - The phase 2 decay is fitted on phase 2 samples of the same run. The calibration aims at 1.2716 us.
-     - β: tests/share.test fits waveforms with a known β and different decays in the two phases, and the row beta_hand holds β against C_X/(C_X + C_FB) at tt. Later: γ and τ in the tests of the calibration.
+     - β: tests/share.test fits waveforms with a known β and different decays in the two phases, and the row beta_hand holds β against C_X/(C_X + C_FB) at tt. γ and τ: ``calib::impulse`` (calib/fit.tcl) fits the phase 2 decay on phase 2 samples of the impulse run and carries FB's jump back to the edge with it, and calib/trim.tcl aims at 1.2716 us. tests/calib.test reads β, τ1, τ2, γ and τ of each half of a synthetic response with known figures and different decays in the two phases back within 5e-6, and r within 2e-5 (calib-fit-synthetic), and the calibration of an ideal stand-in DAC gives its hand τ within 1e-4 (calib-trim-figures). The row tau_hand holds τ at tt within 2 % of R·C_FB·Ts/(Ts − β·T2) by eq. 3.6, 0.34 and 0.64 % in the signoff run at 947a147, and check/hand.py holds β of the calibration (trim_beta) within 0.5 % of the share bench's at tt, +0.11 and −0.09 % in that run.
    * - 5
      - The sense of the trim was not stated, so a search from code 5 ended 18 % high at tt.
      - blocks row 1
      - R(code) = R_fix + (15 − code)·R_u. The calibration simulates codes 0 and 15, interpolates and simulates the prediction and at most one neighbour.
-     - Later: calibration tests, including a code at each end and a garbled file.
+     - The hand values of the string follow the stated sense, and the DC run of the extracted string holds them at every code (row string_hand, 0.31 and 0.32 % at tt). ``calib::search`` (calib/search.tcl) runs codes 0 and 15, predicts the code linearly and clamps it to 0..15, and runs one neighbour only when the prediction misses by more than half a step. tests/calib.test takes the search to a target inside the span, at each end code, just past each end and just either side of half a step, with the halves in both orders, and its raw reader refuses a file that is missing, cut short, garbled or holds NaN. The calibration chose code 10 at all nine corners in the signoff run at 947a147.
    * - 6
      - The trim search needed up to seven runs against five.
      - blocks rows 1 and 2 at hot corners
      - Four runs, each with the impulse and its reference as two copies in one deck.
-     - Later: the trim bench prints its run count at every corner.
+     - The trim bench prints its run count at every corner, and the stretch row trim_runs holds it to four. Each run holds the impulse copy and its reference as two copies of the extracted DAC in one deck (bench/trim.sch). The calibration took three runs at all nine corners and at the eight corners of trim_scaled in the signoff run at 947a147, and tests/calib.test holds the stand-in's calibration to four (calib-trim-code).
    * - 7
      - The CI budget did not close, about 131 CPU-minutes against 90.
      - breaks CI time
@@ -69,7 +69,7 @@ Findings of the design review
      - trim_segment_short is caught only at the four hot corners.
      - a fault caught at fewer corners
      - Stated in the plan. The hot corners are never dropped from the trim bench.
-     - Later: signoff faults check.
+     - Since finding 27 the fault shorts the 4-unit segment, which the codes of all nine corners keep in the string, so row 1 catches it at every corner and no longer only at 125 °C. In the signoff run at 947a147 signoff's faults check ran it on row tau_trimmed at the nine corners, where the faulted copy chose code 8 and missed row 1 at each (finding 27).
    * - 12
      - Row 6 spreads by 4.4 to 7.6 over the corners against the 1.56 that the window allows.
      - row 6 at risk of being out of reach
@@ -159,7 +159,7 @@ The first layout of the DAC showed the benches of rows 1 to 5 far over the CI bu
      - S2's midpoint is reset to VREFN in phase 1, so FB loses part of its charge at each phase 2 edge, and γ taken as r/(1 − β) reads τ several per cent low.
      - rows 1 and 2 fail at the hot corners, a fault not caught
      - γ is the decay of FB between two sharing edges (eq. 3.3 of section 3.2 of Efficient Sigma-Delta modulators for ultra-deep sub-micron CMOS), measured on the FB difference of two copies. r, r/γ and 1 − β are printed beside it, and the share bench measures the net charge that S2 takes from FB.
-     - bench/lpscdac_tau.sch takes γ so, with the phase 2 and phase 1 decays of the difference fitted on their own samples to carry them to the edges (doc/lpscdac.rst). tests/bench.test holds it to the hand calculation of an ideal DAC, where swapping the two decays would read τ 1 % off. bench/share.py prints the net charge that S2 takes from FB over a period as a capacitance on FB (s2_take_ff, 34 to 67 fF over the nine corners), with the shares of the FB difference that the rising edge keeps and the falling edge gives back, tested on written waveforms with a known loss and on an ideal stand-in whose 5 fF between X and FB it reads (tests/share.test). Later: r, r/γ and 1 − β in the trim bench at nine corners (order of work 8).
+     - The time constant bench that took γ so was replaced by the trim bench, which takes γ by eq. 3.2 from τ1 and τ2, each fitted within its own phase (finding 24), and never from r. The trim bench prints r, r/γ, the share of the FB difference kept at the sharing edge and 1 − β of each half at all nine corners. In the signoff run at 947a147 r/γ reads 0.9030 to 0.9053 and the kept share 0.8994 to 0.9059, against 1 − β of 0.9087 to 0.9094, and tests/calib.test holds r of the ideal stand-in to (1 − β)γ within 1e-4 (calib-trim-tail). bench/share.py prints the net charge that S2 takes from FB over a period as a capacitance on FB (s2_take_ff, 34 to 67 fF over the nine corners), with the shares of the FB difference that the rising edge keeps and the falling edge gives back, tested on written waveforms with a known loss and on an ideal stand-in whose 5 fF between X and FB it reads (tests/share.test).
    * - 18
      - Row 4's 30 samples would run the whole share bench each, and two copies in one deck get independent mismatch draws.
      - breaks CI time, wrong row 4
@@ -169,12 +169,12 @@ The first layout of the DAC showed the benches of rows 1 to 5 far over the CI bu
      - The budget left out the reading of the models, the faulted rebuilds and extractions, and the trim fault re-running every code at nine corners.
      - breaks CI time
      - Each corner's codes run in one ngspice process with alterparam and reset, and the budget counts the model reads and the faulted builds.
-     - .ci/run prints the wall and CPU time of each stage through .ci/stage (tests/stage.test). bench/lpscdac_tau.sch runs its three codes in one process with alterparam and reset. The cost table of doc/lpscdac.rst lists each bench's CPU time and the set-up of a run.
+     - .ci/run prints the wall and CPU time of each stage through .ci/stage (tests/stage.test). calib/spice.tcl runs every code of a corner of the trim benches in one ngspice process, changed with alterparam and reset, so the models are read once a corner. The cost table of doc/lpscdac.rst lists each bench's CPU time and the set-up of a run.
    * - 20
      - Under trim_segment_short at 125 °C the linear prediction of the code is about −15, and simulating it voids the run.
      - a fault not caught, a row voided
      - The prediction is clamped to 0..15 and the end code is simulated, with τ and the margin printed and a zero exit.
-     - Later: the calibration and its test with a target outside the span (order of work 8).
+     - ``calib::search`` clamps the prediction to 0..15 and ends at the nearer end code, for which calib/trim.tcl prints τ and a negative margin and exits with 0. tests/calib.test takes the search to targets just past and well past each end (calib-search-past-ends, calib-search-far-past), and runs the calibration of the ideal stand-in with a target 1.49 % past code 0, which ends there after two runs with a zero exit (calib-trim-unreachable).
    * - 21
      - A tolerance of 0.1 % of a residual figure is below the solver's floor, so no step but 0.05 ns would pass.
      - breaks CI time
@@ -184,9 +184,54 @@ The first layout of the DAC showed the benches of rows 1 to 5 far over the CI bu
      - ngspice leaves the xhigh_po body flat over temperature and the process corners carry nominal resistors, so rows 1 and 2 would pass at nine corners with one code.
      - rows 1 and 2 blind to the trim's main task
      - The span is designed for the model's tc1 and tc2, and binding rows at the four cold and four hot corners will run on a copy of the extracted netlist with scaled segment bodies.
-     - aqu::lpscdac scales the R that τ needs by the body's coefficients read from the kit's model (1.1778 at −40 °C, 0.7839 at 125 °C, tests/lpscdac.test by hand). The rows span_cold_margin and span_hot_margin hold those ends inside codes 15 and 0 at tt. Later: rows 1 and 2 at eight corners on the scaled netlist, with a test of the scaling (order of work 8).
+     - aqu::lpscdac scales the R that τ needs by the body's coefficients read from the kit's model, against tnom since finding 25 (1.17196 at −40 °C and 0.78 at 125 °C in the hand values that it writes). The rows span_cold_margin and span_hot_margin hold those ends inside codes 15 and 0 at tt. The bench trim_scaled runs the calibration at the four cold and four hot corners on a copy of the extracted netlist whose segment bodies ``calib::scalenetlist`` (calib/netlist.tcl) scales, and the rows tau_trimmed_scaled and trim_range_scaled hold rows 1 and 2 there. tests/calib.test holds the scaling of a long and a short segment against a hand figure (calib-scale). In the signoff run at 947a147 the scaled calibration chose code 14 at −40 °C and code 1 at 125 °C, where the flat body takes code 10.
    * - 23
      - The span was set with C_lp,fb at 10 pF, and on the first layout τ at code 9 read 1.47 to 1.52 us, so −40 °C would need R below code 15.
      - row 2 fails at the cold corners
      - The string is redrawn and its span centred on τ measured on the extracted DAC at tt.
-     - doc/lpscdac.rst gives τ at codes 0, 9 and 15 on both layouts, R by hand and by a DC run of the extracted string (row string_hand), the steps (row trim_step) and the margins at both ends (rows span_cold_margin and span_hot_margin).
+     - doc/lpscdac.rst gives τ at codes 0, 9 and 15 on both layouts, R by hand and by a DC run of the extracted string (row string_hand), the steps (row trim_step) and the margins at both ends. The span was centred again on τ by eq. 3.2 (finding 25), and the trim bench now prints the margins (rows span_cold_margin and span_hot_margin). In the signoff run at 947a147 they read 2.05 and 2.22 % at −40 °C and 1.89 and 2.14 % at 125 °C, and code 15 on the scaled netlist lies 2.39 to 2.96 % below 1.2716 us at the cold corners.
+
+Findings of the review of the calibration and the views
+-------------------------------------------------------
+
+The extracted DAC of commit 0f8abd9 was measured at code 9 with two copies that differ in one bit, with FB near 0.24 V and near 0.8 V, at tt and at sf_cold. That measurement showed that γ as first planned was the wrong figure for row 1 (finding 24). Findings 25 to 29 come from the review of the revised calibration, the models, the views and the budget, whose cases were worked with probes of the same extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The FB difference between two sharing edges also carries the charge that S2 gives back to FB as it opens, and that charge grows with the level of FB. At code 9 τ from this decay read 1.2970 us with FB low and 1.3343 us with FB high at tt, 2.9 % apart, and 1.2576 and 1.3289 us at sf_cold, 5.7 % apart. The two halves share one code and row 1's window is 5.74 % wide, so with steps of 3.3 % no code passes row 1 at sf_cold.
+     - row 1 fails through the definition of γ
+     - γ follows from eq. 3.2 with τ1 and τ2, each fitted within its own phase, and τ from eq. 3.6. The decay between sharing edges, the retained fraction r/γ and τp are printed beside τ, and τp is held against τc as a stretch row.
+     - ``calib::impulse`` (calib/fit.tcl) fits τ1 and τ2 on the current difference in phases 1 and 2 of the impulse period and the next, clear of the clock's and D's edges. In tests/calib.test a response that gives 0.4 % back to FBP at the falling edge and keeps 0.905 of FBN at the sharing edge leaves τ within 1e-7 of its value without them, while FBP's decay between edges reads 1.31490 against 1.26038 us (calib-fit-given-back). At code 10 in the signoff run at 947a147 the decay between edges gives 1.2940 us on FBP and 1.3365 us on FBN at tt, and 1.2581 and 1.3315 us at sf_cold, while τ by eq. 3.2 gives 1.2615 and 1.2652 us, and 1.2570 and 1.2630 us. The halves lie at most 0.55 % apart (ss_cold), and row 1 holds at all nine corners with 1.2570 to 1.2665 us. The stretch row trim_pole reads τp 0.6122 to 0.6191 us, 2.7 to 3.8 % below τc, and 17 of its 18 values miss its window of 0.6175 to 0.6541 us.
+   * - 25
+     - The span was centred on τ from the decay between sharing edges, which reads 3 to 5.6 % above τ by eq. 3.2 at the same R. It also took the body's factor at 125 °C as 0.7839 against 27 °C, while the scaled rows take 0.780 against tnom, 25 °C. On the scaled netlist at sf_hot code 0 then reached only 1.2631 us on FBP and 1.2657 us on FBN, 0.67 % and 0.47 % below 1.2716 us, while code 15 at sf_cold had 7 % to spare.
+     - the scaled row 2 fails at the hot corners
+     - The span is centred on τ by eq. 3.2 with the scaled rows' own factors, 1.172 and 0.780, which puts about 3.5 kohm more into the fixed part. The scaling acts on the effective body length leff = l − 0.0592 um.
+     - cells/lpscdac.tcl draws the string for 110.3 and 110.5 kohm with the body at tnom, and aqu::lpscdac takes the factors against tnom. ``calib::scalenetlist`` scales leff of every xhigh_po segment by the factor that it reads from the kit's model, and tests/calib.test holds a long and a short segment at −40 °C and 125 °C against the hand figure (calib-scale). In the signoff run at 947a147 code 0 on the scaled netlist at sf_hot gives 1.2977 us on FBP and 1.3005 us on FBN, 2.05 % and 2.27 % above 1.2716 us. The scaled calibration chose code 14 at the four cold corners and code 1 at the four hot ones, with τ 1.2671 to 1.2887 us (row tau_trimmed_scaled) and margins of 2.05 to 2.96 % (row trim_range_scaled).
+   * - 26
+     - P(s) and the Verilog-A model were given R as the hand figure of 121.4 kohm. The DC run of the built string reads 109.49 kohm at code 9, so τ/R is 10.34 pF rather than 11.47 pF, and each period's charge predicted from the hand R comes out 9.9 % low.
+     - both model checks fail on a clean DAC
+     - Every model takes R at the chosen code from the DC run of the string.
+     - The trim bench reads R of each half's string at the chosen code from two operating points with 0 and 0.45 uA forced into FB, in the same ngspice process (stretch row trim_r, 109.77 to 110.06 kohm at code 10 in the signoff run at 947a147). The row tau_hand compares τ with R·C_FB·Ts/(Ts − β·T2) by eq. 3.6 with that R. Later: the model check and the Verilog-A bench, which signoff/pending still lists (order of work 8 and 9).
+   * - 27
+     - R is flat at the nine corners, so the calibration chose code 9 (8 at sf_cold), and both codes short the 8-unit segment through its switch. With that segment shorted, codes 0 and 15 gave τ 1.289 and 1.012 us, the prediction was code 1, and code 1 read 1.2521 us at tt, inside row 1, with row 2 at +1.4 %. The fault went uncaught, so signoff failed.
+     - a fault not caught
+     - The fault shorts the 4-unit segment, which codes 8 to 11 keep in the string. With it shorted no code comes within two units of the R that the nine corners need, and row 1 misses by about 6.5 % at every corner.
+     - tests/faults/trim_segment_short.patch straps the trim switch of TRIM[2] in both halves from source to drain, and the fault must fail spec:tau_trimmed. In the signoff run at 947a147 the faulted calibration ran codes 0, 15, 8 and 7 and chose code 8 at all nine corners, with τ 1.1741 to 1.1803 us, below row 1's 1.2350 us, while code 7 gives 1.3720 to 1.3870 us, above its 1.3081 us. The fault was caught, and signoff's faults check passed 5 of 5.
+   * - 28
+     - The python3 on PATH is pyenv's 3.11.7, whose module path leaves out Debian's packages. Debian's python3-matplotlib, built for the system's Python 3.13, can then be imported neither by make nor in the virtual environment that .ci/run makes, and the test of the datasheet generator would crash in CI.
+     - breaks CI and the datasheet
+     - .ci/run installs matplotlib from PyPI into the project's own virtual environment when the python3 on PATH cannot import it.
+     - Later: the generator's test in CI on a clean clone with an empty HOME (order of work 10). .ci/run makes a virtual environment only for KLayout's module so far.
+   * - 29
+     - At six periods a code the trim bench took about 81 CPU-s a corner, 12.2 CPU-minutes at the nine corners, 10.8 on the scaled string and 13.7 for the fault with its rebuild. With the 60.5 CPU-minutes that signoff took then, that came to about 97 against 90, or 48.6 minutes of wall time on 2 cores for signoff alone.
+     - breaks the CI budget
+     - A code runs about 2.2 periods. The reference current gets a bench of its own with two copies, so that cs_grown re-runs only the share bench. The scaled rows and the model bench are booked in the budget table, which comes to about 78 to 82 CPU-minutes.
+     - bench/trim.sch starts each code at its steady state with .ic and runs 2.2 periods at a maximum step of 1 ns, where the figures of the binding rows hold to their runs at 0.05 ns, though τp of the stretch row trim_pole moves by 2.4 times its tolerance (doc/steps_trim.rst). In that study the nine corners of trim took 434 CPU-s and the eight of trim_scaled 382 CPU-s. bench/share_iref.sch holds the reference current deck with two copies, but the deck still runs inside the share bench, because the locked row iref names share.iref_ua, so cs_grown still re-runs it. That part of the fix is open. The signoff run at 947a147, its five faults included, took 37.1 CPU-minutes (2227 s of user and system time) and 9 min 49 s of wall time on 8 cores. .ci/run prints the CPU time of signoff through .ci/stage, and doc/lpscdac.rst (Simulation cost) gives the budget table from the step studies beside the measured whole.

@@ -6,7 +6,7 @@ The DAC is the differential low-pass filtering switched-capacitor DAC of section
 Values
 ------
 
-aqu::lpscdac computes the DAC from its arguments and prints these values when it runs (build/lpscdac.magic.log, and the terminal under make). cells/lpscdac.tcl adds ``-rneed {105.7k 108.3k}``, the R that τ needs at 27 °C on the extracted DAC (see The string and its span).
+aqu::lpscdac computes the DAC from its arguments and prints these values when it runs (build/lpscdac.magic.log, and the terminal under make). cells/lpscdac.tcl adds ``-rneed {110.3k 110.5k}``, the R that τ by eq. 3.2 needs on the extracted DAC with the body at tnom, and ``-balance 0.287p`` (see The string and its span).
 
 ==========================  ===========================  ==================================================
 Quantity                    Value                        From
@@ -18,15 +18,15 @@ Quantity                    Value                        From
 (1 − β)γ                    0.826446                     tail ratio from one period to the next
 fclk, Ts                    8.2404 MHz, 121.35 ns        1/(τ·ln(1/γ))
 1/(fclk·Cs)                 121.35 kohm                  R of the hand calculation
-R needed at 27 °C           105.7 to 108.3 kohm          -rneed, from τ on the extracted DAC
-body at −40 °C, 125 °C      1.1778, 0.7839               tc1 and tc2 of the kit's xhigh_po model, to 27 °C
-R(15), R(9), R(0)           87.97, 109.16, 140.96 kohm   by the kit's model, 2 % beyond each end
-R_u                         3529 ohm                     (R(0) − R(15))/15
+R needed at tnom            110.3 to 110.5 kohm          -rneed, from τ by eq. 3.2 on the extracted DAC
+body at −40 °C, 125 °C      1.1720, 0.7800               tc1 and tc2 of the kit's xhigh_po model, to tnom 25 °C
+R(15), R(10), R(0)          92.23, 109.64, 144.49 kohm   by the kit's model, 2 % beyond each end
+R_u                         3482 ohm                     (R(0) − R(15))/15
 trim switch                 310 ohm                      on-resistance at 27 °C, added to each trim segment
-fixed part                  3 segments 0.69 × 9.17 um    makes up R(15)
-trim segments               1.22, 2.34, 4.57, 9.05 um    1, 2, 4 and 8 R_u, each with 310 ohm
-steps                       0.983 to 1.008 R_u           by hand, with the drawn lengths
-codes at 27 °C              9 to 10                      R(code) nearest the R needed
+fixed part                  3 segments 0.69 × 9.62 um    makes up R(15)
+trim segments               1.20, 2.31, 4.51, 8.93 um    1, 2, 4 and 8 R_u, each with 310 ohm
+steps                       0.987 to 1.004 R_u           by hand, with the drawn lengths
+code at tnom                10                           R(code) nearest the R needed
 ==========================  ===========================  ==================================================
 
 The trim string gives R(code) = R_fix + Σ (bit set ? R_on ∥ R_bit : R_bit). A high bit of TRIM[3:0] closes the nfet across its segment, so R falls as the code rises.
@@ -82,7 +82,7 @@ Each half (lpscdac_half) is one guard ring of p+ tap around the selector, S1, S2
 
 The cap array (lpscdac_caps) holds the 22 active units in 4 rows by 6 columns inside one ring of dummies, 6 by 8 places. Two inner places are spares, drawn and tied as dummies. The four buses run above the array on two levels, XP and XN on the nearer one, so X reaches S2 over the shortest path and FB leaves the array beside it. The array is drawn with ``-mirror`` (doc/aqu.rst), so the negative half, its units turned over, is the mirror image of the positive half down to its trunks, shields and buses, and the channel between the halves holds no trunk. Each metal4 trunk serves one group in its own channel between shields on VSS, so no wire of X passes over a unit of FB or the reverse. X rises from its bus to the half on metal5 and crosses the bus of FB of its half there, an overlap of 1.6 by 1.6 um.
 
-The strings (lpscdac_string) are one resistor array of 14 segments, the two strings interleaved column by column between two dummies at each end, inside their own p+ ring, 22.61 by 15.54 um. Every segment is centred on one line, the fixed segments first and the trim segments of 1, 2, 4 and 8 units last, and the dummies take the length of their neighbours. The trim switches of both halves (lpscdac_trim) are one row of eight nfets in a guard ring between the strings and the rails. Their gates share the TRIM rails, so both halves take the same code. Each tap of the strings drops on metal3 to a level of its own between the strings and the switches, crosses on metal4 and drops again to its switch. The levels are ordered so that no tap's drop meets another route's drop to a switch, and a route whose two drops lie within 1 um crosses on metal3. FB rises on metal4 beside its half and crosses over the strings to their first heads, clear of the tap routes, FBP 7.0 um higher than FBN (see Matching).
+The strings (lpscdac_string) are one resistor array of 14 segments, the two strings interleaved column by column between two dummies at each end, inside their own p+ ring, 22.61 by 15.99 um at commit 947a147. Every segment is centred on one line, the fixed segments first and the trim segments of 1, 2, 4 and 8 units last, and the dummies take the length of their neighbours. The trim switches of both halves (lpscdac_trim) are one row of eight nfets in a guard ring between the strings and the rails. Their gates share the TRIM rails, so both halves take the same code. Each tap of the strings drops on metal3 to a level of its own between the strings and the switches, crosses on metal4 and drops again to its switch. The levels are ordered so that no tap's drop meets another route's drop to a switch, and a route whose two drops lie within 1 um crosses on metal3. FB rises on metal4 beside its half and crosses over the strings to their first heads, clear of the tap routes, FBP 7.0 um higher than FBN (see Matching).
 
 Matching
 --------
@@ -116,41 +116,84 @@ At commit 16d62c5 the channels of the array were found from the left alone. The 
 The string and its span
 -----------------------
 
-The span of the trim must hold the R that τ needs from −40 °C to 125 °C. By the tc1 and tc2 of the kit's xhigh_po model, the body is 1.1778 times its 27 °C value at −40 °C and 0.7839 times at 125 °C, so code 15 must reach the R that τ needs at 27 °C divided by 1.1778, and code 0 that R divided by 0.7839. The MIM capacitors have no temperature coefficient in the kit's model. ngspice does not apply tc1 and tc2 to the xhigh_po body, whose value is an expression of its voltage, so in every simulation R is flat over temperature (one 0.69 by 1.26 um segment reads 3966, 3971 and 3939 ohm at −40, 27 and 125 °C), and the process corners carry nominal resistors. The nine corners of the specification therefore cannot show whether the span holds. The span is designed for the model's coefficients instead, and the rows span_cold_margin and span_hot_margin judge it at 27 °C.
+The span of the trim must hold the R that τ needs from −40 °C to 125 °C. By the tc1 and tc2 of the kit's xhigh_po model about its tnom of 25 °C, the body is 1.1720 times its tnom value at −40 °C and 0.7800 times at 125 °C, so code 15 must reach the R that τ needs at tnom divided by 1.1720, and code 0 that R divided by 0.7800. aqu::lpscdac reads tc1, tc2 and tnom from the model file and puts code 15 2 % below the lower -rneed divided by the cold factor and code 0 2 % above the higher one divided by the hot factor. The MIM capacitors have no temperature coefficient in the kit's model. ngspice does not apply tc1 and tc2 to the xhigh_po body, whose value is an expression of its voltage, so in every simulation R is flat over temperature (one 0.69 by 1.26 um segment reads 3966, 3971 and 3939 ohm at −40, 27 and 125 °C), and the process corners carry nominal resistors. The nine corners therefore cannot show whether the span holds. The span is judged in two ways instead: the rows span_cold_margin and span_hot_margin scale τ of codes 15 and 0 at tt by the body's factors, and the scaled rows of The calibration run the calibration at the cold and hot corners on a netlist whose bodies have the length the factors give them.
 
-The R that τ needs at 27 °C was measured on the extracted first layout of the DAC (commit 2065868), whose string had 40 unit segments a half. The time constant bench (bench/lpscdac_tau.sch, below) read τ at codes 0, 9 and 15, and a DC run of the same string read R at those codes. With the decay of one period written as Ts/τ = Ts/(R·C) − ε, where ε is the share of the FB difference that S2 gives back to FB as it opens at the end of phase 2, a fit over the three codes gives each half its C and ε, and so the R for 1.2716 us, the middle of row 1's window.
+The R that τ needs is taken from τ by eq. 3.2, the figure of row 1, at codes 0 and 15 of the extracted DAC at tt, with R of each code from the DC run of the string and τ linear in R. The string was earlier centred on the decay of FB between sharing edges, which includes the charge that S2 gives back to FB as it opens and reads 3 to 5.6 % above τ by eq. 3.2 at the same R (design review, finding 25). On that string, scaled to 125 °C at sf_hot, code 0 gave τ by eq. 3.2 of only 1.2631 us on FBP, below the target. ``-rneed {110.3k 110.5k}`` was set by this rule from the trim bench on the string before it was re-centred, and with it each fixed segment grew by 0.45 um and R(15) by hand from 87.97 to 92.23 kohm. On the present layout the trim bench at tt gives 110.84 and 110.61 kohm by the same rule (``signoff run signoff/lpscdac.toml`` at commit 947a147, τ at codes 0 and 15 below and R from lpscdac_string), 0.3 to 0.5 % above -rneed, which the 2 % of each end covers.
 
-==========================  ==============================  ==============================
-First layout, tt            FBP, after a run of 0s          FBN, after a run of 0s
-==========================  ==============================  ==============================
-R at codes 0, 9, 15 (DC)    160.60, 125.18, 101.73 kohm     160.61, 125.21, 101.77 kohm
-τ at codes 0, 9, 15         1.8935, 1.4723, 1.1932 us       1.9740, 1.5196, 1.2220 us
-C, ε                        11.62 pF, 0.09 %                11.56 pF, 0.40 %
-R for 1.2716 us at 27 °C    108.3 kohm                      105.7 kohm
-==========================  ==============================  ==============================
+=============================  ===============================  ===============================
+Figure, tt                     FBP                              FBN
+=============================  ===============================  ===============================
+R at codes 0, 10, 15 by hand   144.49, 109.64, 92.23 kohm       144.49, 109.64, 92.23 kohm
+R at codes 0, 15 (DC)          144.80, 92.51 kohm               144.80, 92.51 kohm
+R at code 10 (DC, trim_r)      110.00 kohm                      109.99 kohm
+τ at codes 0, 15 (eq. 3.2)     1.6610, 1.0614 us                1.6651, 1.0633 us
+span_cold_margin               2.22 %                           2.05 %
+span_hot_margin                1.89 %                           2.14 %
+=============================  ===============================  ===============================
 
-These runs were made with the deck of bench/lpscdac_tau.sch at a 1 ns step and the DC deck of bench/lpscdac_string.sch on the netlist of ``signoff extract`` at commit 2065868, before the benches joined the project. The extracted C is about 11 % above the hand calculation's 10.48 pF (C_lp,fb and half of Cs), because Magic adds about 4.4 % to every MIM unit, the balancing MIM adds 0.3 pF and the wiring of FB adds about 0.65 pF. The R needed at 27 °C is 105.7 to 108.3 kohm, not the 121.35 kohm of the hand calculation, and the first layout's code 15 (101.7 kohm) lay 10 to 12 % above what −40 °C needs (design review, finding 23). cells/lpscdac.tcl gives these values to ``-rneed``, and aqu::lpscdac puts code 15 2 % below the lower one divided by 1.1778 and code 0 2 % above the higher one divided by 0.7839.
+The figures are from ``signoff run signoff/lpscdac.toml`` at commit 947a147. The hand values leave out the contacts and the li1 of the heads, about 45 ohm a segment, and the DC run reads 0.2 to 0.32 % above them at every code (string_hand, worst at code 10). A segment left out of the string would read at least 2.5 % off at every code where it is in the string, which row string_hand catches. The steps, 3.434 to 3.518 kohm against R_u of 3.482 kohm, are held within 10 % of R_u by the row trim_step. The largest error (−1.38 % on FBN) is at the step from code 3 to code 4, where the on-resistance of three switches is swapped for that of one.
 
-The halves do not differ as drawn. After a run of 0s FBP sits near 0.24 V and FBN near 0.81 V, and ε, the part of the decay of a period that does not scale with R, grows with the level of FB. Most of it is charge that S2 gives back to FB at the end of phase 2. After a run of 1s the halves swap their figures within 0.3 % (τ at code 9 1.5245 us on FBP and 1.4687 us on FBN, a run of the same deck with D inverted). τ of one half thus moves by about 3.5 % with the level of FB, which the trim cannot follow, as both halves take one code. With steps of 3.3 % this leaves less than the 5.74 % of row 1's window for quantization, and row 1 may miss at some corners unless the level dependence of ε is reduced or the trim step is made finer.
+After a run of 0s FBP sits near 0.24 V and FBN near 0.81 V. Between sharing edges τ of FBN reads 5.6 % above its τ by eq. 3.2 at tt and that of FBP 2.6 %, as the charge that S2 gives back grows with the level of FB. τ by eq. 3.2 of the two halves differs by 0.3 %, so one code serves both.
 
-The redrawn string, in ``signoff run signoff/lpscdac.toml`` at commit 182c13e:
+The calibration
+---------------
 
-==============================  ===============================  ===============================
-Figure, tt                      FBP                              FBN
-==============================  ===============================  ===============================
-R at codes 0, 9, 15 by hand     140.96, 109.16, 87.97 kohm       140.96, 109.16, 87.97 kohm
-R at codes 0, 9, 15 (DC)        141.26, 109.49, 88.25 kohm       141.26, 109.48, 88.25 kohm
-largest error (string_hand)     +0.335 % at code 14              +0.330 % at code 14
-steps (trim_step)               3.472 to 3.580 kohm, −1.62 %     3.466 to 3.580 kohm, −1.79 %
-τ at codes 0, 9, 15             1.6601, 1.2816, 1.0309 us        1.7200, 1.3157, 1.0507 us
-C, ε                            11.62 pF, 0.10 %                 11.54 pF, 0.41 %
-R for 1.2716 us at 27 °C        108.3 kohm                       105.7 kohm
-margin at −40 °C, at 125 °C     4.54 %, 2.02 %                   2.02 %, 4.54 %
-==============================  ===============================  ===============================
+The calibration of rows 1 and 2 is ``tclsh calib/trim.tcl``, the command of the benches trim and trim_scaled. It runs the deck of bench/trim.sch, two copies of the extracted DAC (xdac and xref) whose D differ only in the bit of one period, and reads the impulse response from the difference of the currents into the two virtual grounds, each copy's OUTP and OUTN held at VCM by its own source. Each run starts at the steady state of a run of 0s at its code, set with .ic on FB from H_lp(z) with β and the γ that the code is expected to give (from the hand R for the first code, then between the codes already run), and lasts 0.1 Ts plus 2.1 periods at a maximum step of 1 ns. A corner's codes run in one ngspice process, driven through a pipe, with alterparam and reset, so the models are read once a corner.
 
-The hand values leave out the contacts and the li1 of the heads, about 45 ohm a segment on the first layout, and the DC run reads 0.3 % above them at every code. A segment left out of the string would read at least 2.5 % off at every code where it is in the string, which row string_hand catches. The steps are held within 10 % of R_u by the row trim_step, and the largest error is the step from code 3 to code 4, where the on-resistance of three switches is swapped for that of one. C and ε of the redrawn DAC are those of the first layout within 0.2 % and 0.02 percentage points, so the span keeps its 2 % at both ends.
+The fit (calib/fit.tcl) reads ngspice's raw file itself (calib/raw.tcl, binary or ascii) and refuses a missing, truncated or garbled file, NaN, and a run that holds fewer than three rising PHI2 edges. For each half it takes:
 
-The mirrored cap array, the balancing MIM of 0.287 pF and the wider selector and S1 took 58 fF from FBP and 16 fF from FBN. In ``.ci/run`` at commit abd15dd the time constant bench read τ at code 9 1.2592 us on FBP and 1.2958 us on FBN, and the margins at −40 °C and 125 °C 6.40 % and 0.23 % on FBP, 3.49 % and 3.05 % on FBN. Both the phase 2 samples of that bench and the period over which it takes γ include the edge where D returns to 0, and the selector's swing couples about 110 uV into FB there, 0.1 % of the difference of the copies. τ read across that edge is about 1.1 % low (1.2658 against 1.2800 us on FBP at tt, from the share bench's waveforms of the same run with the step taken out). The trim bench of rows 1 and 2 is to take γ clear of D's edges and re-centre the span on what it measures.
+==================  ============================================================================================
+Figure              How
+==================  ============================================================================================
+T2, T1              width of PHI2 at its 50 % points in the impulse period, and Ts − T2
+τ2                  one decay fitted to the current difference in phase 2 of the impulse period and the next,
+                    from 0.2 Ts after the edge to 1 ns before PHI2 falls or D changes
+τ1                  the same in phase 1, from 0.1 Ts after PHI2 falls to 1 ns before the next edge
+γ, τ                γ = exp(−T1/τ1 − T2/τ2) by eq. 3.2 and τ = −Ts/ln γ by eq. 3.6 of section 3.2 of Efficient
+                    Sigma-Delta modulators for ultra-deep sub-micron CMOS; τ is row 1's figure
+β                   the jump of the FB difference at the impulse's edge, the phase 2 fit of FB carried back to
+                    the edge, over the step of X before it
+r, τp               charge of the period after the impulse over that of the impulse period, each taken from
+                    0.1 Ts after its edge, and τp = −Ts/ln r
+r/γ                 the share that S2's edges leave of the FB difference, printed beside 1 − β
+edge decay          decay of the FB difference from the second sharing edge to the third, and its τ, printed
+==================  ============================================================================================
+
+Each decay is a common slope over its two windows. A window whose logarithm strays more than 0.1 % from the fitted line fails the fit, as does a pair of periods that differ by more than 0.1 % or copies whose X does not differ before the edge.
+
+The code search (calib/search.tcl) runs codes 0 and 15, which give row 2, takes τ as linear in the code and runs the code nearest to 1.2716 us, the middle of row 1's window, clamped to 0..15. One neighbour is run only when that code misses by more than half a step, and the nearer of the two is kept. Both halves take one code, aimed with the mean of their τ. A target outside the span ends at the nearer end code, whose τ and negative margin are printed with a zero exit, so that row 1 or 2 fails rather than the run (design review, finding 20). The command prints τ of each half at every code it ran, the chosen code, the number of runs, the fit of each half at that code, and the figures of the rows:
+
+=====================  =================================================================================
+Figure                 Row
+=====================  =================================================================================
+tau_us                 tau_trimmed (row 1), 1.2350 to 1.3081 us, each half, every corner
+range_margin_pct       trim_range (row 2), at least 0, each half, every corner
+pole_us                trim_pole, 0.6175 to 0.6541 us, stretch, each half
+code, runs             trim_code, 0 to 15, and trim_runs, at most 4, stretch
+tau_code0_us           trim_tau_code0, printed
+tau_code15_us          trim_tau_code15, printed
+beta                   trim_beta, printed; check/hand.py at tt, within ±0.5 % of the share bench's β
+r_kohm                 trim_r, R of the string at the chosen code from a DC run with 0.45 uA forced
+tau_hand_error_pct     tau_hand, ±2 %, at tt
+span_cold_margin_pct   span_cold_margin, at least 0, at tt, with ``--span -40,125``
+span_hot_margin_pct    span_hot_margin, at least 0, at tt
+=====================  =================================================================================
+
+Row 2's margin is how far 1.2716 us lies inside τ of codes 0 and 15, in per cent of it. The span margins scale τ of code 15 by the body's factor at −40 °C and τ of code 0 by that at 125 °C (The string and its span).
+
+``tau_hand_error_pct`` holds τ against R·C_FB·Ts/(Ts − β·T2), eq. 3.6 with the capacitance on FB weighted over the phases, with R from the DC run at the chosen code and C_FB and C_X summed from the extracted netlist of the run as the share bench sums them (calib/netlist.tcl). The hand figure leaves out S2's devices and the string's own capacitance. It reads +0.34 % on FBP and +0.64 % on FBN at tt (1.2572 us by hand). A factor of 2 in C would read +100 % or −50 %, and a swapped sense of the code, R(5) in place of R(10), +16 %. β of the calibration reads +0.114 % and −0.088 % against the mean β of the share bench at tt (check/hand.py). Both from ``signoff run signoff/lpscdac.toml`` at commit 947a147.
+
+trim_scaled runs the same calibration on a copy of the extracted netlist in which the body of every xhigh_po segment, leff = l − dl with dl = 0.0592 um in the kit's model, is scaled by 1 + tc1·ΔT + tc2·ΔT² against tnom (calib/netlist.tcl). tc1 = −1.47·10⁻³ − 5·10⁻⁷·rsheet, tc2, tnom, dl and the sheet resistance are read from the model file of the run, and the factor is 1.17196 at −40 °C and 0.78000 at 125 °C. Scaling the drawn length would scale each segment's body by a different factor, as the short trim segments carry a larger share of dl. The scaled copy leaves out the heads, whose contacts and li1 are not xhigh_po and keep their value, and the small change of the voltage coefficient with the length. tests/calib.test holds the scaling of one segment to a hand calculation at both ends. The scaled rows tau_trimmed_scaled and trim_range_scaled hold rows 1 and 2 there at the four cold and four hot corners.
+
+Before the span was re-centred, the trim bench at tt and code 9 on the layout of commit 0f8abd9 read τ by eq. 3.2 1.2556 us on FBP and 1.2600 us on FBN against 1.2879 and 1.3304 us between sharing edges, r/γ 0.9015 and 0.8996, r 0.8199 and 0.8206, and τp 0.6112 and 0.6138 us (a run of calib/trim.tcl while it was written, not kept). An earlier probe of the same DAC outside the project, with FBP near 0.24 V and FBN near 0.8 V, had read τ by eq. 3.2 1.2559 and 1.2592 us, the decay between edges 1.2970 and 1.3343 us and r 0.8205 and 0.8212. τ by eq. 3.2 agrees within 0.07 % and r within 0.08 %, while the decay between edges, which depends on the edge charge near the samples, differs by up to 0.7 %.
+
+The calibration at the nine corners and at the scaled corners:
+
+.. include:: trim_tables.rst
+
+Row 1 holds at every corner with code 10, and row 2 with at least 16.0 % to spare, as R is flat over the corners. On the scaled netlist the cold corners take code 14 and the hot ones code 1, with 2.05 to 2.96 % of the span to spare. τp of 0.612 to 0.619 us at the nine corners lies 2.7 to 3.8 % below τc = 0.6366 us and misses the stretch row trim_pole, row 1's window scaled to τc, in 17 of its 18 figures. S2's midpoint takes charge from FB at every sharing edge, so r/γ (0.903 to 0.905) lies below 1 − β (0.9087 to 0.9094), and the pole of the tail sits below the τ/2 that the ideal DAC gives. The first integrator's compensating zero must be sized for τp, not for τc.
+
+The fault trim_segment_short (tests/faults/trim_segment_short.patch) shorts the 4-unit trim segment of both strings in a copy of the layout with a strap of metal1 across the source and drain of its switch. Codes 8 to 11, which the nine corners need, keep that segment in the string, so with it shorted no code comes within about two units of the R they need. In ``signoff run signoff/lpscdac.toml`` at commit 947a147 the calibration of the faulted copy chose code 8 after four runs at every corner, with τ of 1.1741 to 1.1803 us, all 18 figures below row 1's window, and code 7 gave 1.372 to 1.387 us, above it. The 8-unit segment would not do, as codes 8 to 11 already bypass it and row 1 stays inside its window with it shorted (design review, finding 27).
 
 The resistor and capacitor extremes
 -----------------------------------
@@ -206,7 +249,7 @@ VREFP is up before the integrator drives VCM. The n-well of the pfets of S2 is o
 Benches of the whole DAC
 ------------------------
 
-Four benches drive the whole DAC (instance xdac) from ideal sources for the supplies, the references, the clocks, D, DB and the trim code (9, unless the bench steps through codes), with OUTP and OUTN held at VCM as the virtual grounds of the integrator. Their xschem symbol is build/xschem/lpscdac.sym, which the DAC's cell writes. FBP, XP, FBN and XN are labelled in the DAC's top cell, and the benches reach them as xdac.fbp and so on.
+Three benches drive the whole DAC (instance xdac) from ideal sources for the supplies, the references, the clocks, D, DB and the trim code (9, unless the bench steps through codes), with OUTP and OUTN held at VCM as the virtual grounds of the integrator. Their xschem symbol is build/xschem/lpscdac.sym, which the DAC's cell writes. FBP, XP, FBN and XN are labelled in the DAC's top cell, and the benches reach them as xdac.fbp and so on.
 
 =========================  ======================  ===================================================
 Figure                     Bench                   Row
@@ -219,9 +262,6 @@ fbp_jump_error_pct         lpscdac_smoke           dac_share_hand, −5 % to 5 %
 junction_max_na            lpscdac_powerup         powerup_junction, at most 10 nA, at the four corners at 125 °C
 string_error_pct           lpscdac_string          string_hand, −1 % to 1 %, each half, at tt
 step_error_pct             lpscdac_string          trim_step, −10 % to 10 %, each half, at tt
-tau_h_codeN_us             lpscdac_tau             printed, each half at codes 0, 9 and 15
-span_cold_margin_pct       lpscdac_tau             span_cold_margin, at least 0, each half, at tt
-span_hot_margin_pct        lpscdac_tau             span_hot_margin, at least 0, each half, at tt
 =========================  ======================  ===================================================
 
 bench/lpscdac_smoke.sch runs twelve periods at a VCM of 0.45 V, set by a parameter of the bench. D is 0 for ten periods and 1 in the eleventh, and changes only in phase 2 of the period before, so the 1 is shared at the eleventh rising edge of PHI2. The bench reads FB 0.5 ns before the middle of that edge and 0.1 Ts after it. The jump is the difference, and the hand figure is β (V_X − V_FB) with β = 1/11, V_X at VREFP in the positive half and at VREFN in the negative half, and V_FB the reading before the edge. The hand figure leaves out the decay of FB towards VCM in the 0.1 Ts after the edge, which adds about 1 % to the jump of FBP. The maximum time step is the parameter tstep, 2 ns by default (see Simulation cost).
@@ -232,9 +272,9 @@ ngspice saves the junction currents of a BSIM4 device only by their full names. 
 
 bench/lpscdac_string.sch stops the clock in phase 1, so S2 is open, forces FBP and FBN 50 mV above the outputs with sources on the labelled nets, and runs an operating point at each of the 16 trim codes, changed with alterparam. It prints R of each half at each code, and its post script bench/resistance.py holds them against the hand values that aqu::lpscdac writes to build/xschem/lpscdac.values. It prints the largest error over the codes, signed, and the step between neighbouring codes furthest from R_u.
 
-bench/lpscdac_tau.sch holds two copies of the DAC, xdac and xref, from the steady state of a run of 0s set with .ic. xdac takes D high in period 1 only, so the FB difference of the copies is zero until the second PHI2 edge and then decays. γ is the decay of that difference from the 50 % point of this edge to that of the next one (eq. 3.3 of section 3.2 of Efficient Sigma-Delta modulators for ultra-deep sub-micron CMOS). A sample 0.1 Ts after the edge is carried back to it with the decay of phase 2, fitted on the difference at 0.1 and 0.45 Ts, and a sample 0.05 Ts before the next edge is carried to it with the decay of phase 1, fitted at 0.4 and 0.05 Ts before that edge, and τ = −Ts/ln γ. Codes 0, 9 and 15 run in one ngspice process with alterparam and reset, 2.6 periods each. The post script bench/span.py fits Ts/τ = a/R(code) − ε over the three codes with R from the hand values, finds the R for 1.2716 us, and prints how far codes 15 and 0 lie beyond that R scaled to −40 °C and 125 °C.
+The trim bench and the share bench, which also hold two copies of the DAC, have sections of their own (The calibration, and The charge-sharing bench).
 
-The four benches are tested on stand-ins in tests/cases (tests/bench.test), and the post scripts of the string and time constant benches on written logs (tests/resistance.test). lpscdac_ideal.spice has ideal switches, Cs, C_lp,fb and R in each half. lpscdac_wells.spice adds the devices of a T-switch on FB and X, lvt pfets in an n-well on VREFP with their gates at VREFP and nfets in the substrate. The smoke figures are compared with the same steps computed by hand from the first period, FB decaying through R with R C_lp,fb in phase 1 and R (Cs + C_lp,fb) in phase 2. On the ideal stand-in τ is held to −Ts/ln γ with γ = exp(−t2/(R(Cs + C_lp,fb)) − (Ts − t2)/(R·C_lp,fb)), t2 = Ts/2 − 1.2 ns, within 0.02 %, and R at every code to the stand-in's 121.4 kohm. tests/junction.test holds bench/junction.py to cases written by tests/cases/junction/make_cases.py and, on a kit pfet and nfet whose drains are forced 0.6 V forward, to the currents that ngspice gives the well and the substrate.
+The three benches are tested on stand-ins in tests/cases (tests/bench.test), and the post script of the string bench on written logs (tests/resistance.test). lpscdac_ideal.spice has ideal switches, Cs, C_lp,fb and R in each half. lpscdac_wells.spice adds the devices of a T-switch on FB and X, lvt pfets in an n-well on VREFP with their gates at VREFP and nfets in the substrate. The smoke figures are compared with the same steps computed by hand from the first period, FB decaying through R with R C_lp,fb in phase 1 and R (Cs + C_lp,fb) in phase 2. On the ideal stand-in R at every code is held to the stand-in's 121.4 kohm. The calibration is tested in tests/calib.test on impulse responses written by tests/cases/calib/make_cases.py with known β, τ1, τ2 and r, among them one whose edges give back charge, where τ by eq. 3.2 must not move, and end to end on an ideal stand-in with a trim string (tests/cases/lpscdac_trimmed.spice) against −Ts/ln γ by hand. tests/junction.test holds bench/junction.py to cases written by tests/cases/junction/make_cases.py and, on a kit pfet and nfet whose drains are forced 0.6 V forward, to the currents that ngspice gives the well and the substrate.
 
 The DAC of commit 2deb60d, extracted with resistance, was run with these benches before they joined it. bench/junction.py found 24 sources and drains on FB and X, those of S1 and of both sides of S2 in each half, and 54 with the midpoints and the selector nodes.
 
@@ -390,7 +430,7 @@ Every bench of the DAC runs at the largest maximum step whose judged figures sta
 
 .. include:: steps_dac.rst
 
-lpscdac_powerup was studied at ff_hot alone, as its run at 0.05 ns takes 1165 CPU seconds a corner. It has no source faster than its 1 us ramps, and its figure, below 1e-13 nA, moves by 3e-8 nA at 20 ns against a tolerance of 0.01 nA. lpscdac_string runs operating points and has no step. lpscdac_tau needs 0.5 ns because its margins hold to 0.01 percentage points, which is about 0.01 % of τ.
+lpscdac_powerup was studied at ff_hot alone, as its run at 0.05 ns takes 1165 CPU seconds a corner. It has no source faster than its 1 us ramps, and its figure, below 1e-13 nA, moves by 3e-8 nA at 20 ns against a tolerance of 0.01 nA. lpscdac_string runs operating points and has no step. lpscdac_tau, the time constant bench that the trim bench replaced, needed 0.5 ns, and its rows are kept in the table as studied.
 
 The smoke bench gives the cost of a clock period of the extracted DAC, its twelve periods less the set-up of the deck:
 
@@ -426,7 +466,11 @@ reference current deck, 5.05 periods        51.3 (4 copies)      25.1 (2 copies)
 
 Each figure is the mean CPU time of six runs of the deck that bench/share.py composed on the extracted netlist of ``signoff sim signoff/lpscdac.toml share --corner tt --samples 2`` at commit 0f8abd9, timed through bench/timed.py and alternating between the two commits on a machine shared with other work, where single runs spread by ±10 % (runs not kept).
 
-The trim bench of rows 1 and 2 is not built yet. Its cost is projected from the cost of a period at the step that a bench of its kind needs, 3.22 s at 0.5 ns for the fitted figures, and from the set-up.
+The trim benches were studied at their corners with the codes that the calibration chooses (``python3 bench/steps.py study trim 0.5n 1n 2n`` and ``study trim_scaled 1n 2n`` at commit 095f494, with the step of the deck made a parameter):
+
+.. include:: steps_trim.rst
+
+At 2 ns the span's margin at 125 °C moves by 0.0108 percentage points against its 0.01, and τ at fs_hot on the scaled netlist by more than its tolerance, so both benches run at 1 ns. The stretch row trim_pole moves by 2.4 times its tolerance at 1 ns, as r takes the charge of whole periods, and is not held to the step. A corner then takes about 48 CPU seconds for three codes of two copies.
 
 ==============================================  =============================================  ==========  ===========
 Part of signoff                                 Runs                                           CPU-min     Budget
@@ -435,11 +479,11 @@ share: rows 3, 4 (offset), 5 and iref           9 corners, 2 runs of 3.05 period
                                                 and 5.05 periods of 2 copies
 mismatch: row 4                                 30 samples, 4 runs of 2.05 periods, 1 copy     7.5         12.5
 fault cs_grown                                  share at 9 corners and a faulted rebuild       12.3        12
-trim: rows 1 and 2, projected                   9 corners, 4 codes of 2 copies, 2.6 periods    10.6        12
-trim at the scaled corners, projected           8 corners, as above                            9.4
-fault trim_segment_short, projected             trim at 9 corners and a faulted rebuild        12.1        12
+trim: rows 1 and 2                              9 corners, 3 codes of 2 copies, 2.2 periods    7.2         12
+trim at the scaled corners                      8 corners, as above                            6.4
+fault trim_segment_short                        trim at 9 corners, 4 codes, and a rebuild      about 10    12
 ==============================================  =============================================  ==========  ===========
 
-The share rows take 47 CPU seconds a corner for the corner deck from the step study and 25 for the reference current deck from the table above. A faulted rebuild and its extraction are counted at 1.5 CPU-minutes. The share bench and its fault now take 23.1 CPU-minutes against the 24 of the plan. With the four copies of the reference current deck they took 31.5.
+The share rows take 47 CPU seconds a corner for the corner deck from the step study and 25 for the reference current deck from the table above, and the trim rows the CPU time of the step study. A faulted rebuild and its extraction are counted at 1.5 CPU-minutes. The reference current stays in the share bench, because the row iref of the specification names the share bench's figure, so cs_grown still re-runs it (design review, finding 29).
 
-As it stands, ``signoff run signoff/lpscdac.toml`` with its four faults took 60.5 CPU-minutes (3630 s, 860 s wall on 8 cores) in ``.ci/run`` on a clean clone of commit 6977ff2, and the whole of .ci/run 69.2 CPU-minutes (install 1 s, build 21 s, tests 441 s wall and 492 CPU seconds, layout check 6 s, hand checks below 1 s). At commit abd15dd, before row 5 and the reference current, signoff took 39.9 CPU-minutes. With the trim bench, its scaled corners and the fault trim_segment_short as projected above, 32.1 CPU-minutes, signoff at that commit would have come to about 93 CPU-minutes against the 90 it may take. The two copies of the reference current deck take 8.4 CPU-minutes off that, 4.2 in the share bench and 4.2 in its fault, which leaves about 84. The step of the trim bench is the remaining lever.
+The table is an estimate from the step studies, whose runs shared their machine with other work. ``signoff run signoff/lpscdac.toml`` at commit 947a147, with its five faults, took 37.1 CPU-minutes (2227 s of user and system time under /usr/bin/time, 589 s wall on 8 cores), against the 90 that it may take. On the same tree ``signoff sim signoff/lpscdac.toml trim --corner tt`` took 42.7 CPU seconds and ``share --corner tt`` 56.6, each with its extraction, against 48.2 and 72 seconds a corner in the table, so the CPU time of a run moves with the load of the machine, and the estimate stands above what was measured. At commit 6977ff2, before the trim benches and with four copies in the reference current deck, signoff took 60.5 CPU-minutes in .ci/run.
