@@ -185,7 +185,7 @@ Row 2's margin is how far 1.2716 us lies inside τ of codes 0 and 15, in per cen
 
 trim_scaled runs the same calibration on a copy of the extracted netlist in which the body of every xhigh_po segment, leff = l − dl with dl = 0.0592 um in the kit's model, is scaled by 1 + tc1·ΔT + tc2·ΔT² against tnom (calib/netlist.tcl). tc1 = −1.47·10⁻³ − 5·10⁻⁷·rsheet, tc2, tnom, dl and the sheet resistance are read from the model file of the run, and the factor is 1.17196 at −40 °C and 0.78000 at 125 °C. Scaling the drawn length would scale each segment's body by a different factor, as the short trim segments carry a larger share of dl. The scaled copy leaves out the heads, whose contacts and li1 are not xhigh_po and keep their value, and the small change of the voltage coefficient with the length. tests/calib.test holds the scaling of one segment to a hand calculation at both ends. The scaled rows tau_trimmed_scaled and trim_range_scaled hold rows 1 and 2 there at the four cold and four hot corners.
 
-Before the span was re-centred, the trim bench at tt and code 9 on the layout of commit 0f8abd9 read τ by eq. 3.2 1.2556 us on FBP and 1.2600 us on FBN against 1.2879 and 1.3304 us between sharing edges, r/γ 0.9015 and 0.8996, r 0.8199 and 0.8206, and τp 0.6112 and 0.6138 us (a run of calib/trim.tcl while it was written, not kept). An earlier probe of the same DAC outside the project, with FBP near 0.24 V and FBN near 0.8 V, had read τ by eq. 3.2 1.2559 and 1.2592 us, the decay between edges 1.2970 and 1.3343 us and r 0.8205 and 0.8212. τ by eq. 3.2 agrees within 0.07 % and r within 0.08 %, while the decay between edges, which depends on the edge charge near the samples, differs by up to 0.7 %.
+Before the span was re-centred, the trim bench at tt and code 9 on the layout of commit 0f8abd9 read τ by eq. 3.2 1.2556 us on FBP and 1.2600 us on FBN against 1.2879 and 1.3304 us between sharing edges, the share of the FB difference kept at the sharing edge 0.9015 and 0.8996, r 0.8199 and 0.8206, and τp 0.6112 and 0.6138 us (a run of calib/trim.tcl while it was written, not kept). An earlier probe of the same DAC outside the project, with FBP near 0.24 V and FBN near 0.8 V, had read τ by eq. 3.2 1.2559 and 1.2592 us, the decay between edges 1.2970 and 1.3343 us, the share kept 0.9013 and 0.8997 and r 0.8205 and 0.8212. τ by eq. 3.2 agrees within 0.07 %, the share kept within 0.02 % and r within 0.08 %, while the decay between edges, which depends on the edge charge near the samples, differs by up to 0.7 %.
 
 The calibration at the nine corners and at the scaled corners:
 
