@@ -487,3 +487,5 @@ fault trim_segment_short                        trim at 9 corners, 4 codes, and 
 The share rows take 47 CPU seconds a corner for the corner deck from the step study and 25 for the reference current deck from the table above, and the trim rows the CPU time of the step study. A faulted rebuild and its extraction are counted at 1.5 CPU-minutes. The reference current stays in the share bench, because the row iref of the specification names the share bench's figure, so cs_grown still re-runs it (design review, finding 29).
 
 The table is an estimate from the step studies, whose runs shared their machine with other work. ``signoff run signoff/lpscdac.toml`` at commit 947a147, with its five faults, took 37.1 CPU-minutes (2227 s of user and system time under /usr/bin/time, 589 s wall on 8 cores), against the 90 that it may take. On the same tree ``signoff sim signoff/lpscdac.toml trim --corner tt`` took 42.7 CPU seconds and ``share --corner tt`` 56.6, each with its extraction, against 48.2 and 72 seconds a corner in the table, so the CPU time of a run moves with the load of the machine, and the estimate stands above what was measured. At commit 6977ff2, before the trim benches and with four copies in the reference current deck, signoff took 60.5 CPU-minutes in .ci/run.
+
+.ci/run on a clean clone of commit e2589ac, with an empty HOME and pinned to two cores with taskset, took 1417 s wall and 41.5 CPU-minutes in all: install 0 s, build 14 s, tests 301 s wall and 322 CPU seconds, layout check 2 s, signoff with its five faults 1100 s wall and 2152 CPU seconds (35.9 CPU-minutes, spec 682 s and faults 417 s of its wall time), hand checks below 1 s. The signoff run ended SIGNOFF PASS, as every row it judges passed, while signoff/pending still holds the project's rows of the models and views not built yet.
