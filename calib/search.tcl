@@ -68,6 +68,10 @@ proc calib::expected {found code hand capacitance ts t2} {
     }
     set cfb [expr {([dict get $capacitance fbp] + [dict get $capacitance fbn]) / 2}]
     set cx [expr {([dict get $capacitance xp] + [dict get $capacitance xn]) / 2}]
-    set beta [expr {$cx / ($cx + $cfb)}]
-    return [expr {[lindex $hand $code] * $cfb * $ts / ($ts - $beta * $t2)}]
+    return [handtau [lindex $hand $code] $cx $cfb $ts $t2]
+}
+
+# tau of R with C_FB, and C_X joined to it over T2, by eq. 3.6
+proc calib::handtau {r cx cfb ts t2} {
+    return [expr {$r * $cfb * $ts / ($ts - $cx / ($cx + $cfb) * $t2)}]
 }

@@ -178,6 +178,11 @@ proc calib::main {argv} {
             [expr {[dict get $halves p] * 1e6}] [expr {[dict get $halves n] * 1e6}]]
     }
     puts [format "code %d chosen for %.5f us after %d runs" $code [expr {$target * 1e6}] [dict size $found]]
+    # the body's factors at the coldest and hottest corner, for the span
+    if {[llength $span]} {
+        set cold [dict get [bodyscale $header [lindex $span 0]] scale]
+        set hot [dict get [bodyscale $header [lindex $span 1]] scale]
+    }
     set figures {}
     foreach half {p n} {
         set fit [dict get $results $code $half]
@@ -185,7 +190,7 @@ proc calib::main {argv} {
         set r [dict get $strings $half]
         set hx [dict get $capacitance x$half]
         set hfb [dict get $capacitance fb$half]
-        set handtau [expr {$r * $hfb * $ts / ($ts - $hx / ($hx + $hfb) * $t2)}]
+        set handtau [handtau $r $hx $hfb $ts $t2]
         puts [format "half %s at code %d: tau1 %.5g us over T1 %.4g ns, tau2 %.5g us over T2 %.4g ns, gamma %.6f, tau %.5g us; between sharing edges %.6f, tau %.5g us; r %.6f, r/gamma %.6f, kept at the edge %.6f, against 1 - beta %.6f, beta %.6f; tau_p %.5g us; R %.5g kohm at DC, C_FB %.1f fF, C_X %.1f fF, tau by hand %.5g us; fit within %.3g ppm" \
             $half $code [expr {$tau1 * 1e6}] [expr {$t1 * 1e9}] [expr {$tau2 * 1e6}] [expr {$t2 * 1e9}] \
             $gamma [expr {$tau * 1e6}] $edgedecay [expr {$edgetau * 1e6}] $tail $kept $edgekept [expr {1 - $beta}] $beta \
@@ -202,11 +207,8 @@ proc calib::main {argv} {
             [format "r_kohm = %.7g" [expr {$r * 1e-3}]] \
             [format "tau_hand_error_pct = %.6g" [expr {100 * ($tau / $handtau - 1)}]]
 
-        # the span by the body's factors at the coldest and hottest corner,
-        # with tau taken as scaling with the body
+        # the span, with tau taken as scaling with the body
         if {[llength $span]} {
-            set cold [dict get [bodyscale $header [lindex $span 0]] scale]
-            set hot [dict get [bodyscale $header [lindex $span 1]] scale]
             lappend figures [format "span_cold_margin_pct = %.6g" [expr {100 * ($target / ($cold * $final) - 1)}]] \
                 [format "span_hot_margin_pct = %.6g" [expr {100 * ($hot * $first / $target - 1)}]]
             puts [format "half %s: the body scales by %.5f at %g C and by %.5f at %g C" \
