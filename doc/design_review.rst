@@ -235,3 +235,8 @@ The extracted DAC of commit 0f8abd9 was measured at code 9 with two copies that 
      - breaks the CI budget
      - A code runs about 2.2 periods. The reference current gets a bench of its own with two copies, so that cs_grown re-runs only the share bench. The scaled rows and the model bench are booked in the budget table, which comes to about 78 to 82 CPU-minutes.
      - bench/trim.sch starts each code at its steady state with .ic and runs 2.2 periods at a maximum step of 1 ns, where the figures of the binding rows hold to their runs at 0.05 ns, though τp of the stretch row trim_pole moves by 2.4 times its tolerance (doc/steps_trim.rst). In that study the nine corners of trim took 434 CPU-s and the eight of trim_scaled 382 CPU-s. bench/share_iref.sch holds the reference current deck with two copies, but the deck still runs inside the share bench, because the locked row iref names share.iref_ua, so cs_grown still re-runs it. That part of the fix is open. The signoff run at 947a147, its five faults included, took 37.1 CPU-minutes (2227 s of user and system time) and 9 min 49 s of wall time on 8 cores. .ci/run prints the CPU time of signoff through .ci/stage. On a clean clone of commit e2589ac pinned to two cores, signoff took 35.9 CPU-minutes and 1100 s wall, and the whole of .ci/run 41.5 CPU-minutes and 1417 s wall. doc/lpscdac.rst (Simulation cost) gives the budget table from the step studies beside these figures.
+   * - 30
+     - The port table called TRIM static, but code 10, found at 27 °C and held, misses row 1 at −40 °C and 125 °C.
+     - misleads users
+     - TRIM is set for the operating temperature.
+     - doc/lpscdac.rst, Ports and The calibration.

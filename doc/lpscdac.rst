@@ -34,9 +34,9 @@ The trim string gives R(code) = R_fix + Σ (bit set ? R_on ∥ R_bit : R_bit). A
 Ports
 -----
 
-=========  =========  =========  ======================================================================
+=========  =========  =========  ==============================================================================================
 Port       Direction  Layer      Description
-=========  =========  =========  ======================================================================
+=========  =========  =========  ==============================================================================================
 VDD        supply     metal3     1.8 V, switch gates and the n-wells of S1 and the selector
 VSS        supply     metal3     0 V, substrate, guard rings and MIM bottom plates
 VREFP      input      metal3     1.2 V, upper reference and the n-well of S2's pfets
@@ -46,10 +46,10 @@ PHI1       input      metal3     phase 1, and the midpoint reset of S2
 PHI1B      input      metal3     complement of PHI1, the pfet of S1
 PHI2       input      metal3     phase 2, the nfets of S2
 PHI2B      input      metal3     complement of PHI2, the driver of S2's boosted gate
-TRIM[3:0]  input      metal3     trim code, static during operation
+TRIM[3:0]  input      metal3     trim code, static during operation and set for the operating temperature (see The calibration)
 OUTP       output     metal4     current of the positive half into its virtual ground
 OUTN       output     metal4     current of the negative half into its virtual ground
-=========  =========  =========  ======================================================================
+=========  =========  =========  ==============================================================================================
 
 The supply, reference, clock, data and trim ports are horizontal metal3 rails across the DAC, labelled at their left ends. FBP, XP, FBN and XN are labelled inside the top cell on their own wires (FB on metal4, X on metal5), so benches probe them as ``v(xdac.fbp)``.
 
@@ -191,7 +191,7 @@ The calibration at the nine corners and at the scaled corners:
 
 .. include:: trim_tables.rst
 
-Row 1 holds at every corner with code 10, and row 2 with at least 16.0 % to spare, as R is flat over the corners. On the scaled netlist the cold corners take code 14 and the hot ones code 1, with 2.05 to 2.96 % of the span to spare. τp of 0.612 to 0.619 us at the nine corners lies 2.7 to 3.8 % below τc = 0.6366 us and misses the stretch row trim_pole, row 1's window scaled to τc, in 17 of its 18 figures. S2's midpoint takes charge from FB at every sharing edge, so r/γ (0.903 to 0.905) lies below 1 − β (0.9087 to 0.9094), and the pole of the tail sits below the τ/2 that the ideal DAC gives. The first integrator's compensating zero must be sized for τp, not for τc.
+Row 1 holds at every corner with code 10, and row 2 with at least 16.0 % to spare, as R is flat over the corners. On the scaled netlist the cold corners take code 14 and the hot ones code 1, with 2.05 to 2.96 % of the span to spare. The code that meets row 1 therefore depends on temperature. τ scales with the body's factor, so code 10, found at 27 °C and held, leaves τ above row 1's window at −40 °C and below it at 125 °C: a line through τ of codes 0 and 15 in the scaled table (the signoff run at 947a147), as the search draws it, puts code 10 near 1.47 us at the cold corners and 0.99 us at the hot ones, where code 10 itself was not run. The DAC cannot follow temperature by itself, and the system that drives TRIM must set the code for the operating temperature. τp of 0.612 to 0.619 us at the nine corners lies 2.7 to 3.8 % below τc = 0.6366 us and misses the stretch row trim_pole, row 1's window scaled to τc, in 17 of its 18 figures. S2's midpoint takes charge from FB at every sharing edge, so r/γ (0.903 to 0.905) lies below 1 − β (0.9087 to 0.9094), and the pole of the tail sits below the τ/2 that the ideal DAC gives. The first integrator's compensating zero must be sized for τp, not for τc.
 
 The fault trim_segment_short (tests/faults/trim_segment_short.patch) shorts the 4-unit trim segment of both strings in a copy of the layout with a strap of metal1 across the source and drain of its switch. Codes 8 to 11, which the nine corners need, keep that segment in the string, so with it shorted no code comes within about two units of the R they need. In ``signoff run signoff/lpscdac.toml`` at commit 947a147 the calibration of the faulted copy chose code 8 after four runs at every corner, with τ of 1.1741 to 1.1803 us, all 18 figures below row 1's window, and code 7 gave 1.372 to 1.387 us, above it. The 8-unit segment would not do, as codes 8 to 11 already bypass it and row 1 stays inside its window with it shorted (design review, finding 27).
 
